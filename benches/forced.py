@@ -1,0 +1,150 @@
+"""Stage curves on transistors: the converter with its comparators cut from the drivers.
+
+Each test point holds a DC input on bank A, runs track and pre-decision, and then three
+amplify phases (A, B, A) with decisions forced by the bench. The pair output just before
+each sampling instant gives one (r_in, r_out) sample of the input curve, of bank B and
+of bank A. The clock generator, drivers, sampler, banks and pair are the converter's own.
+"""
+
+import re
+
+import numpy as np
+
+import harness
+from harness import PERIOD, edge
+
+ROOT = harness.ROOT
+SETTLE_CYCLES = 13     # 0.8 us: the bias and loops settle to 0.1 mV at the pair output
+POINT_CYCLES = 5
+# residue ranges in which each decision may occur, with room for comparator offsets
+RANGE = {0: (-0.16, 0.16), 1: (0.04, 0.44), -1: (-0.44, -0.04)}
+INPUT_RANGE = {0: (-0.12, 0.12), 1: (0.0, 0.42), -1: (-0.42, 0.0)}
+BINS = 6
+CURVE_POINTS = 18
+NOMINAL_GAIN = 1.85
+
+
+def stage(r, d):
+    return NOMINAL_GAIN * (r - 0.2 * d)
+
+
+def allowed(value, ranges):
+    return [d for d in (-1, 0, 1) if ranges[d][0] <= value <= ranges[d][1]]
+
+
+def bin_of(value, d, ranges):
+    low, high = ranges[d]
+    return min(BINS - 1, int((value - low) / (high - low) * BINS))
+
+
+def plan(count):
+    """Test points (x, d1, d2, d3) that cover every curve's range, picked greedily."""
+    candidates = []
+    for x in np.linspace(-0.42, 0.42, 169):
+        for d1 in allowed(x, INPUT_RANGE):
+            r1 = stage(x, d1)
+            for d2 in allowed(r1, RANGE):
+                r2 = stage(r1, d2)
+                for d3 in allowed(r2, RANGE):
+                    bins = {("input", d1, bin_of(x, d1, INPUT_RANGE)),
+                            ("B", d2, bin_of(r1, d2, RANGE)),
+                            ("A", d3, bin_of(r2, d3, RANGE))}
+                    candidates.append(((round(float(x), 5), d1, d2, d3), bins))
+    covered, points = set(), []
+    while len(points) < count:
+        best = max(candidates, key=lambda c: (len(c[1] - covered), -abs(c[0][0])))
+        if not best[1] - covered:
+            covered = set()          # everything seen once: start a second pass
+            continue
+        points.append(best[0])
+        covered |= best[1]
+        candidates.remove(best)
+    return points
+
+
+def assembly():
+    """apura_adc with the comparator outputs cut from the drivers (bench ports force_hi, force_lo)."""
+    text = (ROOT / "cells/apura_adc.spice").read_text()
+    body = re.search(r"^\.subckt apura_adc (.*?)^\.ends", text, re.S | re.M).group(1)
+    body = body.replace("cmp_strobe hi hi_b vbn", "cmp_strobe compare_hi hi_b vbn")
+    body = body.replace("cmp_strobe lo lo_b vbn", "cmp_strobe compare_lo lo_b vbn")
+    if body.count("compare_hi") != 1 or body.count("compare_lo") != 1:
+        raise harness.BenchError("comparator instances of apura_adc not found")
+    first, rest = body.split("\n", 1)
+    return f".subckt apura_forced {first.strip()}\n{rest}.ends apura_forced\n"
+
+
+def enables(roles, vdd):
+    """PWL sources for the four phase enables; roles[g] is the role of cycle g.
+
+    Enables change on the falling edge before the cycle they name, as the sequencer's do."""
+    lines = []
+    for name in ("smp", "pre", "ampa", "ampb"):
+        steps = [(0.0, 1.0 if roles[0] == name else 0.0)]
+        for g in range(1, len(roles)):
+            level = 1.0 if roles[g] == name else 0.0
+            if level != steps[-1][1]:
+                steps.append((edge(g) - PERIOD / 2, level))
+        lines.append(harness.pwl(steps, f"v{name}", f"{name}_src", vdd))
+        lines.append(f"r{name} {name}_src {name}_en 100")
+    return "\n".join(lines)
+
+
+def decisions_source(forced, vdd):
+    """hi and lo as a comparator would give them, 0.6 ns after the edge that starts the phase."""
+    hi, lo = [(0.0, 0.0)], [(0.0, 1.0)]
+    for g, d in forced:
+        hi.append((edge(g) + 0.6e-9, 1.0 if d == 1 else 0.0))
+        lo.append((edge(g) + 0.6e-9, 1.0 if d >= 0 else 0.0))
+    return "\n".join([harness.pwl(hi, "vhi", "hi_src", vdd), "rhi hi_src force_hi 100",
+                      harness.pwl(lo, "vlo", "lo_src", vdd), "rlo lo_src force_lo 100"])
+
+
+def deck(env, points, name, extra_save=""):
+    """One transient of SETTLE_CYCLES idle conversion cycles and then the test points."""
+    vdd = env["vdd"]
+    roles = ["smp", "pre"] + ["ampa" if c % 2 == 0 else "ampb" for c in range(SETTLE_CYCLES - 2)]
+    forced, inputs = [], [(0.0, 0.0)]
+    for p, (x, d1, d2, d3) in enumerate(points):
+        g0 = SETTLE_CYCLES + p * POINT_CYCLES
+        roles += ["smp", "pre", "ampa", "ampb", "ampa"]
+        forced += [(g0 + 2, d1), (g0 + 3, d2), (g0 + 4, d3)]
+        inputs.append((edge(g0), x))
+    stop = edge(len(roles) + 1)
+    body = harness.supply_and_references(env) + harness.input_source(env, inputs) + f"""
+{assembly()}
+xconverter vdd 0 inp inm vrefp vrefm clk smp_en pre_en ampa_en ampb_en force_hi force_lo apura_forced
+{enables(roles + ["smp"], vdd)}
+{decisions_source(forced, vdd)}
+* logic load of the forced decision inputs
+cforce_hi force_hi 0 5f
+cforce_lo force_lo 0 5f
+"""
+    control = f"""save v(xconverter.outp) v(xconverter.outm) {extra_save}
+tran 0.1n {stop:.4e} 0 0.5n uic
+wrdata {"controls" if extra_save else "outputs"}.txt v(xconverter.outp) v(xconverter.outm) {extra_save}
+"""
+    return name, harness.deck(env, f"APURA stage curves, {name}", body, control)
+
+
+def jobs(env, points, runs):
+    """Decks for the test points, dealt out over `runs` transients."""
+    return [deck(env, points[i::runs], f"curves{i}") for i in range(runs)]
+
+
+def read(folders, points, runs):
+    """Sweep rows from the finished transients of jobs()."""
+    rows = []
+    for folder, group in zip(folders, [points[i::runs] for i in range(runs)]):
+        time, v = harness.read_table(folder / "outputs.txt", ["outp", "outm"])
+        out = v["outp"] - v["outm"]
+        for p, (x, d1, d2, d3) in enumerate(group):
+            g0 = SETTLE_CYCLES + p * POINT_CYCLES
+            r1, r2, r3 = harness.at(time, out, [edge(g0 + k) - 0.5e-9 for k in (3, 4, 5)])
+            rows += [("input", d1, x, r1), ("B", d2, r1, r2), ("A", d3, r2, r3)]
+    return rows
+
+
+def measure(env, points, runs=2):
+    """Run the test points in `runs` parallel transients and return sweep rows."""
+    return read(harness.run(env, jobs(env, points, runs)), points, runs)

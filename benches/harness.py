@@ -1,0 +1,186 @@
+"""Deck writing and ngspice runs for the whole-converter benches."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 62.5e-9
+EDGE0 = 20e-9          # middle of the first rising clock edge
+CYCLES = 16            # clock cycles per conversion
+RAMP = 100e-9          # supply ramp at the start of every run
+LSB = 0.8 / 1024
+PARENTS = ["cells/apura_core.spice", "cells/apura_adc.spice"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise BenchError("not started by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def edge(k):
+    """Middle of rising clock edge k."""
+    return EDGE0 + k * PERIOD
+
+
+def pwl(points, name, node, level_scale=1.0):
+    """A PWL source from (time, value) steps with 0.5 ns transitions."""
+    text = [f"0 {points[0][1] * level_scale:.6g}"]
+    for t, v in points[1:]:
+        text.append(f"{t:.6e} {text[-1].split()[1]}")
+        text.append(f"{t + 0.5e-9:.6e} {v * level_scale:.6g}")
+    return f"{name} {node} 0 pwl(" + " ".join(text) + ")"
+
+
+def supply_and_references(env, ripple=""):
+    """Supply from a source with 10 mohm, references through 50 ohm, 16 MHz clock.
+
+    The ripple bench adds its square wave and the 1 nH package inductance."""
+    vdd = env["vdd"]
+    ramp = f"pwl(0 0 {RAMP:.3e} {vdd})"
+    if ripple:
+        supply = f"""vsupply vdd_pin 0 {ramp}
+vripple vdd_rip vdd_pin {ripple}
+lsupply vdd_rip vdd_l 1n
+rsupply vdd_l vdd 1"""
+    else:
+        supply = f"""vsupply vdd_pin 0 {ramp}
+rsupply vdd_pin vdd 10m"""
+    return f"""
+* supply ramped from zero, so every run starts from no bias at all
+{supply}
+* references through 50 ohm
+vrefp_source vrefp_in 0 0.9
+vrefm_source vrefm_in 0 0.5
+rrefp vrefp_in vrefp 50
+rrefm vrefm_in vrefm 50
+* clock, 1 ns edges through 50 ohm
+vclock clk_in 0 pulse(0 {vdd} {EDGE0 - 0.5e-9:.4e} 1n 1n {PERIOD / 2 - 1e-9:.4e} {PERIOD:.4e})
+rclock clk_in clk 50
+"""
+
+
+def input_source(env, steps):
+    """Differential input steps (time, x) at 0.70 V common mode through 100 ohm per side."""
+    plus = pwl([(t, 0.70 + x / 2) for t, x in steps], "vin_p", "inp_src")
+    minus = pwl([(t, 0.70 - x / 2) for t, x in steps], "vin_m", "inm_src")
+    return f"""
+* input through 100 ohm per side
+{plus}
+{minus}
+rin_p inp_src inp 100
+rin_m inm_src inm 100
+"""
+
+
+def spiceinit():
+    """The kit's compiled device models, as signoff loads them for its own decks."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    models = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+    for m in models:
+        if not (osdi / f"{m}.osdi").exists():
+            raise BenchError(f"{osdi / m}.osdi missing: is PDK_ROOT set?")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / m}.osdi" for m in models]
+    return "\n".join(lines) + "\n"
+
+
+# Tried first: in a recorded trial at tt a looser truncation-error tolerance and the KLU solver cut
+# the run time by a quarter and moved the residues by under 0.1 mV. A run that stops on
+# "timestep too small" is repeated without them.
+FAST_OPTIONS = ".option klu trtol=20"
+# 10 Gohm from every node to ground: without it the floating top plates and gates stalled the time
+# step at switching instants ("timestep too small" at ss). It bleeds a held residue by about 4 uV
+# in a cycle.
+SOLVER_OPTIONS = ".option gmin=1e-10 rshunt=1e10"
+
+
+def deck(env, title, body, control):
+    includes = "\n".join(f".include {ROOT / p}" for p in PARENTS)
+    return f"""{title}
+.include {env['header']}
+.include {env['netlist']}
+{includes}
+{SOLVER_OPTIONS}
+{FAST_OPTIONS}
+{body}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def run(env, jobs, workers=None):
+    """Run decks in parallel, one ngspice thread each; jobs is a list of (name, text)."""
+    workers = workers or int(os.environ.get("APURA_JOBS", "0")) or len(jobs)
+
+    def simulate(folder, text):
+        (folder / "run.sp").write_text(text)
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        logtext = (folder / "run.log").read_text(errors="replace").lower()
+        stalled = "timestep too small" in logtext or "simulation(s) aborted" in logtext
+        return result.returncode, stalled
+
+    def one(job):
+        name, text = job
+        folder = env["dir"] / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit())
+        code, stalled = simulate(folder, text)
+        if stalled:
+            (folder / "run.log").rename(folder / "run_fast.log")
+            code, stalled = simulate(folder, text.replace(FAST_OPTIONS + "\n", ""))
+        if code != 0 or stalled:
+            raise BenchError(f"ngspice failed in {folder} (exit {code})")
+        return folder
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
+
+
+def read_table(path, columns):
+    """Read a wrdata file: time followed by value pairs; returns time and the named columns."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} missing")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(columns):
+        raise BenchError(f"{path}: expected {2 * len(columns)} columns, got {data.shape}")
+    time = data[:, 0]
+    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(columns)}
+
+
+def at(time, values, instants):
+    """Values linearly interpolated at the given instants, which must lie inside the run."""
+    instants = np.asarray(instants)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise BenchError("a sampling instant lies outside the simulated time")
+    return np.interp(instants, time, values)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()

@@ -1,0 +1,94 @@
+"""Mid-scale code shift under 100 mV square supply ripple at the conversion rate.
+
+Each ripple setting is its own transient on the same mismatch seed, with the supply fed
+through 1 nH and 1 ohm. The shift is the decoded code under ripple minus the code without.
+By default the square wave is aligned to the conversion (edges at the start of track and
+500 ns later) in both polarities, and +0.15 V is converted too. With --phases the rising or
+falling edge is placed 5 ns before the input sampling instant and before the ends of amplify
+phases 1 and 2, where the common-mode loop has least time to recover.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import forced
+import harness
+import stage
+import whole
+from harness import edge
+
+AMPLITUDE = 0.05                 # half of 100 mV peak to peak
+MID_SCALE = stage.LSB / 2        # centre of code 512
+PLUS = (round(0.15 / stage.LSB) + 0.5) * stage.LSB
+EARLY = 5e-9                     # edge ahead of a sensitive instant
+CURVE_RUNS = 3
+
+
+def square(edge_time, polarity):
+    """Supply ripple source: a 1 MHz square wave whose rising (+1) or falling (-1) edge is at edge_time."""
+    if polarity == 0:
+        return "dc 0"
+    period = harness.CYCLES * harness.PERIOD
+    delay = edge_time % period
+    low, high = -AMPLITUDE * polarity, AMPLITUDE * polarity
+    return f"pulse({low} {high} {delay:.4e} 1n 1n {period / 2 - 1e-9:.4e} {period:.4e})"
+
+
+def settings(phases):
+    """(label, edge time, polarity, inputs) of every transient."""
+    first = whole.track_cycle(0)
+    if not phases:
+        aligned = edge(first)
+        return [("none", 0, 0, [MID_SCALE, PLUS]),
+                ("aligned_rising", aligned, 1, [MID_SCALE, PLUS]),
+                ("aligned_falling", aligned, -1, [MID_SCALE, PLUS])]
+    instants = {"sampling": edge(first + 1), "phase1_end": edge(first + 3), "phase2_end": edge(first + 4)}
+    runs = [("none", 0, 0, [MID_SCALE])]
+    for name, instant in instants.items():
+        runs.append((f"{name}_rising", instant - EARLY, 1, [MID_SCALE]))
+        runs.append((f"{name}_falling", instant - EARLY, -1, [MID_SCALE]))
+    return runs
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--phases", action="store_true", help="sweep the edge to the sensitive instants")
+    args = parser.parse_args()
+
+    env = harness.environment()
+    vvp = whole.sequencer(env)
+    points = forced.plan(forced.CURVE_POINTS)
+    runs = settings(args.phases)
+    jobs = forced.jobs(env, points, CURVE_RUNS)
+    jobs += [whole.deck(env, inputs, label, vvp, ripple=square(t, p)) for label, t, p, inputs in runs]
+    folders = harness.run(env, jobs)
+
+    rows = forced.read(folders[:CURVE_RUNS], points, CURVE_RUNS)
+    stage.write_sweep(env["dir"] / "sweep.csv", rows)
+    curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv"))
+
+    codes = {}
+    for folder, (label, _, _, inputs) in zip(folders[CURVE_RUNS:], runs):
+        decided, _, _ = whole.decisions(folder, len(inputs), env["vdd"])
+        for x, d in zip(inputs, decided):
+            codes[(label, x)] = stage.code(stage.decode(d, curves))
+    for (label, x), c in codes.items():
+        print(f"{label}: input {x:+.5f} V, code {c}")
+
+    shift = max(abs(codes[(label, MID_SCALE)] - codes[("none", MID_SCALE)]) for label, *_ in runs)
+    harness.report("code_shift_lsb", shift)
+    if not args.phases:
+        harness.report("code_shift_plus_lsb",
+                       max(abs(codes[(label, PLUS)] - codes[("none", PLUS)]) for label, *_ in runs))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (harness.BenchError, stage.SweepError) as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        sys.exit(1)

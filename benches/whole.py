@@ -1,0 +1,90 @@
+"""The whole converter with its sequencer in d_cosim, converting a list of DC inputs."""
+
+import subprocess
+
+import numpy as np
+
+import harness
+from harness import PERIOD, CYCLES, edge
+
+ROOT = harness.ROOT
+RESET_CYCLES = 13      # cycles held in reset after the supply ramp, as forced.SETTLE_CYCLES
+
+
+def sequencer(env):
+    """Compile the sequencer for d_cosim into the run folder (never a stale copy)."""
+    target = env["dir"] / "apura_seq.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "rtl/apura_seq.sv")],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise harness.BenchError("iverilog failed on rtl/apura_seq.sv: " + result.stderr.strip())
+    return target
+
+
+def track_cycle(n):
+    """Cycle index of the track cycle of conversion n."""
+    return RESET_CYCLES + n * CYCLES
+
+
+def deck(env, inputs, name, vvp, ripple="", extra_save=""):
+    """Convert each input once, after RESET_CYCLES of reset; one conversion per input."""
+    vdd = env["vdd"]
+    steps = [(0.0, inputs[0])]
+    for n, x in enumerate(inputs[1:], start=1):
+        steps.append((edge(track_cycle(n) - 1) + PERIOD / 2, x))
+    stop = edge(track_cycle(len(inputs)) + 1) + 2e-9
+    release = edge(RESET_CYCLES) + 10e-9
+    body = harness.supply_and_references(env, ripple) + harness.input_source(env, steps) + f"""
+* reset released just after the rising edge that starts the first track cycle
+vreset rst_src 0 pwl(0 0 {release:.4e} 0 {release + 1e-9:.4e} {vdd})
+rreset rst_src rst_n 100
+
+xconverter vdd 0 inp inm vrefp vrefm clk smp_en pre_en ampa_en ampb_en hi lo apura_adc
+
+* sequencer: logic in Icarus, bridged at vdd/2 with 0.2 ns edges
+aclock_in [clk rst_n hi lo] [d_clk d_rst_n d_hi d_lo] to_logic
+.model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+asequencer [d_clk d_rst_n d_hi d_lo] [d_smp d_pre d_ampa d_ampb d_out1 d_out0 d_frame] apura_seq
+.model apura_seq d_cosim simulation="ivlng" sim_args=["{vvp}"]
+alogic_out [d_smp d_pre d_ampa d_ampb d_out1 d_out0 d_frame] [smp_drv pre_drv ampa_drv ampb_drv dout1 dout0 frame] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+* sequencer output stage
+rsmp smp_drv smp_en 200
+rpre pre_drv pre_en 200
+rampa ampa_drv ampa_en 200
+rampb ampb_drv ampb_en 200
+cdout1 dout1 0 5f
+cdout0 dout0 0 5f
+cframe frame 0 5f
+"""
+    control = f"""save v(dout1) v(dout0) v(frame) i(vsupply) v(inp) v(inm) {extra_save}
+tran 0.1n {stop:.4e} 0 0.5n uic
+wrdata decisions.txt v(dout1) v(dout0) v(frame) i(vsupply)
+"""
+    return name, harness.deck(env, f"APURA whole converter, {name}", body, control)
+
+
+def decisions(folder, count, vdd):
+    """The 15 decisions of each of `count` conversions, read from dout and frame."""
+    time, v = harness.read_table(folder / "decisions.txt", ["dout1", "dout0", "frame", "isupply"])
+    results = []
+    for n in range(count):
+        # the sequencer updates dout on the falling edge; read it 10 ns later
+        start = track_cycle(n) + 2
+        instants = [edge(start + k) + PERIOD / 2 + 10e-9 for k in range(15)]
+        hi = harness.at(time, v["dout1"], instants) > vdd / 2
+        lo = harness.at(time, v["dout0"], instants) > vdd / 2
+        frame = harness.at(time, v["frame"], instants) > vdd / 2
+        if not frame[0] or frame[1:].any():
+            raise harness.BenchError(f"{folder}: frame marker not where conversion {n} starts")
+        results.append([int(h) + int(l) - 1 for h, l in zip(hi, lo)])
+    return results, time, v["isupply"]
+
+
+def supply_current(time, current, first, last):
+    """Average supply current in mA over conversions first..last-1."""
+    t0, t1 = edge(track_cycle(first)), edge(track_cycle(last))
+    window = (time >= t0) & (time <= t1)
+    if window.sum() < 10:
+        raise harness.BenchError("too few points to average the supply current")
+    return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3

@@ -1,0 +1,71 @@
+* apura_adc: the whole analog converter
+.subckt apura_adc vdd vss inp inm vrefp vrefm clk smp_en pre_en ampa_en ampb_en hi lo
+
+xbias vdd vss vbn vbp vcmi apura_bias
+xladder vrefp vrefm t65 t70 t75 vss apura_ladder
+
+* input sampler onto bank A
+xsample vdd vss inp inm a_botp1 a_botp2 a_botp3 a_botp4 a_botm1 a_botm2 a_botm3 a_botm4 trk trk_b apura_sample
+
+xcore vdd vss gp gm outp outm vrefp vrefm vcmi t70 vbn rst rst_b
++ a_botp1 a_botp2 a_botp3 a_botp4 a_botm1 a_botm2 a_botm3 a_botm4
++ a_top a_top_b a_reset a_reset_b a_sample a_sample_b a_fixed a_fixed_b
++ a_raise2 a_raise2_b a_lower2 a_lower2_b a_raise3 a_raise3_b a_lower3 a_lower3_b
++ b_top b_top_b b_reset b_reset_b b_sample b_sample_b b_fixed b_fixed_b
++ b_raise2 b_raise2_b b_lower2 b_lower2_b b_raise3 b_raise3_b b_lower3 b_lower3_b apura_core
+
+* quarter-scale comparators
+xcomp_hi vdd vss outp outm t75 t65 cmp_strobe hi hi_b vbn apura_comparator
+xcomp_lo vdd vss outp outm t65 t75 cmp_strobe lo lo_b vbn apura_comparator
+
+xclock vdd vss clk smp_en pre_en ampa_en ampb_en strobe track atop bsel adrive apre areset breset greset apura_clockgen
+
+xdrive vdd vss strobe track atop bsel adrive apre areset breset greset hi lo
++ cmp_strobe trk trk_b rst rst_b
++ a_top a_top_b a_reset a_reset_b a_sample a_sample_b a_fixed a_fixed_b
++ a_raise2 a_raise2_b a_lower2 a_lower2_b a_raise3 a_raise3_b a_lower3 a_lower3_b
++ b_top b_top_b b_reset b_reset_b b_sample b_sample_b b_fixed b_fixed_b
++ b_raise2 b_raise2_b b_lower2 b_lower2_b b_raise3 b_raise3_b b_lower3 b_lower3_b apura_drivers
+
+* wire estimates: references and vcmi run the length of the core, controls about 100 um each
+cwire_vrefp vrefp vss 40f
+cwire_vrefm vrefm vss 40f
+cwire_vcmi vcmi vss 40f
+cwire_strobe cmp_strobe vss 15f
+cwire_trk trk vss 20f
+cwire_trk_b trk_b vss 20f
+cwire_rst rst vss 10f
+cwire_rst_b rst_b vss 10f
+cwire_a_top a_top vss 10f
+cwire_a_top_b a_top_b vss 10f
+cwire_a_reset a_reset vss 10f
+cwire_a_reset_b a_reset_b vss 10f
+cwire_a_sample a_sample vss 10f
+cwire_a_sample_b a_sample_b vss 10f
+cwire_a_fixed a_fixed vss 10f
+cwire_a_fixed_b a_fixed_b vss 10f
+cwire_a_raise2 a_raise2 vss 10f
+cwire_a_raise2_b a_raise2_b vss 10f
+cwire_a_lower2 a_lower2 vss 10f
+cwire_a_lower2_b a_lower2_b vss 10f
+cwire_a_raise3 a_raise3 vss 10f
+cwire_a_raise3_b a_raise3_b vss 10f
+cwire_a_lower3 a_lower3 vss 10f
+cwire_a_lower3_b a_lower3_b vss 10f
+cwire_b_top b_top vss 10f
+cwire_b_top_b b_top_b vss 10f
+cwire_b_reset b_reset vss 10f
+cwire_b_reset_b b_reset_b vss 10f
+cwire_b_sample b_sample vss 10f
+cwire_b_sample_b b_sample_b vss 10f
+cwire_b_fixed b_fixed vss 10f
+cwire_b_fixed_b b_fixed_b vss 10f
+cwire_b_raise2 b_raise2 vss 10f
+cwire_b_raise2_b b_raise2_b vss 10f
+cwire_b_lower2 b_lower2 vss 10f
+cwire_b_lower2_b b_lower2_b vss 10f
+cwire_b_raise3 b_raise3 vss 10f
+cwire_b_raise3_b b_raise3_b vss 10f
+cwire_b_lower3 b_lower3 vss 10f
+cwire_b_lower3_b b_lower3_b vss 10f
+.ends apura_adc

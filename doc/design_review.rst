@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases
+by hand. A second reading of the plan added the cases R2-1 and R2-2. Each finding below is fixed
+in the circuits or benches, or stays open with its reason. "Covered by" names the run or test
+that exercises it; rows of the sign-off configuration are named as in the specification's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - vin = +0.30 V, d1 = +1: the bank inverts, so a non-inverting pair gives a stage gain of
+       -1.85 and a decoder on the old equation reads the input 256 LSB off.
+     - serious
+     - vg = att(d 0.2 V - r); ``outp`` is the drain of the device on ``gp``. The decoder inverts
+       r(k-1) = d(k) 0.2 V - F^-1(r(k)).
+     - ``residue_gain`` (sign and size), decoder test of the sign convention,
+       ``conversion_accuracy``
+   * - DR-2
+     - A .dc sweep treats the banks as open and reports Gpair of about 2.05; a decoder with att
+       1 % high misreads +0.40 V by 4 LSB; no bank difference is visible.
+     - serious
+     - ``residue_dc`` is a transient through the real clock generator and drivers with forced
+       decisions on both banks; the decoder uses a fitted curve per bank and decision, plus one
+       for the input stage.
+     - ``residue_gain``, ``gain_difference`` printed by ``residue_dc``, ``conversion_accuracy``
+   * - DR-3
+     - At ss, -40 C and 1.03 V an NMOS passes only below 0.38 V and a PMOS only above 0.62 V, so
+       plain transmission gates stall near 0.5 V.
+     - serious
+     - Signal, output and vrefm switches are bootstrapped transmission gates, vrefp a PMOS, the
+       top-plate and vcmi switches bootstrapped too; the pair's gate reset is a 24 um PMOS. The
+       comparator input multiplexer is replaced by the pre-decision cycle.
+     - switch table of ``model/sizing.py`` (every signal switch at or under 0.44 kohm),
+       ``residue_settling``, ``conversion_accuracy`` at ss
+   * - DR-4
+     - The settling budget left out the sampling switch: at ss tau = 4.8 ns and 0.05 % takes
+       36.5 ns.
+     - serious
+     - tau budget includes the switch; switches under 0.5 kohm.
+     - ``residue_settling``
+   * - DR-5
+     - At ss_hot and 1.03 V the pair drop leaves the sinks no current and the tail no margin;
+       the gain falls to 1.60.
+     - serious
+     - Slope budget at 0.13 V, cascoded sinks, vcmi = Vgs + 0.16 V, degenerated pair whose bias
+       mixes a PTAT and a Vgs/R current.
+     - pair table of ``model/sizing.py`` (slope 0.79 at ss, under the 0.85 budget, stays open),
+       ``residue_gain`` and ``conversion_accuracy`` at ss and ss_hot
+   * - DR-6
+     - A +100 mV supply edge 10 ns before sampling leaves the outputs' common mode 90 mV high;
+       at +0.15 V the code moves by about 6 LSB while mid-scale hides it.
+     - serious
+     - Fast common-mode loop on the main outputs beside the replica loop.
+     - ``replica_loop_stability`` (both loops), ``supply_ripple``, shift at +0.15 V printed
+       by ``ripple``
+   * - DR-7
+     - Nominal corners make the ripple pure common mode, so the ripple row passes by
+       construction.
+     - serious
+     - Two fixed mismatch seeds at every corner, each against a no-ripple run on the same seed.
+     - ``supply_ripple``, ``supply_ripple_stretch``
+   * - DR-8
+     - One 34 us ``dc_sweep`` transient would take 18 to 40 minutes.
+     - serious
+     - No whole-converter transient over 10 us; ``dc_sweep`` runs four transients of eight
+       inputs side by side.
+     - CI wall time; seconds per simulated us recorded in the README
+   * - DR-9
+     - The SNDR estimate was optimistic: 200 uV of noise gives 58.45 dB, not 59 dB.
+     - minor
+     - Plan quotes 58.4 dB and budgets other errors under 100 uV rms.
+     - ``model_sndr`` (not built yet, on the pending list)
+   * - DR-10
+     - The gate reset opened on the edge that closed the new bank onto the gates, bleeding 2 to
+       4 % of the residue into vcmi.
+     - minor
+     - Gate reset 1.5 to 3 ns, closing at 4 ns; roles registered at the rising edge and delayed
+       like the 1 ns tap, so the openings act on the old roles.
+     - ``residue_gain``, ``residue_settling`` through the real clock generator
+   * - R2-1
+     - One sampler switch per side, fanned out to four bottom plates, ties the plates together
+       and, with d = 0, puts about 250 ohm between the references, pulling vrefp from 0.40 V
+       to about 0.29 V above vrefm.
+     - serious
+     - Every unit has its own pass devices; the four units of a side share one bootstrapped gate
+       drive (``apura_bootswitch_quad``), in the sampler and the bank output switches.
+     - ``conversion_accuracy`` (references through 50 ohm, stage curves per bank)
+   * - R2-2
+     - The ripple bench aligned to the conversion never puts an edge just before a sensitive
+       instant; an edge 5 ns before the end of phase 1 could shift +0.15 V by over 2 LSB.
+     - serious
+     - ``ripple --phases`` places the rising or falling edge 5 ns before the input sampling
+       instant and before the ends of amplify phases 1 and 2.
+     - ``ripple_phase_shift``, the project's own row

@@ -1,0 +1,45 @@
+# Design notes
+
+Failures met while building the first transistor-level converter, each with its cause and fix. Figures name the run that showed them. All are schematic simulations.
+
+## Residue pair and bias
+
+**Gain and linearity collapsed at ss, −40 °C.** A single beta multiplier biased the pair at gm/ID 20. At −40 °C its current fell by about 40 %, the pair slid into weak inversion, Gpair dropped to 1.77 and the slope at 0.13 V to 0.49 of small signal (own DC sweep of the pair). The reference is now the sum of a beta multiplier, whose current rises hot and at ff, and a loop that puts a Vgs across rsil, whose current rises cold and at ss. The pair is 16u/0.13u with degeneration of 0.1 RL per side, so the gain leans on the rsil ratio. Gpair is now 2.01 to 2.05 at all four corners.
+
+**Tails short of current at ss.** The tail reference diode sat at 0.3 V while the tails run at about 0.16 V, so the 1 µm tails carried 10 to 20 % less than their ratio. A cascode with its gate on vcmi now holds the reference drain at the tail Vds.
+
+**Main outputs 2.7 mV off the replica.** The pair had 4 µm fingers and the replica 2 µm; the narrow-width threshold shift moved the replica. Both now use 2 µm fingers.
+
+**Replica amplifier gain of about 20.** Its NMOS inputs at 1 µm had gm/gds of 20. They are 4 µm long now, with the compensation capacitor enlarged to keep the phase margin.
+
+**Phase margin of 22°.** A 12 MHz pole sat at the common-mode sense node, a 16 µm² amplifier gate on 120 kΩ of rhigh. Smaller amplifier inputs and 50 fF bypass capacitors moved it out.
+
+**Fast common-mode loop fighting the replica loop.** The two loops drove the sinks to different DC levels. The fast amplifier now couples into the sink gate through 0.6 pF only, and that gate takes its DC level from the replica loop through about 1 MΩ of rhigh, so the fast loop acts above about 0.3 MHz.
+
+**Supply steps corrected twice.** Both loops reacted to a vdd step and left −22 mV at 10 ns. The replica loop's compensation capacitor now returns to vdd, so the sink bias follows the supply.
+
+**Start-up injected in normal operation.** With the core in weak inversion the device meant to switch the start-up off never turned on. It is now a copy of the core device. The start-up bench forces the zero-current state with initial conditions, because the models leave the bias at zero only at ss without the injector (own trial deck).
+
+## Switches and banks
+
+**PMOS top-plate switches too large.** At ss, −40 °C and 1.03 V a PMOS needs 15 µm at 0.76 V and 76 µm at 0.62 V to reach 0.5 kΩ. The top-plate and vcmi switches use the bootstrapped switch instead.
+
+**Oxide stress in the bootstrapped switch.** Driving the top PMOS gate straight from on_b would put a + vdd, up to 2.3 V, across its oxide. Its gate now follows the bootstrap bottom plate through a small NMOS.
+
+**One sampler switch per side tied the plates together.** Fanned out to four bottom plates, one switch per side would join the plates for good and short the references through the switches in the drive phase. Every unit now has its own pass devices, and the four units of a side share one bootstrapped gate drive (`apura_bootswitch_quad`).
+
+## Comparator
+
+**Threshold shift of 8.6 mV.** A NAND set-reset latch hung on the regenerative latch loaded it unequally with its stored state, so the last decision biased the next one. Equal inverter buffers now isolate the latch from a NOR set-reset latch; the nominal shift is under 1 mV.
+
+**Tail ratio scaling the threshold.** With the threshold pair at ±0.1 V the preamplifier gain there is only about 1.3, and the ratio of the two tail currents scales the threshold. The tails are 12 µm² each. A shared tail would remove the ratio error but couple the threshold to the input common mode.
+
+## Clock generator and simulation time
+
+**Whole-converter transients ten times slower than planned.** The first clock generator was built from the kit's delay and flip-flop cells: about 500 transistors whose many internal edges set the time step. The forced-decision run took about 500 s of CPU per simulated µs at tt, and the clock generator and drivers alone needed 112 s for 300 ns. The delays are now RC stages (`apura_delay`, rppd over cmim) and the registers a 12-transistor flip-flop (`apura_flop`); the sampler and bank output switches share one gate drive per four units. That halved the time, and a relative tolerance of 3e-4 in the whole-converter runs took another 40 %.
+
+**Operating point of the whole converter not found.** ngspice could not find it and fell back to a transient operating point. Every whole-converter run now starts from zero with `uic` and ramps the supply over 100 ns, which is also a start-up test of every block.
+
+**Time step collapsing on vdd.** With looser tolerances (3e-4 with trtol 20, 5e-4, 1e-3) the runs stopped on "timestep too small" at switching instants, with and without a supply decoupling capacitor. The whole-converter runs use 3e-4 alone and repeat a stalled run at 1e-4.
+
+**Measures in ngspice keep old values.** A `meas` that fails leaves its previous result in place. The decks keep results in variables and print a figure only when every measure behind it found its event.
