@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl tables test signoff example ripple ripple-phase clean
+.PHONY: all rtl tables test signoff example conversion ripple ripple-phase clean
 
 all: rtl tables
 
@@ -26,12 +26,16 @@ test: rtl
 signoff:
 	signoff run signoff/apura.toml
 
-# a few inputs converted at typical, with their codes
+# eight inputs converted at typical, with their decisions and code errors
 example: rtl
-	signoff sim signoff/apura.toml conversion --corner tt
+	signoff sim sweeps/corners.toml conversion --corner tt
 
-# supply ripple on two seeds at typical; every corner with CORNERS=tt,ss,ss_hot,ff
+# whole-converter benches too long for CI; CORNERS=tt,ss,ss_hot,ff for all of them
 CORNERS ?= tt
+conversion: rtl
+	signoff sim sweeps/corners.toml conversion --corner $(CORNERS)
+
+# supply ripple on two seeds
 ripple:
 	signoff sim sweeps/ripple.toml ripple --corner $(CORNERS)
 

@@ -27,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (harness.BenchError, stage.SweepError) as error:
-        print(f"dc_sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.entry(main, "dc_sweep")

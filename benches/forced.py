@@ -127,16 +127,38 @@ wrdata {"controls" if extra_save else "outputs"}.txt v(xconverter.outp) v(xconve
     return name, harness.deck(env, f"APURA stage curves, {name}", body, control)
 
 
-def jobs(env, points, runs):
+# operating point of the pair: tail drain (source of the pair) and cascoded sink current, per side
+PROBES = {"tail_p": "v(xconverter.xcore.xpair.sp)", "tail_m": "v(xconverter.xcore.xpair.sm)",
+          "sink_p": "@n.xconverter.xcore.xpair.xmcp.nsg13_lv_nmos[ids]",
+          "sink_m": "@n.xconverter.xcore.xpair.xmcm.nsg13_lv_nmos[ids]"}
+
+
+def jobs(env, points, runs, probes=False):
     """Decks for the test points, dealt out over `runs` transients."""
-    return [deck(env, points[i::runs], f"curves{i}") for i in range(runs)]
+    extra = " ".join(PROBES.values()) if probes else ""
+    return [deck(env, points[i::runs], f"curves{i}", extra_save=extra) for i in range(runs)]
+
+
+def operating_point(folders, points, runs):
+    """Least tail Vds and least sink current over the sampling instants of the test points."""
+    tail, sink = [], []
+    for folder, group in zip(folders, [points[i::runs] for i in range(runs)]):
+        time, v = harness.read_table(folder / "controls.txt", ["outp", "outm"] + list(PROBES))
+        instants = [edge(SETTLE_CYCLES + p * POINT_CYCLES + k) - 0.5e-9
+                    for p in range(len(group)) for k in (3, 4, 5)]
+        tail += [min(harness.at(time, v[n], instants)) for n in ("tail_p", "tail_m")]
+        sink += [min(harness.at(time, v[n], instants)) for n in ("sink_p", "sink_m")]
+    return min(tail), min(sink)
 
 
 def read(folders, points, runs):
     """Sweep rows from the finished transients of jobs()."""
     rows = []
     for folder, group in zip(folders, [points[i::runs] for i in range(runs)]):
-        time, v = harness.read_table(folder / "outputs.txt", ["outp", "outm"])
+        table = folder / "outputs.txt"
+        if not table.exists():
+            table = folder / "controls.txt"
+        time, v = harness.read_table(table, None)
         out = v["outp"] - v["outm"]
         for p, (x, d1, d2, d3) in enumerate(group):
             g0 = SETTLE_CYCLES + p * POINT_CYCLES

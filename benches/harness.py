@@ -1,9 +1,12 @@
 """Deck writing and ngspice runs for the whole-converter benches."""
 
+import fcntl
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -104,10 +107,10 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-# Tried first: in a recorded trial at tt a looser truncation-error tolerance and the KLU solver cut
-# the run time by a quarter and moved the residues by under 0.1 mV. A run that stops on
-# "timestep too small" is repeated without them.
-FAST_OPTIONS = ".option klu trtol=20"
+# A run that stops on "timestep too small" is repeated once with a tighter truncation-error
+# tolerance, which changes the time steps. (A looser one with KLU was 25 % faster in a recorded
+# trial at tt but stalled once in six 3.6 us runs, so it is not used.)
+RETRY_OPTIONS = ".option trtol=5"
 # 10 Gohm from every node to ground: without it the floating top plates and gates stalled the time
 # step at switching instants ("timestep too small" at ss). It bleeds a held residue by about 4 uV
 # in a cycle.
@@ -121,7 +124,6 @@ def deck(env, title, body, control):
 .include {env['netlist']}
 {includes}
 {SOLVER_OPTIONS}
-{FAST_OPTIONS}
 {body}
 .control
 set num_threads=1
@@ -131,13 +133,39 @@ set num_threads=1
 """
 
 
+@contextmanager
+def core():
+    """Hold one of the machine's cores for an ngspice run.
+
+    signoff runs several benches at once and each of ours starts several transients, so the
+    transients of all benches share one pool of lock files, one per core, in build/cores."""
+    pool = ROOT / "build" / "cores"
+    pool.mkdir(parents=True, exist_ok=True)
+    count = len(os.sched_getaffinity(0))
+    while True:
+        for k in range(count):
+            handle = open(pool / f"core{k}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(1)
+
+
 def run(env, jobs, workers=None):
     """Run decks in parallel, one ngspice thread each; jobs is a list of (name, text)."""
     workers = workers or int(os.environ.get("APURA_JOBS", "0")) or len(jobs)
 
     def simulate(folder, text):
         (folder / "run.sp").write_text(text)
-        with open(folder / "run.log", "w") as log:
+        with core(), open(folder / "run.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT)
         logtext = (folder / "run.log").read_text(errors="replace").lower()
@@ -151,8 +179,8 @@ def run(env, jobs, workers=None):
         (folder / ".spiceinit").write_text(spiceinit())
         code, stalled = simulate(folder, text)
         if stalled:
-            (folder / "run.log").rename(folder / "run_fast.log")
-            code, stalled = simulate(folder, text.replace(FAST_OPTIONS + "\n", ""))
+            (folder / "run.log").rename(folder / "run_stalled.log")
+            code, stalled = simulate(folder, text.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + "\n" + RETRY_OPTIONS))
         if code != 0 or stalled:
             raise BenchError(f"ngspice failed in {folder} (exit {code})")
         return folder
@@ -162,11 +190,16 @@ def run(env, jobs, workers=None):
 
 
 def read_table(path, columns):
-    """Read a wrdata file: time followed by value pairs; returns time and the named columns."""
+    """Read a wrdata file: time followed by value pairs; returns time and the named columns.
+
+    With columns None only the first two (the pair outputs) are named, as outp and outm."""
     path = Path(path)
     if not path.exists():
         raise BenchError(f"{path} missing")
     data = np.loadtxt(path)
+    if columns is None:
+        columns = ["outp", "outm"]
+        data = data[:, :4] if data.ndim == 2 and data.shape[1] >= 4 else data
     if data.ndim != 2 or data.shape[1] != 2 * len(columns):
         raise BenchError(f"{path}: expected {2 * len(columns)} columns, got {data.shape}")
     time = data[:, 0]
@@ -179,6 +212,17 @@ def at(time, values, instants):
     if instants.min() < time[0] or instants.max() > time[-1]:
         raise BenchError("a sampling instant lies outside the simulated time")
     return np.interp(instants, time, values)
+
+
+def entry(main, name):
+    """Run a bench's main(); a bench or sweep-file error exits non-zero with its message."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import stage
+    try:
+        main()
+    except (BenchError, stage.SweepError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def report(name, value):

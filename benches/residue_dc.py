@@ -12,7 +12,9 @@ import stage
 
 def main():
     env = harness.environment()
-    rows = forced.measure(env, forced.plan(forced.CURVE_POINTS))
+    points = forced.plan(forced.CURVE_POINTS)
+    folders = harness.run(env, forced.jobs(env, points, 2, probes=True))
+    rows = forced.read(folders, points, 2)
     stage.write_sweep(env["dir"] / "sweep.csv", rows)
     curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv"))
 
@@ -23,11 +25,10 @@ def main():
     harness.report("gain_input_stage", stage.small_signal_gain(curves[("input", 0)]))
     harness.report("gain_difference", gains["A"] - gains["B"])
     harness.report("fit_rms_mv", 1e3 * max(c.rms_error for c in curves.values()))
+    tail, sink = forced.operating_point(folders, points, 2)
+    harness.report("tail_vds_v", tail)
+    harness.report("sink_ua", 1e6 * sink)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (harness.BenchError, stage.SweepError) as error:
-        print(f"residue_dc: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.entry(main, "residue_dc")

@@ -58,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (harness.BenchError, stage.SweepError) as error:
-        print(f"residue_step: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.entry(main, "residue_step")

@@ -43,3 +43,5 @@ Failures met while building the first transistor-level converter, each with its 
 **Time step collapsing on vdd.** With looser tolerances (3e-4 with trtol 20, 5e-4, 1e-3) the runs stopped on "timestep too small" at switching instants, with and without a supply decoupling capacitor. The whole-converter runs use 3e-4 alone and repeat a stalled run at 1e-4.
 
 **Measures in ngspice keep old values.** A `meas` that fails leaves its previous result in place. The decks keep results in variables and print a figure only when every measure behind it found its event.
+
+**Role registers stuck at ss, −40 °C.** The first 12-transistor flip-flop held its nodes with ratioed keepers. At ss and −40 °C the pass gates could not overpower them and the register never changed, which the stretched-clock settling bench showed as a bank that never returned to the gates. The latches now use clocked feedback inverters that are off while their pass gate is on (16 transistors); a register check at all four corners passes.
