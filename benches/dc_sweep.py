@@ -1,4 +1,4 @@
-"""32 DC inputs across full scale on the whole converter at typical, in four runs of eight."""
+"""32 DC inputs across full scale on the whole converter at typical, in eight runs of four."""
 
 import sys
 from pathlib import Path
@@ -18,7 +18,7 @@ INPUTS = [round(-0.39 + (k + 1 / 3) * 0.78 / 32, 5) for k in range(32)]
 
 def main():
     env = harness.environment()
-    curves, decided, currents = conversion.measure(env, INPUTS, runs=4)
+    curves, decided, currents = conversion.measure(env, INPUTS, runs=8)
     error = conversion.errors(INPUTS, decided, curves)
     for x, e in zip(INPUTS, error):
         print(f"input {x:+.5f} V: error {e:+d} LSB")

@@ -16,20 +16,24 @@ from harness import PERIOD, edge
 ROOT = harness.ROOT
 SETTLE_CYCLES = 13     # 0.8 us: the bias and loops settle to 0.1 mV at the pair output
 POINT_CYCLES = 5
-# residue ranges in which each decision may occur, with room for comparator offsets
-RANGE = {0: (-0.16, 0.16), 1: (0.04, 0.44), -1: (-0.44, -0.04)}
-INPUT_RANGE = {0: (-0.12, 0.12), 1: (0.0, 0.42), -1: (-0.42, 0.0)}
+# Residues at which each decision occurs in a conversion, with room for comparator offsets.
+# Every curve is fitted over its own range only.
+RANGE = {0: (-0.17, 0.17), 1: (0.03, 0.46), -1: (-0.46, -0.03)}
+INPUT_RANGE = {0: (-0.10, 0.10), 1: (0.0, 0.42), -1: (-0.42, 0.0)}
+MARGIN = 0.03
 BINS = 6
-CURVE_POINTS = 18
-NOMINAL_GAIN = 1.85
+CURVE_POINTS = 22
 
 
 def stage(r, d):
-    return NOMINAL_GAIN * (r - 0.2 * d)
+    """Nominal stage for planning: gain 1.85 with the compression seen at tt, flat past its peak."""
+    v = np.clip(r - 0.2 * d, -0.365, 0.365)
+    return 1.85 * v - 4.6 * v**3
 
 
-def allowed(value, ranges):
-    return [d for d in (-1, 0, 1) if ranges[d][0] <= value <= ranges[d][1]]
+def inside(value, d, ranges, margin=0.0):
+    low, high = ranges[d]
+    return low - margin <= value <= high + margin
 
 
 def bin_of(value, d, ranges):
@@ -38,26 +42,51 @@ def bin_of(value, d, ranges):
 
 
 def plan(count):
-    """Test points (x, d1, d2, d3) that cover every curve's range, picked greedily."""
+    """Test points (x, d1, d2, d3) that cover every curve's range, picked greedily.
+
+    A decision may be forced outside its own range to push the next residue to the end of
+    the next curve's range; such samples are left out of the fits."""
     candidates = []
-    for x in np.linspace(-0.42, 0.42, 169):
-        for d1 in allowed(x, INPUT_RANGE):
+    for x in np.round(np.linspace(-0.42, 0.42, 169), 5):
+        for d1 in (-1, 0, 1):
             r1 = stage(x, d1)
-            for d2 in allowed(r1, RANGE):
+            for d2 in (-1, 0, 1):
                 r2 = stage(r1, d2)
-                for d3 in allowed(r2, RANGE):
-                    bins = {("input", d1, bin_of(x, d1, INPUT_RANGE)),
-                            ("B", d2, bin_of(r1, d2, RANGE)),
-                            ("A", d3, bin_of(r2, d3, RANGE))}
-                    candidates.append(((round(float(x), 5), d1, d2, d3), bins))
-    covered, points = set(), []
+                for d3 in (-1, 0, 1):
+                    samples = [("input", d1, x, INPUT_RANGE), ("B", d2, r1, RANGE), ("A", d3, r2, RANGE)]
+                    bins = {(bank, d, bin_of(r, d, ranges)) for bank, d, r, ranges in samples
+                            if inside(r, d, ranges)}
+                    if bins:
+                        candidates.append(((round(float(x), 5), d1, d2, d3), bins))
+    covered, points, counts = set(), [], {}
+    # the ends of the ranges first: full scale on the input stage, the d = 0 limits of both
+    # banks, and the largest residues that bank A and bank B hold with d = +1 or -1
+    ends = [(0.41, 1, 1, 1), (0.09, 0, 0, 1), (0.05, 0, 0, 0), (0.22, 0, 0, 1), (0.29, 0, 1, 1)]
+    ends += [(-x, -d1, -d2, -d3) for x, d1, d2, d3 in ends]
+    for point in ends:
+        match = [c for c in candidates if c[0] == point]
+        if len(match) != 1:
+            raise harness.BenchError(f"end point {point} is not a candidate")
+        candidates.remove(match[0])
+        points.append(point)
+        covered |= match[0][1]
+        for bank, d, _ in match[0][1]:
+            counts[(bank, d)] = counts.get((bank, d), 0) + 1
+
+    def score(candidate):
+        point, bins = candidate
+        short = sum(1 for bank, d, _ in bins if counts.get((bank, d), 0) < 6)
+        return (len(bins - covered) + short, -abs(point[0]))
+
     while len(points) < count:
-        best = max(candidates, key=lambda c: (len(c[1] - covered), -abs(c[0][0])))
-        if not best[1] - covered:
+        best = max(candidates, key=score)
+        if not best[1] - covered and score(best)[0] == 0:
             covered = set()          # everything seen once: start a second pass
             continue
         points.append(best[0])
         covered |= best[1]
+        for bank, d, _ in best[1]:
+            counts[(bank, d)] = counts.get((bank, d), 0) + 1
         candidates.remove(best)
     return points
 
@@ -163,7 +192,9 @@ def read(folders, points, runs):
         for p, (x, d1, d2, d3) in enumerate(group):
             g0 = SETTLE_CYCLES + p * POINT_CYCLES
             r1, r2, r3 = harness.at(time, out, [edge(g0 + k) - 0.5e-9 for k in (3, 4, 5)])
-            rows += [("input", d1, x, r1), ("B", d2, r1, r2), ("A", d3, r2, r3)]
+            samples = [("input", d1, x, r1, INPUT_RANGE), ("B", d2, r1, r2, RANGE), ("A", d3, r2, r3, RANGE)]
+            rows += [(bank, d, r_in, r_out) for bank, d, r_in, r_out, ranges in samples
+                     if inside(r_in, d, ranges, MARGIN)]
     return rows
 
 

@@ -55,7 +55,7 @@ def pwl(points, name, node, level_scale=1.0):
 
 
 def supply_and_references(env, ripple=""):
-    """Supply from a source with 10 mohm, references through 50 ohm, 16 MHz clock.
+    """Supply straight from a source, references through 50 ohm, 16 MHz clock.
 
     The ripple bench adds its square wave and the 1 nH package inductance."""
     vdd = env["vdd"]
@@ -66,8 +66,7 @@ vripple vdd_rip vdd_pin {ripple}
 lsupply vdd_rip vdd_l 1n
 rsupply vdd_l vdd 1"""
     else:
-        supply = f"""vsupply vdd_pin 0 {ramp}
-rsupply vdd_pin vdd 10m"""
+        supply = f"""vsupply vdd 0 {ramp}"""
     return f"""
 * supply ramped from zero, so every run starts from no bias at all
 {supply}
@@ -107,10 +106,10 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-# A run that stops on "timestep too small" is repeated once with a tighter truncation-error
-# tolerance, which changes the time steps. (A looser one with KLU was 25 % faster in a recorded
-# trial at tt but stalled once in six 3.6 us runs, so it is not used.)
-RETRY_OPTIONS = ".option trtol=5"
+# A run that stops on "timestep too small" is repeated with tighter tolerances, which change the
+# time steps. (A looser truncation-error tolerance with KLU was 25 % faster in a recorded trial at
+# tt but stalled once in six 3.6 us runs, so it is not used.)
+RETRY_OPTIONS = [".option trtol=5", ".option trtol=3 reltol=5e-5"]
 # 10 Gohm from every node to ground: without it the floating top plates and gates stalled the time
 # step at switching instants ("timestep too small" at ss). It bleeds a held residue by about 4 uV
 # in a cycle.
@@ -178,9 +177,11 @@ def run(env, jobs, workers=None):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit())
         code, stalled = simulate(folder, text)
-        if stalled:
-            (folder / "run.log").rename(folder / "run_stalled.log")
-            code, stalled = simulate(folder, text.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + "\n" + RETRY_OPTIONS))
+        for attempt, options in enumerate(RETRY_OPTIONS, start=1):
+            if not stalled:
+                break
+            (folder / "run.log").rename(folder / f"run_stalled{attempt}.log")
+            code, stalled = simulate(folder, text.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + "\n" + options))
         if code != 0 or stalled:
             raise BenchError(f"ngspice failed in {folder} (exit {code})")
         return folder

@@ -1,4 +1,9 @@
-"""Settling of the residue output: time from the closing of the new configuration to 0.05 % of 0.8 V."""
+"""Settling of the residue output: time from the closing of the new configuration to 0.05 % of 0.8 V.
+
+Every cycle is stretched to four periods. The reference value is the output at the normal sampling
+instant, one period after the edge; the stretched rest of the cycle shows how far the output moves
+after it (a slow droop of the held gate charge, not settling), which is printed as drift_mv.
+"""
 
 import sys
 from pathlib import Path
@@ -12,18 +17,18 @@ import forced
 import harness
 import stage
 
-# Every cycle is stretched to four periods, so the output at the end of the cycle is its final value.
 STRETCH = 4
+NORMAL_PERIOD = 62.5e-9
 TOLERANCE = 0.0005 * 0.8
 # Full-scale inputs with the decisions the comparators would make: phases 2 and 3 step the output
 # from the gate reset to a residue near the end of its range, of either sign.
 POINTS = [(0.39, 1, 1, 1), (-0.39, -1, -1, -1)]
 
 
-def settling(time, out, close, end):
-    """Last instant after `close` at which the output is outside TOLERANCE of its value at `end`."""
-    final = harness.at(time, out, [end])[0]
-    window = (time > close) & (time < end)
+def settling(time, out, close, sample):
+    """Last instant after `close` at which the output is outside TOLERANCE of its value at `sample`."""
+    final = harness.at(time, out, [sample])[0]
+    window = (time > close) & (time < sample)
     outside = np.abs(out[window] - final) > TOLERANCE
     if not outside.any():
         raise harness.BenchError("output never left the tolerance band: no step seen")
@@ -38,7 +43,7 @@ def main():
             for i, p in enumerate(POINTS)]
     folders = harness.run(env, jobs)
 
-    worst = 0.0
+    worst, drift = 0.0, 0.0
     for folder, point in zip(folders, POINTS):
         time, v = harness.read_table(folder / "controls.txt", ["outp", "outm", "a_top", "b_top"])
         out = v["outp"] - v["outm"]
@@ -50,11 +55,16 @@ def main():
             if len(rising) != 1:
                 raise harness.BenchError(f"{folder}: closing of phase {phase} not found")
             close = time[rising[0] + 1]
-            settle, final = settling(time, out, close, end)
+            sample = start + NORMAL_PERIOD
+            settle, final = settling(time, out, close, sample)
+            moved = harness.at(time, out, [end])[0] - final
             print(f"input {point[0]:+.2f} V, phase {phase}: residue {final:+.4f} V, "
-                  f"closing {1e9 * (close - start):.2f} ns after the edge, settled in {1e9 * settle:.2f} ns")
+                  f"closing {1e9 * (close - start):.2f} ns after the edge, settled in {1e9 * settle:.2f} ns, "
+                  f"then {1e3 * moved:+.3f} mV by the end of the stretched cycle")
             worst = max(worst, settle)
+            drift = max(drift, abs(moved))
     harness.report("settle_ns", 1e9 * worst)
+    harness.report("drift_mv", 1e3 * drift)
 
 
 if __name__ == "__main__":

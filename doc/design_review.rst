@@ -70,8 +70,8 @@ that exercises it; rows of the sign-off configuration are named as in the specif
    * - DR-8
      - One 34 us ``dc_sweep`` transient would take 18 to 40 minutes.
      - serious
-     - No whole-converter transient over 10 us; ``dc_sweep`` runs four transients of eight
-       inputs side by side.
+     - No whole-converter transient over 10 us; ``dc_sweep`` runs eight transients of four
+       inputs side by side, because one of eight inputs took about an hour of CPU at tt.
      - CI wall time; seconds per simulated us recorded in the README
    * - DR-9
      - The SNDR estimate was optimistic: 200 uV of noise gives 58.45 dB, not 59 dB.

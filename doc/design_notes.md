@@ -45,3 +45,9 @@ Failures met while building the first transistor-level converter, each with its 
 **Measures in ngspice keep old values.** A `meas` that fails leaves its previous result in place. The decks keep results in variables and print a figure only when every measure behind it found its event.
 
 **Role registers stuck at ss, −40 °C.** The first 12-transistor flip-flop held its nodes with ratioed keepers. At ss and −40 °C the pass gates could not overpower them and the register never changed, which the stretched-clock settling bench showed as a bank that never returned to the gates. The latches now use clocked feedback inverters that are off while their pass gate is on (16 transistors); a register check at all four corners passes.
+
+## Benches
+
+**Stage curves extrapolated past their samples.** The first test-point plan chose decisions from a linear stage of gain 1.85. The real stage compresses, so the residues it produced stayed inside about two thirds of each range, and conversions near full scale were decoded on the cubic's extrapolation: +0.3794 V came out 2.8 LSB high at tt (forced-decision and conversion runs at tt). The plan now uses a compressive nominal stage, starts with points that reach the ends of every range (full scale on the input stage, the largest residues of each bank), and may force a decision outside its own range to push the next residue to an end. Samples outside a curve's range are left out of its fit.
+
+**Settling measured against a drifting value.** With the cycle stretched to 250 ns the output drifts by about 1.6 mV after settling at ss, −40 °C, so a band around the value at the end of the stretched cycle was left only after 177 ns. The bench now takes the value at the normal sampling instant as the reference and prints the later drift separately (`drift_mv`); the output is within 0.4 mV of it 24 ns after the edge.
