@@ -48,7 +48,8 @@ def main():
     curves, decided, currents = measure(env, INPUTS, runs=2)
     error = errors(INPUTS, decided, curves)
     for x, d, e in zip(INPUTS, decided, error):
-        print(f"input {x:+.4f} V: decisions {' '.join(f'{v:+d}' for v in d)}, error {e:+d} LSB")
+        print(f"input {x:+.4f} V: decisions {' '.join(f'{v:+d}' for v in d)}, "
+              f"code {stage.code(stage.decode(d, curves))}, ideal {stage.code(x)}, error {e:+d} LSB")
     harness.report("max_error_lsb", max(abs(e) for e in error))
     if not currents:
         raise harness.BenchError("no run long enough to average the supply current")

@@ -22,7 +22,7 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - vg = att(d 0.2 V - r); ``outp`` is the drain of the device on ``gp``. The decoder inverts
        r(k-1) = d(k) 0.2 V - F^-1(r(k)).
      - ``residue_gain`` (sign and size), decoder test of the sign convention,
-       ``conversion_accuracy``
+       ``sweep_accuracy_typical``
    * - DR-2
      - A .dc sweep treats the banks as open and reports Gpair of about 2.05; a decoder with att
        1 % high misreads +0.40 V by 4 LSB; no bank difference is visible.
@@ -30,7 +30,8 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - ``residue_dc`` is a transient through the real clock generator and drivers with forced
        decisions on both banks; the decoder uses a fitted curve per bank and decision, plus one
        for the input stage.
-     - ``residue_gain``, ``gain_difference`` printed by ``residue_dc``, ``conversion_accuracy``
+     - ``residue_gain``, ``gain_difference`` printed by ``residue_dc``, ``sweep_accuracy_typical``;
+       ``conversion_accuracy`` at the other corners is on the pending list
    * - DR-3
      - At ss, -40 C and 1.03 V an NMOS passes only below 0.38 V and a PMOS only above 0.62 V, so
        plain transmission gates stall near 0.5 V.
@@ -39,7 +40,7 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        top-plate and vcmi switches bootstrapped too; the pair's gate reset is a 24 um PMOS. The
        comparator input multiplexer is replaced by the pre-decision cycle.
      - switch table of ``model/sizing.py`` (every signal switch at or under 0.44 kohm),
-       ``residue_settling``, ``conversion_accuracy`` at ss
+       ``residue_settling``; ``conversion_accuracy`` at ss is on the pending list
    * - DR-4
      - The settling budget left out the sampling switch: at ss tau = 4.8 ns and 0.05 % takes
        36.5 ns.
@@ -53,20 +54,22 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - Slope budget at 0.13 V, cascoded sinks, vcmi = Vgs + 0.16 V, degenerated pair whose bias
        mixes a PTAT and a Vgs/R current.
      - pair table of ``model/sizing.py`` (slope 0.79 at ss, under the 0.85 budget, stays open),
-       ``residue_gain`` and ``conversion_accuracy`` at ss and ss_hot
+       ``residue_gain`` at ss and ss_hot; the tail Vds printed by ``residue_dc`` falls to
+       0.085 V at ss at the largest residues
    * - DR-6
      - A +100 mV supply edge 10 ns before sampling leaves the outputs' common mode 90 mV high;
        at +0.15 V the code moves by about 6 LSB while mid-scale hides it.
      - serious
      - Fast common-mode loop on the main outputs beside the replica loop.
-     - ``replica_loop_stability`` (both loops), ``supply_ripple``, shift at +0.15 V printed
-       by ``ripple``
+     - ``replica_loop_stability`` (both loops); ``supply_ripple`` and the shift at +0.15 V
+       printed by ``ripple`` are on the pending list, not yet run
    * - DR-7
      - Nominal corners make the ripple pure common mode, so the ripple row passes by
        construction.
      - serious
      - Two fixed mismatch seeds at every corner, each against a no-ripple run on the same seed.
-     - ``supply_ripple``, ``supply_ripple_stretch``
+     - ``supply_ripple``, ``supply_ripple_stretch`` (bench built, not yet run, on the pending
+       list)
    * - DR-8
      - One 34 us ``dc_sweep`` transient would take 18 to 40 minutes.
      - serious
@@ -92,11 +95,12 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - serious
      - Every unit has its own pass devices; the four units of a side share one bootstrapped gate
        drive (``apura_bootswitch_quad``), in the sampler and the bank output switches.
-     - ``conversion_accuracy`` (references through 50 ohm, stage curves per bank)
+     - ``sweep_accuracy_typical`` (references through 50 ohm, stage curves per bank)
    * - R2-2
      - The ripple bench aligned to the conversion never puts an edge just before a sensitive
        instant; an edge 5 ns before the end of phase 1 could shift +0.15 V by over 2 LSB.
      - serious
      - ``ripple --phases`` places the rising or falling edge 5 ns before the input sampling
        instant and before the ends of amplify phases 1 and 2.
-     - ``ripple_phase_shift``, the project's own row
+     - ``ripple_phase_shift``, the project's own row in ``sweeps/ripple.toml``; not yet run,
+       on the pending list

@@ -1,6 +1,6 @@
 # APURA
 
-APURA is a 10-bit, 1 MS/s fully differential cyclic ADC on IHP SG13G2, the housekeeping converter beside the digital core of a controller chip. It converts 0.8 Vpp differential from a 1.2 V supply. One open-loop residue stage is used fifteen times per conversion: an rsil-loaded NMOS pair with a residue gain of about 1.85, fed by two ping-pong banks of cap_cmim units. Each cycle makes a 1.5-bit decision with two comparators at quarter scale. The gain below two leaves redundancy for comparator errors, and the decoder inverts the measured residue curve of each bank and decision instead of assuming a radix, so the pair's nonlinearity costs no accuracy.
+APURA is a 10-bit, 1 MS/s fully differential cyclic ADC on IHP SG13G2, the housekeeping converter beside the digital core of a controller chip. It converts 0.8 Vpp differential from a 1.2 V supply. One open-loop residue stage is used fifteen times per conversion: an rsil-loaded NMOS pair with a residue gain of about 1.85, fed by two ping-pong banks of cap_cmim units. Each cycle makes a 1.5-bit decision with two comparators at quarter scale. The gain below two leaves redundancy for comparator errors, and the decoder inverts the measured residue curve of each bank and decision instead of assuming a radix, so the pair's nonlinearity need not cost accuracy.
 
 This is the first transistor-level cut: every block is a hand-written SPICE subcircuit on sg13_lv devices, the sequencer is SystemVerilog run inside ngspice, and nothing is drawn yet.
 
@@ -24,9 +24,23 @@ A conversion is sixteen clock cycles at 16 MHz: one track cycle, one pre-decisio
 
 Figures are from the schematic (no layout exists yet), simulated by `signoff` with the runs named in each row. Corners: tt (1.2 V, 27 °C), ss (1.08 V, −40 °C), ss_hot (1.08 V, 125 °C), ff (1.32 V, 125 °C).
 
-RESULTS_TABLE
+| Row (specification) | Limit | tt | ss | ss_hot | ff | Run |
+|---|---|---|---|---|---|---|
+| Residue gain, bank A / bank B | 1.75 to 1.95 | 1.848 / 1.870 | 1.875 / 1.895 | 1.862 / 1.885 | 1.789 / 1.807 | `residue_dc`, CI run |
+| Gain difference between banks | recorded | −0.021 | −0.020 | −0.023 | −0.018 | `residue_dc`, CI run |
+| Settling to 0.05 % of 0.8 V | ≤ 35 ns at ss | | 24.1 ns | | | `residue_step`, CI run |
+| 32 DC inputs, decoded | ≤ 3 LSB | 2 LSB (0.98 LSB rms) | | | | `dc_sweep`, CI run |
+| Eight DC inputs, decoded | ≤ 3 LSB | 3 LSB (see below) | not run | not run | not run | `conversion`, run by hand |
+| Supply current | ≤ 0.8 mA at tt | 0.593 mA (see below) | | | | `conversion`, run by hand |
+| Mid-scale shift under supply ripple | ≤ 2 LSB | not run | not run | not run | not run | `ripple` |
+| Comparator threshold error, 3σ of 30 seeds | ±40 mV | +16.3 (low), −16.2 (high) mV | | | | `comparator_offset`, CI run |
+| Phase margin, worse of the two loops | ≥ 45° | 57.2° | 55.7° | 85.0° | 79.5° | `replica_loop`, CI run |
+| Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI run |
+| Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
 
-Simulation speed of the whole converter at tt: SPEED_LINE
+"CI run" figures come from a rehearsal of `.ci/run` on a clean clone; only documents changed after it. The conversion bench ran once at tt by hand (`signoff sim`), before the last change to the stage-curve plan and the role registers, and is kept out of CI for its run time, as is the ripple bench, which has not run yet. The decoded accuracy is limited by a memory of the previous decision in the stage output, described in the design notes. At the pair output, the operating point that `residue_dc` prints at the sampling instants is a tail Vds of at least 0.128 V at tt (0.085 V at ss) and a sink current of at least 94 µA per side at tt (34 µA at ss_hot); the tail falls below the 0.16 V budget at the largest residues.
+
+Simulation speed at tt: about 300 CPU-seconds per simulated µs for the forced-decision transient of `benches/forced.py` (0.8 µs in 237 s on an idle core), and about 430 for the whole converter with its sequencer in d_cosim (4.87 µs in 35 CPU-minutes, `conversion` bench, on a loaded machine). A CI run takes about 80 minutes on 8 cores.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -70,12 +84,14 @@ Stage curves are measured on transistors by forcing the decisions through the re
 
 The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
 
-Convert the eight test inputs at typical and print their decisions, codes and errors:
+Convert the eight test inputs at typical and print their decisions, codes and errors (about 40 minutes on 4 cores):
 
     make example
 
-Pass the tests (decoder tests, then `signoff run` on every configuration in `signoff/`):
+Pass the tests (decoder tests, then `signoff run` on every configuration in `signoff/`; about 80 minutes on 8 cores):
 
     make test
+
+`make conversion CORNERS=tt,ss,ss_hot,ff`, `make ripple` and `make ripple-phase` run the benches that are too long for CI.
 
 `model/sizing.py` prints the switch on-resistance table and the pair's DC figures at every corner; `--only gmid` writes the gm/ID tables.

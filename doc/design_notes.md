@@ -36,11 +36,11 @@ Failures met while building the first transistor-level converter, each with its 
 
 ## Clock generator and simulation time
 
-**Whole-converter transients ten times slower than planned.** The first clock generator was built from the kit's delay and flip-flop cells: about 500 transistors whose many internal edges set the time step. The forced-decision run took about 500 s of CPU per simulated µs at tt, and the clock generator and drivers alone needed 112 s for 300 ns. The delays are now RC stages (`apura_delay`, rppd over cmim) and the registers a 12-transistor flip-flop (`apura_flop`); the sampler and bank output switches share one gate drive per four units. That halved the time, and a relative tolerance of 3e-4 in the whole-converter runs took another 40 %.
+**Whole-converter transients ten times slower than planned.** The first clock generator was built from the kit's delay and flip-flop cells: about 500 transistors whose many internal edges set the time step. The forced-decision run took about 500 s of CPU per simulated µs at tt, and the clock generator and drivers alone needed 112 s for 300 ns. The delays are now RC stages (`apura_delay`, rppd over cmim) and the registers a 16-transistor flip-flop (`apura_flop`); the sampler and bank output switches share one gate drive per four units. That halved the time, to about 300 s per µs; the whole converter with its sequencer runs at about 430. Looser tolerances (reltol 3e-4, trtol 20, KLU) saved another 20 to 40 % in single trials but stalled in longer runs, so they are not used. Even so the conversion and ripple benches do not fit in CI and are run by hand (`make conversion`, `make ripple`).
 
-**Operating point of the whole converter not found.** ngspice could not find it and fell back to a transient operating point. Every whole-converter run now starts from zero with `uic` and ramps the supply over 100 ns, which is also a start-up test of every block.
+**Operating point of the whole converter not found.** ngspice could not find it and fell back to a transient operating point. Every whole-converter run now starts from zero with `uic` and ramps the supply over 100 ns, which is also a start-up test of every block. The first test point after 8 cycles was still 6.6 mV off the later repeats at ss_hot, so every run now settles for 13 cycles (0.8 µs) first.
 
-**Time step collapsing on vdd.** With looser tolerances (3e-4 with trtol 20, 5e-4, 1e-3) the runs stopped on "timestep too small" at switching instants, with and without a supply decoupling capacitor. The whole-converter runs use 3e-4 alone and repeat a stalled run at 1e-4.
+**Time step collapsing on vdd.** Runs stopped on "timestep too small, trouble with node vdd" at switching instants, at every tolerance tried, with the supply through 1 Ω and with a 10 pF decoupling capacitor. A 10 GΩ shunt on every node (`rshunt`, for the floating top plates and gates) with gmin at 1e-10 and the supply straight from its source removed the stall at ss in a 1.5 µs trial, and none of the 20 transients of the CI rehearsal stalled; a run that still stalls is repeated with tighter truncation-error tolerances. The ripple bench keeps its 1 nH and 1 Ω, as the specification sets them.
 
 **Measures in ngspice keep old values.** A `meas` that fails leaves its previous result in place. The decks keep results in variables and print a figure only when every measure behind it found its event.
 
@@ -51,3 +51,5 @@ Failures met while building the first transistor-level converter, each with its 
 **Stage curves extrapolated past their samples.** The first test-point plan chose decisions from a linear stage of gain 1.85. The real stage compresses, so the residues it produced stayed inside about two thirds of each range, and conversions near full scale were decoded on the cubic's extrapolation: +0.3794 V came out 2.8 LSB high at tt (forced-decision and conversion runs at tt). The plan now uses a compressive nominal stage, starts with points that reach the ends of every range (full scale on the input stage, the largest residues of each bank), and may force a decision outside its own range to push the next residue to an end. Samples outside a curve's range are left out of its fit.
 
 **Settling measured against a drifting value.** With the cycle stretched to 250 ns the output drifts by about 1.6 mV after settling at ss, −40 °C, so a band around the value at the end of the stretched cycle was left only after 177 ns. The bench now takes the value at the normal sampling instant as the reference and prints the later drift separately (`drift_mv`); the output is within 0.4 mV of it 24 ns after the edge.
+
+**Stage output remembers the previous decision (open).** The cubic fits of the d = +1 and d = −1 curves leave about 1 mV rms, against 0.02 to 0.1 mV for d = 0. In the stage-curve transient of the CI run of `dc_sweep` at tt, every bank B sample with d2 = +1 lies 0.5 to 1.4 mV above the fit when d1 was +1 and 0.8 to 1.1 mV below it when d1 was −1; bank B's d = −1 samples show the mirror image. The residue of a phase therefore depends on the decision of the phase before, which a curve per bank and decision cannot hold. The slope of the output at the sampling instant is under 0.04 mV/ns, so it is not incomplete settling of the step. The candidates are the sampling bank's bottom plates, which come to the outputs from the previous reference pattern, and the charge that its top plates return to vcmi. This limits the decoded accuracy near full scale and is the next thing to fix.
