@@ -62,14 +62,14 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - serious
      - Fast common-mode loop on the main outputs beside the replica loop.
      - ``replica_loop_stability`` (both loops); ``supply_ripple`` and the shift at +0.15 V
-       printed by ``ripple`` are on the pending list, not yet run
+       printed by ``ripple`` (1 LSB each at tt, seed 1, run by hand) are on the pending list
    * - DR-7
      - Nominal corners make the ripple pure common mode, so the ripple row passes by
        construction.
      - serious
      - Two fixed mismatch seeds at every corner, each against a no-ripple run on the same seed.
-     - ``supply_ripple``, ``supply_ripple_stretch`` (bench built, not yet run, on the pending
-       list)
+     - ``supply_ripple``, ``supply_ripple_stretch`` (bench built, run by hand at tt for one seed,
+       on the pending list)
    * - DR-8
      - One 34 us ``dc_sweep`` transient would take 18 to 40 minutes.
      - serious

@@ -32,15 +32,15 @@ Figures are from the schematic (no layout exists yet), simulated by `signoff` wi
 | 32 DC inputs, decoded | ≤ 3 LSB | 2 LSB (0.98 LSB rms) | | | | `dc_sweep`, CI run |
 | Eight DC inputs, decoded | ≤ 3 LSB | 3 LSB (see below) | not run | not run | not run | `conversion`, run by hand |
 | Supply current | ≤ 0.8 mA at tt | 0.593 mA (see below) | | | | `conversion`, run by hand |
-| Mid-scale shift under supply ripple | ≤ 2 LSB | not run | not run | not run | not run | `ripple` |
+| Mid-scale shift under supply ripple, both polarities | ≤ 2 LSB | 1 LSB (seed 1 only; +0.15 V: 1 LSB) | not run | not run | not run | `ripple`, run by hand |
 | Comparator threshold error, 3σ of 30 seeds | ±40 mV | +16.3 (low), −16.2 (high) mV | | | | `comparator_offset`, CI run |
 | Phase margin, worse of the two loops | ≥ 45° | 57.2° | 55.7° | 85.0° | 79.5° | `replica_loop`, CI run |
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI run |
 | Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
 
-"CI run" figures come from a rehearsal of `.ci/run` on a clean clone; only documents changed after it. The conversion bench ran once at tt by hand (`signoff sim`), before the last change to the stage-curve plan and the role registers, and is kept out of CI for its run time, as is the ripple bench, which has not run yet. The decoded accuracy is limited by a memory of the previous decision in the stage output, described in the design notes. At the pair output, the operating point that `residue_dc` prints at the sampling instants is a tail Vds of at least 0.128 V at tt (0.085 V at ss) and a sink current of at least 94 µA per side at tt (34 µA at ss_hot); the tail falls below the 0.16 V budget at the largest residues.
+"CI run" figures come from a rehearsal of `.ci/run` on a clean clone; only documents changed after it. The conversion bench ran once at tt by hand (`signoff sim`), before the last change to the stage-curve plan and the role registers, and is kept out of CI for its run time, as is the ripple bench, which ran by hand (`signoff sim sweeps/ripple.toml ripple --corner tt`) for the first of its two seeds only; the second was stopped unfinished. The decoded accuracy is limited by a memory of the previous decision in the stage output, described in the design notes. At the pair output, the operating point that `residue_dc` prints at the sampling instants is a tail Vds of at least 0.128 V at tt (0.085 V at ss) and a sink current of at least 94 µA per side at tt (34 µA at ss_hot); the tail falls below the 0.16 V budget at the largest residues.
 
-Simulation speed at tt: about 300 CPU-seconds per simulated µs for the forced-decision transient of `benches/forced.py` (0.8 µs in 237 s on an idle core), and about 430 for the whole converter with its sequencer in d_cosim (4.87 µs in 35 CPU-minutes, `conversion` bench, on a loaded machine). A CI run takes about 80 minutes on 8 cores.
+Simulation speed at tt: about 300 CPU-seconds per simulated µs for the forced-decision transient of `benches/forced.py` (0.8 µs in 237 s on an idle core), and about 430 for the whole converter with its sequencer in d_cosim (4.87 µs in 35 CPU-minutes, `conversion` bench, on a loaded machine). A CI run took 62 minutes on 8 cores.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -88,7 +88,7 @@ Convert the eight test inputs at typical and print their decisions, codes and er
 
     make example
 
-Pass the tests (decoder tests, then `signoff run` on every configuration in `signoff/`; about 80 minutes on 8 cores):
+Pass the tests (decoder tests, then `signoff run` on every configuration in `signoff/`; about an hour on 8 cores):
 
     make test
 
