@@ -22,6 +22,8 @@ Failures met while building the first transistor-level converter, each with its 
 
 ## Switches and banks
 
+**Gate reset over 0.5 kΩ.** The pair's gate reset PMOS were 12 µm and measured 645 to 880 Ω at vcmi = 0.76 to 0.72 V at ss, −40 °C and 1.03 V (switch table of `model/sizing.py`). They are 24 µm now, 443 Ω at worst over that range.
+
 **PMOS top-plate switches too large.** At ss, −40 °C and 1.03 V a PMOS needs 15 µm at 0.76 V and 76 µm at 0.62 V to reach 0.5 kΩ. The top-plate and vcmi switches use the bootstrapped switch instead.
 
 **Oxide stress in the bootstrapped switch.** Driving the top PMOS gate straight from on_b would put a + vdd, up to 2.3 V, across its oxide. Its gate now follows the bootstrap bottom plate through a small NMOS.
