@@ -2,9 +2,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl tables test signoff example conversion ripple ripple-phase clean
+.PHONY: all rtl tables layout test signoff example conversion ripple ripple-phase clean
 
-all: rtl tables
+all: rtl tables layout
 
 rtl: $(BUILD)/rtl/apura_seq.vvp
 
@@ -14,6 +14,10 @@ $(BUILD)/rtl/apura_seq.vvp: rtl/apura_seq.sv
 
 tables:
 	$(PYTHON) model/sizing.py --out $(BUILD)/tables
+
+# drawn core, from the kit's PCells
+layout:
+	$(PYTHON) layout/core.py
 
 # decoder tests and sign-off of every configuration
 test: rtl

@@ -1,0 +1,640 @@
+#!/usr/bin/env python3
+"""Layout of apura_core: rows of kit PCells, each row over its own bus of one track per net."""
+
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+OUT = ROOT / "build/gds/apura_core.gds"
+
+# layers (number, datatype)
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
+VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1, NWELL, EXTBLOCK = (125, 0), (126, 0), (31, 0), (111, 0)
+LABEL = {METAL3: (30, 25), METAL4: (50, 25)}
+
+GRID = 0.005
+PITCH = 0.52          # columns: M2 pads of 0.3 side by side keep 0.22
+TRACK = 0.42          # bus tracks on Metal4
+GAP = 0.6             # between items of a row
+SEGMENT = 100.0       # rsil segment length; long resistors are drawn as series segments
+RHIGH_SEGMENT = 50.0
+ROW_WIDTH = 215.0
+TAP_SPACING = 18.0   # latch-up: every active within 20 um of a tie
+
+# unit capacitor array: 18.9 um across leaves each channel its eight lanes with Metal5 and
+# TopMetal1 spacing to the next unit; 14.4 um along keeps the TopMetal1 plates 1.64 um apart
+UNIT = 12.9
+UNIT_PITCH_X = 18.9
+UNIT_PITCH_Y = 14.4
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self):
+        self.cell = gdstk.Cell("apura_core")
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, pcell, dx, dy):
+        for polygon in pcell.polygons:
+            self.cell.add(polygon.copy().translate(dx, dy))
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    def via12(self, x, y):
+        """Metal1 to Metal3 at one point: Via1, a Metal2 pad, Via2."""
+        self.square(VIA1, x, y, 0.19)
+        self.rect(METAL2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        self.square(VIA2, x, y, 0.19)
+        self.rect(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.19)
+        self.rect(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+    def via45(self, x, y):
+        """Metal5 to Metal3 at one point: Via4, a Metal4 pad, Via3."""
+        self.square(VIA4, x, y, 0.19)
+        self.rect(METAL4, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        self.square(VIA3, x, y, 0.19)
+        self.rect(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+
+# ---------------------------------------------------------------- netlist
+
+def subcircuits(path):
+    lines, cells, current = [], {}, None
+    for raw in path.read_text().splitlines():
+        text = raw.split("$")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt":
+            current = tokens[1].lower()
+            cells[current] = (tokens[2:], [])
+        elif tokens[0].lower() == ".ends":
+            current = None
+        elif current:
+            cells[current][1].append(tokens)
+    return cells
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnum]?)", text.lower())
+    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "meg": 1e6}
+    return float(match.group(1)) * scale[match.group(2)] * 1e6
+
+
+def devices():
+    """Flat device list of apura_core: name, model, nets, w, l, ng (um)."""
+    cells = {}
+    for path in CELLS.glob("*.spice"):
+        cells.update(subcircuits(path))
+    found = []
+
+    def walk(cell, nets, prefix):
+        ports, body = cells[cell]
+        mapping = dict(zip(ports, nets))
+        for tokens in body:
+            nodes = [t for t in tokens[1:] if "=" not in t]
+            values = dict(t.lower().split("=", 1) for t in tokens if "=" in t)
+            model = nodes[-1].lower()
+            local = [mapping.get(n, prefix + n) for n in nodes[:-1]]
+            if model in cells:
+                walk(model, local, prefix + tokens[0] + "_")
+            elif tokens[0][0].lower() == "x":
+                found.append({"name": prefix + tokens[0], "model": model, "nets": local,
+                              "w": number(values["w"]), "l": number(values["l"]),
+                              "ng": int(values.get("ng", "1"))})
+
+    walk("apura_core", cells["apura_core"][0], "")
+    return cells["apura_core"][0], {d["name"]: d for d in found}
+
+
+# ---------------------------------------------------------------- items
+
+class Item:
+    """One placed thing of a row. draw() returns its terminals as (net, x, y) on Metal3."""
+    width = 0.0
+    low = 0.0
+    high = 0.0
+    well = False
+
+    def pcells(self):
+        return []
+
+
+class Mos(Item):
+    """A MOSFET of ng fingers: sources strapped on Metal1 below, drains on Metal2 across, gates on a poly bar above."""
+
+    def __init__(self, kind, nets, w_finger, l, ng):
+        self.kind, self.nets = kind, nets          # nets: drain, gate, source
+        self.w, self.l, self.ng = w_finger, l, ng
+        self.key = f"{kind}_w{w_finger:g}_l{l:g}_ng{ng}".replace(".", "p")
+        self.width = max(self.pitch() * ng + 0.3, 3 * PITCH) + 0.2
+        self.low, self.high = -0.7, w_finger + 0.65
+        self.well = kind == "pmos"
+
+    def pitch(self):
+        return max(self.l, 0.13) + 0.38 if self.l < 0.5 else self.l + 0.38
+
+    def pcells(self):
+        return [(self.key, self.kind, {"w": f"{self.w * self.ng:g}u", "l": f"{self.l:g}u", "ng": str(self.ng)})]
+
+    def draw(self, drawing, x0, y0, library):
+        pcell = library[self.key]
+        (bx0, _), (bx1, _) = pcell.bounding_box()
+        dx = x0 + (self.width - (bx1 - bx0)) / 2 - bx0
+        drawing.place(pcell, dx, y0)
+        w = self.w
+        stripes = sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
+                          for p in pcell.polygons if (p.layer, p.datatype) == METAL1
+                          and abs(p.bounding_box()[1][1] - p.bounding_box()[0][1] - w) < 1e-3})
+        fingers = sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
+                          for p in pcell.polygons if (p.layer, p.datatype) == GATPOLY})
+        if len(stripes) != self.ng + 1 or len(fingers) != self.ng:
+            raise SystemExit(f"{self.key}: {len(stripes)} contact stripes, {len(fingers)} fingers")
+        left, right = x0, x0 + self.width
+        yd, yg, ys = y0 + w / 2, y0 + w + 0.35, y0 - 0.4
+        # sources
+        for i, (a, b) in enumerate(stripes):
+            if i % 2 == 0:
+                drawing.rect(METAL1, dx + a, y0 - 0.55, dx + b, y0)
+        drawing.rect(METAL1, left, y0 - 0.55, right, y0 - 0.25)
+        # drains
+        for i, (a, b) in enumerate(stripes):
+            if i % 2 == 1:
+                middle = dx + (a + b) / 2
+                drawing.rect(METAL1, middle - 0.105, yd - 0.145, middle + 0.105, yd + 0.145)
+                drawing.square(VIA1, middle, yd, 0.19)
+        drawing.rect(METAL2, left, yd - 0.145, right, yd + 0.145)
+        # gates
+        drawing.rect(GATPOLY, dx + fingers[0][0] - 0.1, y0 + w + 0.14, dx + fingers[-1][1] + 0.1, y0 + w + 0.5)
+        for a, b in fingers:
+            drawing.square(CONT, dx + (a + b) / 2, y0 + w + 0.32, 0.16)
+        drawing.rect(METAL1, left, y0 + w + 0.2, right, y0 + w + 0.5)
+        # access columns: source, drain, gate
+        xs, xd, xg = (left + 0.3 + k * PITCH for k in range(3))
+        drawing.via12(xs, ys)
+        drawing.via2(xd, yd)
+        drawing.via12(xg, yg)
+        drain, gate, source = self.nets
+        return [(source, xs, ys), (drain, xd, yd), (gate, xg, yg)]
+
+
+class Tap(Item):
+    """Substrate or well tie."""
+
+    def __init__(self, kind, net):
+        self.kind, self.net = kind, net
+        self.key = f"{kind}_tie"
+        self.width = 1.0 if kind == "ptap1" else 1.5
+        self.low, self.high = -0.3, 1.1
+        self.well = kind == "ntap1"
+
+    def pcells(self):
+        size = {"ptap1": "0.78u", "ntap1": "1u"}[self.kind]
+        return [(self.key, self.kind, {"w": size, "l": size})]
+
+    def draw(self, drawing, x0, y0, library):
+        pcell = library[self.key]
+        (bx0, by0), (bx1, by1) = pcell.bounding_box()
+        side = {"ptap1": 0.78, "ntap1": 1.0}[self.kind]
+        dx = x0 + (self.width - side) / 2
+        drawing.place(pcell, dx, y0)
+        x, y = dx + side / 2, y0 + side / 2
+        drawing.rect(METAL1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        drawing.via12(x, y)
+        return [(self.net, x, y)]
+
+
+class Resistor(Item):
+    """Series segments side by side, joined alternately at top and bottom; both ends at the bottom."""
+
+    def __init__(self, kind, chains, w, segment):
+        # chains: list of (net_a, net_b, [slot of each segment in order])
+        self.kind, self.chains, self.w, self.segment = kind, chains, w, segment
+        self.slots = max(s for _, _, slots in chains for s in slots) + 1
+        # rsil segments share one EXTBlock; rhigh carries its own pSD and SalBlock, so it keeps its spacing
+        self.step = w + (0.6 if kind == "rsil" else 1.0)
+        self.width = self.slots * self.step + 0.4
+        self.key = f"{kind}_w{w:g}_l{segment:g}".replace(".", "p")
+        self.low, self.high = -0.9, segment + 0.9
+
+    def pcells(self):
+        return [(self.key, self.kind, {"w": f"{self.w:g}u", "l": f"{self.segment:g}u"})]
+
+    def draw(self, drawing, x0, y0, library):
+        pcell = library[self.key]
+        heads = sorted([p.bounding_box() for p in pcell.polygons if (p.layer, p.datatype) == METAL1],
+                       key=lambda b: b[0][1])
+        bottom, top = heads[0], heads[-1]
+        blocks = [p.bounding_box() for p in pcell.polygons if (p.layer, p.datatype) == EXTBLOCK]
+        if self.kind == "rsil":
+            low = min(b[0][1] for b in blocks)
+            high = max(b[1][1] for b in blocks)
+            drawing.rect(EXTBLOCK, x0 + 0.4 - 0.18, y0 + low, x0 + 0.4 + (self.slots - 1) * self.step + self.w + 0.18,
+                         y0 + high)
+        terminals, bridges = [], {"top": [], "bottom": []}
+        for net_a, net_b, slots in self.chains:
+            for s in slots:
+                drawing.place(pcell, x0 + 0.4 + s * self.step, y0)
+            for k in range(len(slots) - 1):
+                end = "top" if k % 2 == 0 else "bottom"
+                bridges[end].append((slots[k], slots[k + 1], net_a))
+            for s, net in ((slots[0], net_a), (slots[-1], net_b)):
+                x = x0 + 0.4 + s * self.step + self.w / 2
+                drawing.rect(METAL1, x - 0.2, y0 + bottom[0][1] - 0.45, x + 0.2, y0 + bottom[1][1])
+                y = y0 + bottom[0][1] - 0.25
+                drawing.via12(x, y)
+                terminals.append((net, x, y))
+        for end, head in (("top", top), ("bottom", bottom)):
+            taken = []
+            for a, b, net in bridges[end]:
+                xa = x0 + 0.4 + min(a, b) * self.step + self.w / 2
+                xb = x0 + 0.4 + max(a, b) * self.step + self.w / 2
+                y = y0 + (head[0][1] + head[1][1]) / 2
+                if abs(a - b) == 1:
+                    drawing.rect(METAL1, xa, y0 + head[0][1], xb, y0 + head[1][1])
+                    continue
+                for other in taken:
+                    if not (xb + 0.5 < other[0] or other[1] + 0.5 < xa):
+                        raise SystemExit(f"{self.key}: crossing bridges at the {end}")
+                taken.append((xa, xb))
+                for x in (xa, xb):
+                    drawing.rect(METAL1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                    drawing.square(VIA1, x, y, 0.19)
+                drawing.rect(METAL2, xa - 0.15, y - 0.15, xb + 0.15, y + 0.15)
+        return terminals
+
+
+class Capacitor(Item):
+    """A MIM capacitor: bottom plate out through a Metal5 tab, top plate through TopMetal1 and a Metal5 island."""
+
+    def __init__(self, top, bottom, side):
+        self.nets, self.side = (top, bottom), side
+        self.key = f"cmim_{side:g}".replace(".", "p")
+        self.width = side + 0.6 + 1.12 + 2 * PITCH + 0.63 + 1.7
+        self.low, self.high = -1.0, side + 0.7
+
+    def pcells(self):
+        return [(self.key, "cmim", {"w": f"{self.side:g}u", "l": f"{self.side:g}u"})]
+
+    def draw(self, drawing, x0, y0, library):
+        drawing.place(library[self.key], x0 + 0.6, y0)
+        edge = x0 + 0.6 + self.side + 0.6
+        x_top, x_bottom = edge + 0.52, edge + 0.52 + PITCH
+        y_top, y_bottom = y0 + self.side * 0.6, y0 + 0.5
+        return [top_stack(drawing, x_top, y_top, x0 + 0.6 + self.side - 1.0, self.nets[0]),
+                bottom_stack(drawing, x_bottom, y_bottom, edge - 0.3, self.nets[1])]
+
+
+def top_stack(drawing, x, y, pad_x, net):
+    """TopMetal1 from the top plate to a TopVia1 on a Metal5 island, then down to Metal3."""
+    drawing.rect(TOPMETAL1, pad_x, y - 0.82, x + 0.63, y + 0.82)
+    drawing.rect(METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.9)
+    drawing.square(TOPVIA1, x, y, 0.42)
+    drawing.via45(x, y + 0.6)
+    return (net, x, y + 0.6)
+
+
+def bottom_stack(drawing, x, y, plate_x, net):
+    drawing.rect(METAL5, plate_x, y - 0.25, x + 0.25, y + 0.25)
+    drawing.via45(x, y)
+    return (net, x, y)
+
+
+class UnitArray(Item):
+    """The 16 units of both banks in a common-centroid square, in a ring of dummies tied to vss.
+
+    Every row and every column holds one unit of each bank and side, so each group sees the
+    same column lengths to the bus."""
+    PATTERN = [["a_p", "b_p", "b_m", "a_m"],
+               ["b_m", "a_m", "a_p", "b_p"],
+               ["b_p", "a_p", "a_m", "b_m"],
+               ["a_m", "b_m", "b_p", "a_p"]]
+
+    def __init__(self):
+        self.units, count = {}, {}
+        for r in range(1, 5):
+            for c in range(1, 5):
+                group = self.PATTERN[4 - r][c - 1]
+                count[group] = count.get(group, 0) + 1
+                bank, side = group.split("_")
+                self.units[(r, c)] = (f"{bank}_top{side}", f"{bank}_bot{side}{count[group]}")
+        # the two banks' tracks side by side, so their routes run alike
+        self.nets = sorted({net for pair in self.units.values() for net in pair},
+                           key=lambda n: (not n[2:].startswith("top"), n[2:], n)) + ["vss"]
+        self.key = "cmim_unit"
+        self.width = 6 * UNIT_PITCH_X
+        self.low, self.high = -1.0, 5 * UNIT_PITCH_Y + UNIT + 0.7
+
+    def pcells(self):
+        return [(self.key, "cmim", {"w": f"{UNIT:g}u", "l": f"{UNIT:g}u"})]
+
+    def draw(self, drawing, x0, y0, library):
+        terminals = []
+        # row 4 of the pattern is the top inner row; the columns go down the channel to the right
+        for r in range(6):
+            for c in range(6):
+                x, y = x0 + 0.6 + c * UNIT_PITCH_X, y0 + r * UNIT_PITCH_Y
+                drawing.place(library[self.key], x, y)
+                edge = x + UNIT + 0.6
+                if (r, c) in self.units:
+                    top, bottom = self.units[(r, c)]
+                    lane = r - 1
+                    terminals.append(top_stack(drawing, edge + 0.52 + lane * PITCH, y + 3.0, x + UNIT - 1.0, top))
+                    terminals.append(bottom_stack(drawing, edge + 0.52 + (4 + lane) * PITCH, y + 8.0, edge - 0.3,
+                                                  bottom))
+                    continue
+                # dummy: top plate to its own bottom plate, bottom plates joined round the ring
+                drawing.rect(TOPMETAL1, x + UNIT - 1.0, y + 2.18, edge + 1.2, y + 3.82)
+                drawing.rect(METAL5, edge - 0.3, y + 2.4, edge + 0.9, y + 3.6)
+                drawing.square(TOPVIA1, edge + 0.3, y + 3.0, 0.42)
+                if c < 5 and r in (0, 5):
+                    drawing.rect(METAL5, edge - 0.3, y + 10.0, edge + UNIT_PITCH_X - 13.5 + 0.3, y + 11.0)
+                if r < 5 and c in (0, 5):
+                    drawing.rect(METAL5, x + 5.0, y + UNIT - 0.3 + 0.6, x + 6.0, y + UNIT_PITCH_Y)
+        # the ring's tie to vss, in the channel left of the inner units
+        x = x0 + 0.6 + UNIT + 0.6 + 2.0
+        terminals.append(bottom_stack(drawing, x, y0 + 5.0, x - 2.3, "vss"))
+        return terminals
+
+
+# ---------------------------------------------------------------- plan
+
+def split(device, unit_fingers):
+    """A device as units of unit_fingers fingers each, joined in parallel by the routes."""
+    count = device["ng"] // unit_fingers
+    if count * unit_fingers != device["ng"]:
+        raise SystemExit(f"{device['name']}: {device['ng']} fingers do not split into {unit_fingers}")
+    kind = "pmos" if device["model"].endswith("pmos") else "nmos"
+    d, g, s, _ = device["nets"]
+    return [Mos(kind, (d, g, s), device["w"] / device["ng"], device["l"], unit_fingers) for _ in range(count)]
+
+
+def dummy(template, net):
+    return Mos(template.kind, (net, net, net), template.w, template.l, template.ng)
+
+
+def interleave(a, b, middle=()):
+    """ABBA order of two equal lists, with a centre group, between dummies."""
+    order = []
+    for k in range(0, len(a)):
+        order.append(a[k] if k % 2 == 0 else b[k])
+        order.append(b[k] if k % 2 == 0 else a[k])
+    half = len(order) // 2 // 2 * 2
+    return order[:half] + list(middle) + order[half:]
+
+
+def plan(ports, found):
+    """Rows of items, bottom first. Matched groups are named here; every other device of the
+    core is placed by kind, so a device added to the pair lands in a row of its kind."""
+    used = set()
+
+    def take(name):
+        if name not in found:
+            raise SystemExit(f"{name} is no longer in the core: update its matched group in plan()")
+        used.add(name)
+        return found[name]
+
+    # pair and replica device, interdigitated, dummies at both ends
+    pair_a, pair_b = split(take("xpair_xmp"), 2), split(take("xpair_xmm"), 2)
+    pair = interleave(pair_a, pair_b, split(take("xpair_xmr"), 1))
+    pair = [dummy(pair_a[0], "vss")] + pair + [dummy(pair_a[0], "vss")]
+
+    # tails with the replica tail between them
+    tail_a, tail_b = split(take("xpair_xmtp"), 8), split(take("xpair_xmtm"), 8)
+    tails = interleave(tail_a, tail_b, split(take("xpair_xmtr"), 6))
+    tails = [dummy(tail_a[0], "vss")] + tails + [dummy(tail_a[0], "vss")]
+
+    # cascoded sinks, each pair interleaved, the replica's in the middle
+    cascode = interleave(split(take("xpair_xmcp"), 2), split(take("xpair_xmcm"), 2), split(take("xpair_xmcr"), 1))
+    cascode = [dummy(cascode[0], "vss")] + cascode + [dummy(cascode[0], "vss")]
+    sink = interleave(split(take("xpair_xmsap"), 2), split(take("xpair_xmsam"), 2))
+    sink_fast = interleave(split(take("xpair_xmsbp"), 2), split(take("xpair_xmsbm"), 2))
+    sinks = sink[:3] + sink_fast[:1] + split(take("xpair_xmsr"), 1) + sink_fast[1:] + sink[3:]
+    sinks = [dummy(sink[0], "vss")] + sinks + [dummy(sink[0], "vss")]
+
+    # loads split and interleaved, then the replica chain and the other resistors
+    load_a, load_b = take("xpair_xrlp"), take("xpair_xrlm")
+    count = round(load_a["l"] / SEGMENT)
+    pattern = ([0, 1, 1, 0] * count)[:2 * count]
+    slots_a = [i for i, p in enumerate(pattern) if p == 0]
+    slots_b = [i for i, p in enumerate(pattern) if p == 1]
+    loads = Resistor("rsil", [(load_a["nets"][0], load_a["nets"][1], slots_a),
+                              (load_b["nets"][0], load_b["nets"][1], slots_b)], load_a["w"], load_a["l"] / count)
+    chain = series_chain(found, used, "rsil", "vdd", "xpair_rep")
+    resistors = [loads, Resistor("rsil", [(chain[0], chain[1], list(range(chain[3])))], chain[2], chain[4])]
+    for name, device in found.items():
+        if name in used or device["model"] not in ("rsil", "rhigh"):
+            continue
+        used.add(name)
+        length = SEGMENT if device["model"] == "rsil" else RHIGH_SEGMENT
+        count = max(2, int(-(-device["l"] // length) + 1) // 2 * 2)
+        resistors.append(Resistor(device["model"], [(device["nets"][0], device["nets"][1], list(range(count)))],
+                                  device["w"], device["l"] / count))
+
+    # capacitors: the unit array and the pair's own
+    capacitors = [Capacitor(d["nets"][0], d["nets"][1], d["w"]) for n, d in found.items()
+                  if n not in used and d["model"] == "cap_cmim" and "_unit_" not in n]
+    used.update(n for n, d in found.items() if d["model"] == "cap_cmim")
+
+    rows = [[UnitArray()] + resistors, capacitors + pair + cascode + sinks, tails]
+
+    # the rest, by kind
+    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        row, width = [], 0.0
+        # the banks' pass devices side by side, so both banks see the same routes
+        for name in sorted(found, key=lambda n: (re.sub(r"^x[ab]_", "x_", n), n)):
+            device = found[name]
+            if name in used or device["model"] != model:
+                continue
+            used.add(name)
+            for item in split(device, device["ng"]):
+                if width + item.width + GAP > ROW_WIDTH:
+                    rows.append(row)
+                    row, width = [], 0.0
+                row.append(item)
+                width += item.width + GAP
+        rows.append(row)
+
+    if missed := sorted(set(found) - used):
+        raise SystemExit(f"devices not placed: {missed}")
+    return rows
+
+
+def series_chain(found, used, model, start, end):
+    """A chain of equal resistors from start to end with no other connection: nets, width, segments, length."""
+    links = {}
+    for name, d in found.items():
+        if d["model"] == model and name not in used:
+            links.setdefault(d["nets"][0], []).append((name, d))
+    net, total, width = start, 0.0, None
+    while net != end:
+        choices = [(n, d) for n, d in links.get(net, []) if n not in used and n.startswith("xpair_xrr")]
+        if len(choices) != 1:
+            raise SystemExit(f"replica chain broken at {net}")
+        name, d = choices[0]
+        used.add(name)
+        total += d["l"]
+        width = d["w"]
+        net = d["nets"][1]
+    count = round(total / SEGMENT)
+    return start, end, width, count, total / count
+
+
+# ---------------------------------------------------------------- pcells and routing
+
+def draw_pcells(rows):
+    specs = {}
+    for row in rows:
+        for item in row:
+            for key, device, parameters in item.pcells():
+                specs[key] = (key, device, parameters)
+    with tempfile.TemporaryDirectory() as folder:
+        spec_path, gds_path = pathlib.Path(folder, "specs.json"), pathlib.Path(folder, "pcells.gds")
+        spec_path.write_text(json.dumps(list(specs.values())))
+        environment = dict(os.environ, PCELL_SPECS=str(spec_path), PCELL_OUT=str(gds_path),
+                           KLAYOUT_PATH=os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"))
+        subprocess.run(["klayout", "-zz", "-t", "-rd", "technology_name=sg13g2", "-r", str(ROOT / "layout/pcells.py")],
+                       env=environment, check=True)
+        library = gdstk.read_gds(str(gds_path))
+    cells = {cell.name: cell for cell in library.cells}
+    for cell in cells.values():
+        cell.remove(*cell.labels)
+    return cells
+
+
+def with_taps(row):
+    """Ties at both ends of a row of transistors and wherever one would be too far."""
+    mos = [item for item in row if isinstance(item, Mos)]
+    if not mos:
+        return row
+    kind, net = ("ntap1", "vdd") if mos[0].kind == "pmos" else ("ptap1", "vss")
+    out, run = [], TAP_SPACING
+    for item in row:
+        if isinstance(item, Mos) and run + item.width > TAP_SPACING:
+            out.append(Tap(kind, net))
+            run = 0.0
+        out.append(item)
+        run = run + item.width + GAP if isinstance(item, Mos) else TAP_SPACING
+    return out + [Tap(kind, net)]
+
+
+def build():
+    ports, found = devices()
+    rows = [with_taps(row) for row in plan(ports, found)]
+    library = draw_pcells(rows)
+    drawing = Drawing()
+
+    placed, y = [], 0.0
+    for row in rows:
+        nets = []
+        widths = []
+        for item in row:
+            for net in item_nets(item):
+                if net not in nets:
+                    nets.append(net)
+        bus_low = y
+        bus_high = bus_low + TRACK * len(nets) + 0.3
+        origin = bus_high + 1.0 - min(item.low for item in row)
+        x, terminals = 0.0, []
+        for item in row:
+            terminals += item.draw(drawing, x, origin, library)
+            widths.append(x + item.width)
+            x += item.width + GAP
+        top = origin + max(item.high for item in row)
+        if any(item.well for item in row):
+            drawing.rect(NWELL, -0.5, origin - 1.0, x - GAP + 0.5, top + 0.3)
+        placed.append({"nets": nets, "bus": bus_low, "terminals": terminals, "right": x})
+        y = top + 1.5
+
+    # one track per net in each row's bus; nets in several rows or ports meet on trunks at the right
+    rows_of = {}
+    for k, row in enumerate(placed):
+        for net in row["nets"]:
+            rows_of.setdefault(net, []).append(k)
+    right = max(row["right"] for row in placed) + 1.0
+    trunks = {}
+    for net in sorted(rows_of, key=lambda n: (n not in ports, re.sub(r"^[ab]_", "", n), n)):
+        if len(rows_of[net]) > 1:
+            trunks[net] = right + len(trunks) * PITCH
+    for k, row in enumerate(placed):
+        track = {net: row["bus"] + 0.45 + i * TRACK for i, net in enumerate(row["nets"])}
+        span = {}
+        for net, x, y_terminal in row["terminals"]:
+            y_track = track[net]
+            drawing.rect(METAL3, x - 0.1, y_track - 0.145, x + 0.1, max(y_terminal + 0.145, y_track + 0.6))
+            drawing.square(VIA3, x, y_track, 0.19)
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
+        for net, (low, high) in span.items():
+            if net in trunks:
+                high = trunks[net]
+                drawing.square(VIA3, high, track[net], 0.19)
+            drawing.rect(METAL4, low - 0.3, track[net] - 0.1, max(high + 0.3, low + 0.5), track[net] + 0.1)
+        row["track"] = track
+    for net, x in trunks.items():
+        levels = [placed[k]["track"][net] for k in rows_of[net]]
+        drawing.rect(METAL3, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+
+    # port labels on the first track of each port
+    for net in ports:
+        if net not in rows_of:
+            x, y_stub = right + len(trunks) * PITCH + 1.0, 0.45
+            drawing.rect(METAL4, x - 0.3, y_stub - 0.15, x + 0.3, y_stub + 0.15)
+            drawing.label(METAL4, net, x, y_stub)
+            continue
+        k = rows_of[net][0]
+        xs = [x for n, x, _ in placed[k]["terminals"] if n == net]
+        drawing.label(METAL4, net, min(xs), placed[k]["track"][net])
+
+    library_out = gdstk.Library("apura_core", unit=1e-6, precision=1e-9)
+    library_out.add(drawing.cell)
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    library_out.write_gds(str(OUT))
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    print(f"apura_core: {x1 - x0:.1f} um x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) * 1e-6:.4f} mm2, {OUT}")
+
+
+def item_nets(item):
+    if isinstance(item, Mos):
+        return [item.nets[2], item.nets[0], item.nets[1]]
+    if isinstance(item, Tap):
+        return [item.net]
+    if isinstance(item, Resistor):
+        return [n for a, b, _ in item.chains for n in (a, b)]
+    if isinstance(item, Capacitor):
+        return list(item.nets)
+    if isinstance(item, UnitArray):
+        return item.nets
+    raise TypeError(item)
+
+
+if __name__ == "__main__":
+    sys.exit(build())
