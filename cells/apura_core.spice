@@ -97,15 +97,4 @@ xb_out_pmos_m2 outm b_sample_b b_botm2 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.9
 xb_out_pmos_m3 outm b_sample_b b_botm3 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.9p ad=0.45p ps=4.2u pd=2.1u
 xb_out_pmos_m4 outm b_sample_b b_botm4 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.9p ad=0.45p ps=4.2u pd=2.1u
 
-* wire estimates: the outputs run to both banks, the gates to both top switches
-cwire_outp outp vss 30f
-cwire_outm outm vss 30f
-cwire_gp gp vss 10f
-cwire_gm gm vss 10f
-
-* top plate wiring, wire estimate
-cwire_a_topp a_topp vss 20f
-cwire_a_topm a_topm vss 20f
-cwire_b_topp b_topp vss 20f
-cwire_b_topm b_topm vss 20f
 .ends apura_core

@@ -30,10 +30,15 @@ RHIGH_SEGMENT = 50.0
 ROW_WIDTH = 215.0
 TAP_SPACING = 18.0   # latch-up: every active within 20 um of a tie
 
-# unit capacitor array: 18.9 um across leaves each channel its eight lanes with Metal5 and
-# TopMetal1 spacing to the next unit; 14.4 um along keeps the TopMetal1 plates 1.64 um apart
+# Nets that hold the residue charge: their tracks keep two empty pitches on each side, their trunks one,
+# since every 10 fF on them moves the gain by about 0.9 %.
+SENSITIVE = re.compile(r"^([ab]_top[pm]|gp|gm)$")
+
+# unit capacitor array: 22.4 um across leaves each channel four top-plate lanes on a triple
+# pitch and four bottom-plate lanes, with Metal5 and TopMetal1 spacing to the next unit;
+# 14.4 um along keeps the TopMetal1 plates 1.64 um apart
 UNIT = 12.9
-UNIT_PITCH_X = 18.9
+UNIT_PITCH_X = 22.4
 UNIT_PITCH_Y = 14.4
 
 
@@ -367,8 +372,8 @@ class UnitArray(Item):
                 if (r, c) in self.units:
                     top, bottom = self.units[(r, c)]
                     lane = r - 1
-                    terminals.append(top_stack(drawing, edge + 0.52 + lane * PITCH, y + 3.0, x + UNIT - 1.0, top))
-                    terminals.append(bottom_stack(drawing, edge + 0.52 + (4 + lane) * PITCH, y + 8.0, edge - 0.3,
+                    terminals.append(top_stack(drawing, edge + 0.52 + lane * 3 * PITCH, y + 3.0, x + UNIT - 1.0, top))
+                    terminals.append(bottom_stack(drawing, edge + 0.52 + (11 + lane) * PITCH, y + 8.0, edge - 0.3,
                                                   bottom))
                     continue
                 # dummy: top plate to its own bottom plate, bottom plates joined round the ring
@@ -464,13 +469,29 @@ def plan(ports, found):
                   if n not in used and d["model"] == "cap_cmim" and "_unit_" not in n]
     used.update(n for n, d in found.items() if d["model"] == "cap_cmim")
 
-    rows = [[UnitArray()] + resistors, capacitors + pair + cascode + sinks, tails]
+    # everything on the top plates and the gates beside the array, so those nets stay in one row
+    def by_bank(names):
+        return sorted(names, key=lambda n: (re.sub(r"^x[ab]_", "x_", n), n))
+
+    plate_nmos = [split(take(n), found[n]["ng"])[0] for n in by_bank(
+        n for n, d in found.items() if re.match(r"x[ab]_(gate|vcmi)_nmos", n))]
+    plate_pmos = [split(take(n), found[n]["ng"])[0] for n in by_bank(
+        n for n, d in found.items() if re.match(r"x[ab]_(gate|vcmi)_pmos", n))]
+    reset = [split(take(n), found[n]["ng"])[0] for n in ("xpair_xmrp", "xpair_xmrq", "xpair_xmrm")]
+    output_nmos = [split(take(n), found[n]["ng"])[0] for n in by_bank(
+        n for n, d in found.items() if re.match(r"x[ab]_out_nmos", n))]
+    output_pmos = [split(take(n), found[n]["ng"])[0] for n in by_bank(
+        n for n, d in found.items() if re.match(r"x[ab]_out_pmos", n))]
+
+    rows = [[UnitArray()] + plate_nmos + plate_pmos + reset + pair,
+            output_nmos + cascode + sinks + output_pmos,
+            resistors + capacitors,
+            tails]
 
     # the rest, by kind
+    row, width = [], 0.0
     for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        row, width = [], 0.0
-        # the banks' pass devices side by side, so both banks see the same routes
-        for name in sorted(found, key=lambda n: (re.sub(r"^x[ab]_", "x_", n), n)):
+        for name in sorted(found):
             device = found[name]
             if name in used or device["model"] != model:
                 continue
@@ -481,7 +502,7 @@ def plan(ports, found):
                     row, width = [], 0.0
                 row.append(item)
                 width += item.width + GAP
-        rows.append(row)
+    rows.append(row)
 
     if missed := sorted(set(found) - used):
         raise SystemExit(f"devices not placed: {missed}")
@@ -531,19 +552,24 @@ def draw_pcells(rows):
 
 
 def with_taps(row):
-    """Ties at both ends of a row of transistors and wherever one would be too far."""
-    mos = [item for item in row if isinstance(item, Mos)]
-    if not mos:
-        return row
-    kind, net = ("ntap1", "vdd") if mos[0].kind == "pmos" else ("ptap1", "vss")
-    out, run = [], TAP_SPACING
+    """Ties beside every run of transistors and wherever one would be too far."""
+    out, run, kind = [], TAP_SPACING, None
     for item in row:
-        if isinstance(item, Mos) and run + item.width > TAP_SPACING:
-            out.append(Tap(kind, net))
+        here = item.kind if isinstance(item, Mos) else None
+        if kind and here != kind:
+            out.append(tie(kind))
+            run = TAP_SPACING
+        if here and (here != kind or run + item.width > TAP_SPACING):
+            out.append(tie(here))
             run = 0.0
         out.append(item)
-        run = run + item.width + GAP if isinstance(item, Mos) else TAP_SPACING
-    return out + [Tap(kind, net)]
+        run += item.width + GAP
+        kind = here
+    return out + [tie(kind)] if kind else out
+
+
+def tie(kind):
+    return Tap("ntap1", "vdd") if kind == "pmos" else Tap("ptap1", "vss")
 
 
 def build():
@@ -555,23 +581,34 @@ def build():
     placed, y = [], 0.0
     for row in rows:
         nets = []
-        widths = []
         for item in row:
             for net in item_nets(item):
                 if net not in nets:
                     nets.append(net)
+        nets.sort(key=lambda n: not SENSITIVE.match(n))
+        slots, position = {}, 0
+        for net in nets:
+            if SENSITIVE.match(net):
+                position += 2
+            slots[net] = position
+            position += 3 if SENSITIVE.match(net) else 1
         bus_low = y
-        bus_high = bus_low + TRACK * len(nets) + 0.3
+        bus_high = bus_low + TRACK * position + 0.3
         origin = bus_high + 1.0 - min(item.low for item in row)
-        x, terminals = 0.0, []
+        x, terminals, wells = 0.0, [], []
+        top = origin + max(item.high for item in row)
         for item in row:
             terminals += item.draw(drawing, x, origin, library)
-            widths.append(x + item.width)
+            if item.well:
+                if wells and wells[-1][1] == x - GAP:
+                    wells[-1][1] = x + item.width
+                else:
+                    wells.append([x, x + item.width])
             x += item.width + GAP
-        top = origin + max(item.high for item in row)
-        if any(item.well for item in row):
-            drawing.rect(NWELL, -0.5, origin - 1.0, x - GAP + 0.5, top + 0.3)
-        placed.append({"nets": nets, "bus": bus_low, "terminals": terminals, "right": x})
+        for left, right_edge in wells:
+            drawing.rect(NWELL, left - 0.3, origin - 1.0, right_edge + 0.3, origin + max(
+                item.high for item in row if item.well) + 0.3)
+        placed.append({"nets": nets, "slots": slots, "bus": bus_low, "terminals": terminals, "right": x})
         y = top + 1.5
 
     # one track per net in each row's bus; nets in several rows or ports meet on trunks at the right
@@ -580,12 +617,14 @@ def build():
         for net in row["nets"]:
             rows_of.setdefault(net, []).append(k)
     right = max(row["right"] for row in placed) + 1.0
-    trunks = {}
+    trunks, position = {}, right
     for net in sorted(rows_of, key=lambda n: (n not in ports, re.sub(r"^[ab]_", "", n), n)):
         if len(rows_of[net]) > 1:
-            trunks[net] = right + len(trunks) * PITCH
+            position += PITCH if SENSITIVE.match(net) else 0.0
+            trunks[net] = position
+            position += 2 * PITCH if SENSITIVE.match(net) else PITCH
     for k, row in enumerate(placed):
-        track = {net: row["bus"] + 0.45 + i * TRACK for i, net in enumerate(row["nets"])}
+        track = {net: row["bus"] + 0.45 + slot * TRACK for net, slot in row["slots"].items()}
         span = {}
         for net, x, y_terminal in row["terminals"]:
             y_track = track[net]
@@ -606,7 +645,7 @@ def build():
     # port labels on the first track of each port
     for net in ports:
         if net not in rows_of:
-            x, y_stub = right + len(trunks) * PITCH + 1.0, 0.45
+            x, y_stub = position + 1.0, 0.45
             drawing.rect(METAL4, x - 0.3, y_stub - 0.15, x + 0.3, y_stub + 0.15)
             drawing.label(METAL4, net, x, y_stub)
             continue
