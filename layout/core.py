@@ -416,7 +416,7 @@ def interleave(a, b, middle=()):
     return order[:half] + list(middle) + order[half:]
 
 
-def plan(ports, found):
+def plan(found):
     """Rows of items, bottom first. Matched groups are named here; every other device of the
     core is placed by kind, so a device added to the pair lands in a row of its kind."""
     used = set()
@@ -574,7 +574,7 @@ def tie(kind):
 
 def build():
     ports, found = devices()
-    rows = [with_taps(row) for row in plan(ports, found)]
+    rows = [with_taps(row) for row in plan(found)]
     library = draw_pcells(rows)
     drawing = Drawing()
 
