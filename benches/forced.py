@@ -7,6 +7,7 @@ of bank A. The clock generator, drivers, sampler, banks and pair are the convert
 """
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -156,27 +157,57 @@ wrdata {"controls" if extra_save else "outputs"}.txt v(xconverter.outp) v(xconve
     return name, harness.deck(env, f"APURA stage curves, {name}", body, control)
 
 
-# operating point of the pair: tail drain (source of the pair) and cascoded sink current, per side
-PROBES = {"tail_p": "v(xconverter.xcore.xpair.sp)", "tail_m": "v(xconverter.xcore.xpair.sm)",
-          "sink_p": "@n.xconverter.xcore.xpair.xmcp.nsg13_lv_nmos[ids]",
-          "sink_m": "@n.xconverter.xcore.xpair.xmcm.nsg13_lv_nmos[ids]"}
+def pair_probes(env):
+    """Operating point of the pair: tail drains (sources of the pair) and cascoded sink currents.
+
+    The schematic core holds the pair as xpair. An extracted core is one flat subcircuit whose
+    nets read xpair_sp and whose devices are renumbered, so there the sink devices are found by
+    their nets and their currents added."""
+    text = Path(env["netlist"]).read_text()
+    core = re.search(r"^\.subckt apura_core\b.*?^\.ends", text, re.S | re.M | re.I)
+    if not core or re.search(r"\sapura_respair\s*$", core.group(0), re.M | re.I):
+        return [("tail_p", "v(xconverter.xcore.xpair.sp)"), ("tail_m", "v(xconverter.xcore.xpair.sm)"),
+                ("sink_p", "@n.xconverter.xcore.xpair.xmcp.nsg13_lv_nmos[ids]"),
+                ("sink_m", "@n.xconverter.xcore.xpair.xmcm.nsg13_lv_nmos[ids]")]
+    found = [("tail_p", "v(xconverter.xcore.xpair_sp)"), ("tail_m", "v(xconverter.xcore.xpair_sm)")]
+    lines = [line.lower().split() for line in core.group(0).splitlines()]
+    for role, output, source in (("sink_p", "outp", "xpair_kp"), ("sink_m", "outm", "xpair_km")):
+        devices = [words[0] for words in lines if len(words) > 5 and words[5] == "sg13_lv_nmos"
+                   and words[2] == "xpair_vcasc" and {words[1], words[3]} == {output, source}]
+        if not devices:
+            raise harness.BenchError(f"no sink device on {output} in the extracted core")
+        found += [(role, f"@n.xconverter.xcore.{device}.nsg13_lv_nmos[ids]") for device in devices]
+    return found
 
 
 def jobs(env, points, runs, probes=False):
     """Decks for the test points, dealt out over `runs` transients."""
-    extra = " ".join(PROBES.values()) if probes else ""
-    return [deck(env, points[i::runs], f"curves{i}", extra_save=extra) for i in range(runs)]
+    found = pair_probes(env) if probes else []
+    extra = " ".join(vector for _, vector in found)
+    decks = [deck(env, points[i::runs], f"curves{i}", extra_save=extra) for i in range(runs)]
+    if not found:
+        return decks
+    roles = "* probe columns: " + " ".join(role for role, _ in found)
+    return [(name, text.replace("\n", f"\n{roles}\n", 1)) for name, text in decks]
 
 
 def operating_point(folders, points, runs):
     """Least tail Vds and least sink current over the sampling instants of the test points."""
     tail, sink = [], []
     for folder, group in zip(folders, [points[i::runs] for i in range(runs)]):
-        time, v = harness.read_table(folder / "controls.txt", ["outp", "outm"] + list(PROBES))
+        roles = re.search(r"^\* probe columns: (.*)$", (folder / "run.sp").read_text(), re.M)
+        if not roles:
+            raise harness.BenchError(f"{folder / 'run.sp'} names no probe columns")
+        roles = roles.group(1).split()
+        columns = [f"probe{k}" for k in range(len(roles))]
+        time, v = harness.read_table(folder / "controls.txt", ["outp", "outm"] + columns)
         instants = [edge(SETTLE_CYCLES + p * POINT_CYCLES + k) - 0.5e-9
                     for p in range(len(group)) for k in (3, 4, 5)]
-        tail += [min(harness.at(time, v[n], instants)) for n in ("tail_p", "tail_m")]
-        sink += [min(harness.at(time, v[n], instants)) for n in ("sink_p", "sink_m")]
+        values = {}
+        for role, column in zip(roles, columns):
+            values[role] = values.get(role, 0) + (abs(v[column]) if role.startswith("sink") else v[column])
+        tail += [min(harness.at(time, values[n], instants)) for n in ("tail_p", "tail_m")]
+        sink += [min(harness.at(time, values[n], instants)) for n in ("sink_p", "sink_m")]
     return min(tail), min(sink)
 
 

@@ -17,7 +17,7 @@ EDGE0 = 20e-9          # middle of the first rising clock edge
 CYCLES = 16            # clock cycles per conversion
 RAMP = 100e-9          # supply ramp at the start of every run
 LSB = 0.8 / 1024
-PARENTS = ["cells/apura_core.spice", "cells/apura_adc.spice"]
+PARENTS = ["cells/apura_adc.spice"]
 
 
 class BenchError(RuntimeError):
