@@ -27,10 +27,12 @@ xrlm vdd outm vss rsil w=1u l=400u
 * the drop near 0.22 V keeps the current swing at 0.13 V input to about 60 %.
 xmp outp gp sp vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.7u
 xmm outm gm sm vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.7u
-* degeneration, about 560 ohm, 0.1 of RL per side
-* The rsil ratio carries about a fifth of the gain, so the gain moves less
-* than gm/ID does over temperature.
-xrdeg sp sm vss rsil w=1u l=80u
+* degeneration, about 380 ohm, 0.07 of RL per side
+* The rsil ratio carries about a seventh of the gain, so the gain moves less
+* than gm/ID does over temperature. 54 um sets the extracted gain (drawn
+* top-plate and gate routes, about 70 and 50 fF) to about 1.85 at tt;
+* 80 um gave 1.65 to 1.75 over the corners.
+xrdeg sp sm vss rsil w=1u l=54u
 
 * tails, 80 uA each, gm/ID 22 at 0.2 V
 * Two tails and a resistor between the sources carry no dc in the resistor.
