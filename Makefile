@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl tables test signoff example conversion ripple ripple-phase clean
+.PHONY: all rtl tables test signoff example conversion ripple ripple-phase speed tolerance clean
 
 all: rtl tables
 
@@ -41,6 +41,12 @@ ripple:
 
 ripple-phase:
 	signoff sim sweeps/ripple.toml ripple_phase --corner tt
+
+# CPU-seconds per simulated us at typical: the whole converter with its sequencer, then the
+# forced-decision transient of the stage curves
+speed: rtl
+	signoff sim sweeps/speed.toml speed --corner tt
+	signoff sim sweeps/speed.toml speed_forced --corner tt
 
 clean:
 	rm -rf $(BUILD)
