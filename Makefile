@@ -48,5 +48,9 @@ speed: rtl
 	signoff sim sweeps/speed.toml speed --corner tt
 	signoff sim sweeps/speed.toml speed_forced --corner tt
 
+# residues of one test point at the benches' tolerances against a reltol 1e-5 run
+tolerance:
+	signoff sim sweeps/speed.toml tolerance --corner tt
+
 clean:
 	rm -rf $(BUILD)
