@@ -3,7 +3,13 @@
 The candidate is the forced-decision transient exactly as the benches run it (harness options,
 tran line of benches/forced.py); the reference is the same deck at reltol 1e-5 with a 0.5 ns
 maximum step. A change of tolerance or time step is kept only if no residue of the first three
-phases moves by more than 40 uV."""
+phases moves by more than 40 uV.
+
+Runs at tt on the schematic, this deck outside signoff with the cells of this commit: the benches'
+own settings (reltol 1e-4, 0.5 ns) moved phases 1 to 3 by -44, -65 and -115 uV, and by -20, -34 and
+-67 uV with the previous clock generator and drivers, so neither meets 40 uV at this point. A 2 ns
+maximum step moved them by -51, -79 and -141 uV, reltol 1e-5 with trtol 70 by -61, -96 and -174 uV.
+Neither is used."""
 
 import argparse
 import re
