@@ -5,11 +5,12 @@ tran line of benches/forced.py); the reference is the same deck at reltol 1e-5 w
 maximum step. A change of tolerance or time step is kept only if no residue of the first three
 phases moves by more than 40 uV.
 
-Runs at tt on the schematic, this deck outside signoff with the cells of this commit: the benches'
-own settings (reltol 1e-4, 0.5 ns) moved phases 1 to 3 by -44, -65 and -115 uV, and by -20, -34 and
--67 uV with the previous clock generator and drivers, so neither meets 40 uV at this point. A 2 ns
-maximum step moved them by -51, -79 and -141 uV, reltol 1e-5 with trtol 70 by -61, -96 and -174 uV.
-Neither is used."""
+Recorded at tt on the schematic. make tolerance with the cells of this commit: the benches' own
+settings (reltol 1e-4, 0.5 ns) moved phases 1 to 3 by -44, -65 and -115 uV. The same deck run by
+hand with the previous clock generator and drivers moved them by -20, -34 and -67 uV, so neither
+meets 40 uV at this point, where the phase 1 error is carried on with the stage gain. Also run by
+hand on the new cells: a 2 ns maximum step moved them by -51, -79 and -141 uV, and reltol 1e-5 with
+trtol 70 by -61, -96 and -174 uV. Neither is used."""
 
 import argparse
 import re
