@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl tables layout test signoff example conversion ripple ripple-phase clean
+.PHONY: all rtl tables layout test signoff example conversion ripple ripple-phase speed tolerance clean
 
 all: rtl tables layout
 
@@ -45,6 +45,16 @@ ripple:
 
 ripple-phase:
 	signoff sim sweeps/ripple.toml ripple_phase --corner tt
+
+# CPU-seconds per simulated us at typical: the whole converter with its sequencer, then the
+# forced-decision transient of the stage curves
+speed: rtl
+	signoff sim sweeps/speed.toml speed --corner tt
+	signoff sim sweeps/speed.toml speed_forced --corner tt
+
+# residues of one test point at the benches' tolerances against a reltol 1e-5 run
+tolerance:
+	signoff sim sweeps/speed.toml tolerance --corner tt
 
 clean:
 	rm -rf $(BUILD)
