@@ -19,7 +19,6 @@ import numpy as np
 import stage
 
 THRESHOLD = 0.1            # comparator thresholds +-0.1 V on the residue
-LIMIT_LSB = 3              # conversion_accuracy row, largest code error
 
 # residue ranges in which each decision may occur, with room for comparator offsets
 SWEEP_RANGES = {
@@ -74,7 +73,7 @@ def sweep_rows(stages, points=24):
     return rows
 
 
-# accuracy check of the conversion benches
+# code errors of the conversion benches
 
 def code_error(x, decoded):
     """Code of the decoded voltage less the ideal code of the input, in LSB."""
@@ -84,7 +83,3 @@ def code_error(x, decoded):
 def max_error_lsb(inputs, outputs):
     """Largest |code error| over a set of inputs and their decoded voltages."""
     return max(abs(code_error(x, y)) for x, y in zip(inputs, outputs, strict=True))
-
-
-def accuracy_met(inputs, outputs, limit=LIMIT_LSB):
-    return max_error_lsb(inputs, outputs) <= limit

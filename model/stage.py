@@ -54,8 +54,13 @@ def write_sweep(path, rows):
             w.writerow([bank, int(d), f"{r_in:.9f}", f"{r_out:.9f}"])
 
 
-def read_sweep(path):
-    """Read a sweep file and check every line; a damaged file raises SweepError."""
+ALL_CURVES = [(bank, d) for bank in BANKS for d in DECISIONS]
+
+
+def read_sweep(path, needed=None):
+    """Read a sweep file and check every line; a damaged file raises SweepError.
+
+    needed lists the (bank, decision) curves that must have their points, by default all."""
     path = Path(path)
     if not path.exists():
         raise SweepError(f"{path}: sweep file missing")
@@ -91,12 +96,11 @@ def read_sweep(path):
         if not (np.isfinite(r_in) and np.isfinite(r_out)) or abs(r_in) > 1 or abs(r_out) > 1:
             raise SweepError(f"{path}:{number}: residue out of range in {line!r}")
         rows.append((bank, d, r_in, r_out))
-    for bank in BANKS:
-        for d in DECISIONS:
-            count = sum(1 for b, dd, _, _ in rows if b == bank and dd == d)
-            if count < MIN_POINTS:
-                raise SweepError(f"{path}:{len(lines)}: file ends with {count} points of curve "
-                                 f"{bank} d={d}, need {MIN_POINTS}")
+    for bank, d in ALL_CURVES if needed is None else needed:
+        count = sum(1 for b, dd, _, _ in rows if b == bank and dd == d)
+        if count < MIN_POINTS:
+            raise SweepError(f"{path}:{len(lines)}: file ends with {count} points of curve "
+                             f"{bank} d={d}, need {MIN_POINTS}")
     return rows
 
 
@@ -135,22 +139,22 @@ class Curve:
         return 0.5 * (low + high)
 
 
-def fit_curves(rows):
-    """One falling cubic for each bank and decision; every one must be present and monotonic."""
+def fit_curves(rows, needed=None):
+    """One falling cubic for each needed bank and decision (by default all); every one must be
+    present and monotonic."""
     curves = {}
-    for bank in BANKS:
-        for d in DECISIONS:
-            points = [(d * STEP - r_in, r_out) for b, dd, r_in, r_out in rows if b == bank and dd == d]
-            if len(points) < MIN_POINTS:
-                raise SweepError(f"curve {bank} d={d}: {len(points)} points, need {MIN_POINTS}")
-            u, r_out = np.array(points).T
-            coefficients = np.polyfit(u, r_out, DEGREE)
-            curve = Curve(bank, d, coefficients, u.min(), u.max(),
-                          float(np.sqrt(np.mean((np.polyval(coefficients, u) - r_out) ** 2))))
-            grid = np.linspace(curve.u_low, curve.u_high, 101)
-            if not np.all(curve.slope(grid) < 0):          # also refuses a fit that is not finite
-                raise SweepError(f"curve {bank} d={d} is not falling over its range")
-            curves[(bank, d)] = curve
+    for bank, d in ALL_CURVES if needed is None else needed:
+        points = [(d * STEP - r_in, r_out) for b, dd, r_in, r_out in rows if b == bank and dd == d]
+        if len(points) < MIN_POINTS:
+            raise SweepError(f"curve {bank} d={d}: {len(points)} points, need {MIN_POINTS}")
+        u, r_out = np.array(points).T
+        coefficients = np.polyfit(u, r_out, DEGREE)
+        curve = Curve(bank, d, coefficients, u.min(), u.max(),
+                      float(np.sqrt(np.mean((np.polyval(coefficients, u) - r_out) ** 2))))
+        grid = np.linspace(curve.u_low, curve.u_high, 101)
+        if not np.all(curve.slope(grid) < 0):          # also refuses a fit that is not finite
+            raise SweepError(f"curve {bank} d={d} is not falling over its range")
+        curves[(bank, d)] = curve
     return curves
 
 
@@ -170,6 +174,9 @@ def decode(decisions, curves):
     """Input voltage from the 15 decisions d1..d15 of one conversion."""
     if len(decisions) != PHASES + 1:
         raise ValueError(f"need {PHASES + 1} decisions, got {len(decisions)}")
+    missing = {(bank_of_phase(k), decisions[k - 1]) for k in range(1, PHASES + 1)} - set(curves)
+    if missing:
+        raise SweepError("no measured curve for " + ", ".join(f"{b} d={d}" for b, d in sorted(missing)))
     r = last_residue(decisions[-1])
     for k in range(PHASES, 0, -1):
         d = decisions[k - 1]

@@ -88,7 +88,7 @@ def test_synthetic_conversion_within_half_lsb(tmp_path):
     inputs = inputs_across_full_scale(stages)
     decoded, errors = decode_errors(inputs, stages, curves)
     assert np.max(np.abs(errors)) < 0.5, worst(inputs, errors)
-    assert converter.accuracy_met(inputs, decoded)
+    assert converter.max_error_lsb(inputs, decoded) <= 1
 
 
 def test_synthetic_banks_kept_apart(tmp_path):
@@ -120,18 +120,17 @@ def test_synthetic_residues_inside_sweep_ranges():
 
 @pytest.mark.parametrize("made, decoded_with", [(1.85, 1.85), (2.0, 2.0), (1.85, 2.0), (2.0, 1.85)])
 def test_swapped_gain_caught(tmp_path, made, decoded_with):
-    """Matched curves meet the bench check; swapped ones miss it by far."""
+    """Matched curves decode within half an LSB; swapped ones decode tens of codes off."""
     stages = converter.stages_of_gain(made)
     curves = fitted_curves(converter.stages_of_gain(decoded_with), tmp_path)
     inputs = [float(x) for x in np.linspace(-FULL, FULL, 49)]
     decoded, errors = decode_errors(inputs, stages, curves)
     if made == decoded_with:
         assert np.max(np.abs(errors)) < 0.5, worst(inputs, errors)
-        assert converter.accuracy_met(inputs, decoded)
+        assert converter.max_error_lsb(inputs, decoded) <= 1
     else:
         assert np.max(np.abs(errors)) > 10, worst(inputs, errors)
-        assert converter.max_error_lsb(inputs, decoded) > converter.LIMIT_LSB
-        assert not converter.accuracy_met(inputs, decoded)
+        assert converter.max_error_lsb(inputs, decoded) > 10
 
 
 def test_swapped_gain_sign_convention(tmp_path):
@@ -152,13 +151,15 @@ def test_decoder_wants_fifteen_decisions(tmp_path):
         stage.decode([0] * 14, curves)
 
 
-def test_accuracy_check_counts_codes():
-    """The bench check compares codes: one LSB off is a code error of 1, full scale clips."""
+def test_code_error_counts_codes():
+    """Code errors compare codes: one LSB off is a code error of 1, full scale clips, and the
+    largest error is found in either order."""
     assert converter.code_error(0.0, LSB) == 1
     assert converter.code_error(0.1, 0.1 - 3.5 * LSB) in (-3, -4)
     assert converter.code_error(FULL, FULL + 0.01) == 0
     assert converter.max_error_lsb([0.0, 0.1], [0.0, 0.1 + 4 * LSB]) == 4
-    assert not converter.accuracy_met([0.0, 0.1], [0.0, 0.1 + 4 * LSB])
+    assert converter.max_error_lsb([0.1, 0.0], [0.1 + 4 * LSB, 0.0]) == 4
+    assert converter.max_error_lsb([0.0, 0.1], [0.0 - 2 * LSB, 0.1 + LSB]) == 2
 
 
 # c. damaged sweep files
@@ -208,3 +209,19 @@ def test_damaged_sweep_cases_match_their_script(tmp_path):
     assert sorted([*DAMAGED, "good.csv"]) == names
     for name in names:
         assert (CASES / name).read_bytes() == (tmp_path / name).read_bytes(), f"{name} differs from make_cases.py"
+
+
+def test_partial_sweep_fits_needed_curves(tmp_path):
+    """A bench that decodes only some curves fits those alone, and a conversion that needs
+    another curve fails instead of decoding."""
+    stages = converter.stages_of_gain(1.85)
+    path = tmp_path / "sweep.csv"
+    stage.write_sweep(path, [row for row in converter.sweep_rows(stages) if row[1] == 0])
+    needed = [(bank, 0) for bank in stage.BANKS]
+    with pytest.raises(stage.SweepError, match="curve input d=-1"):
+        stage.read_sweep(path)
+    curves = stage.fit_curves(stage.read_sweep(path, needed), needed)
+    assert set(curves) == set(needed)
+    assert stage.small_signal_gain(curves[("A", 0)]) == pytest.approx(1.85, abs=1e-4)
+    with pytest.raises(stage.SweepError, match="no measured curve for .*input d=1"):
+        stage.decode(converter.convert(0.3, stages), curves)
