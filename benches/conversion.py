@@ -1,5 +1,6 @@
-"""Eight DC inputs across full scale on the whole converter, decoded with this corner's curves."""
+"""DC inputs across full scale on the whole converter, decoded with this corner's curves."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,25 +13,32 @@ import stage
 import whole
 
 CURVE_RUNS = 2
+CONVERT_RUNS = 2
+# the short run in eight transients, one core each
+FEW_CURVE_RUNS = 5
 # across full scale, off the decision thresholds and off code centres
 INPUTS = [-0.3871, -0.2763, -0.1652, -0.0541, 0.0468, 0.1579, 0.2686, 0.3794]
+# centres of the first and last codes, within 1 LSB of both ends of full scale
+ENDS = [-0.4 + stage.LSB / 2, 0.4 - stage.LSB / 2]
+# a short run of a few inputs (make example, crossed corners)
+FEW = [-0.2763, 0.0468, 0.3794]
 
 
-def measure(env, inputs, runs):
+def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
     """Stage curves and conversions of each input, all transients run side by side."""
     vvp = whole.sequencer(env)
-    points = forced.plan(forced.CURVE_POINTS)
-    curve_jobs = forced.jobs(env, points, CURVE_RUNS)
+    points = forced.plan(forced.CONVERSION)
+    curve_jobs = forced.jobs(env, points, curve_runs)
     groups = [inputs[i::runs] for i in range(runs)]
     convert_jobs = [whole.deck(env, g, f"convert{i}", vvp) for i, g in enumerate(groups)]
     folders = harness.run(env, curve_jobs + convert_jobs)
 
-    rows = forced.read(folders[:CURVE_RUNS], points, CURVE_RUNS)
+    rows = forced.read(folders[:curve_runs], points, curve_runs, forced.CONVERSION.fits)
     stage.write_sweep(env["dir"] / "sweep.csv", rows)
     curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv"))
 
     decided, currents = {}, []
-    for folder, group in zip(folders[CURVE_RUNS:], groups):
+    for folder, group in zip(folders[curve_runs:], groups):
         results, time, isupply = whole.decisions(folder, len(group), env["vdd"])
         decided.update(zip(group, results))
         if len(group) > 2:
@@ -44,13 +52,24 @@ def errors(inputs, decided, curves):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--few", action="store_true", help="convert three inputs, one run each, and no supply current")
+    args = parser.parse_args()
+
     env = harness.environment()
-    curves, decided, currents = measure(env, INPUTS, runs=2)
-    error = errors(INPUTS, decided, curves)
-    for x, d, e in zip(INPUTS, decided, error):
-        print(f"input {x:+.4f} V: decisions {' '.join(f'{v:+d}' for v in d)}, "
+    if args.few:
+        inputs = FEW
+        curves, decided, currents = measure(env, inputs, runs=len(FEW), curve_runs=FEW_CURVE_RUNS)
+    else:
+        inputs = INPUTS + ENDS
+        curves, decided, currents = measure(env, inputs, runs=CONVERT_RUNS)
+    error = errors(inputs, decided, curves)
+    for x, d, e in zip(inputs, decided, error):
+        print(f"input {x:+.5f} V: decisions {' '.join(f'{v:+d}' for v in d)}, "
               f"code {stage.code(stage.decode(d, curves))}, ideal {stage.code(x)}, error {e:+d} LSB")
     harness.report("max_error_lsb", max(abs(e) for e in error))
+    if args.few:
+        return
     if not currents:
         raise harness.BenchError("no run long enough to average the supply current")
     harness.report("idd_ma", max(currents))

@@ -1,11 +1,13 @@
 """Stage curves on transistors: the converter with its comparators cut from the drivers.
 
-Each test point holds a DC input on bank A, runs track and pre-decision, and then three
-amplify phases (A, B, A) with decisions forced by the bench. The pair output just before
-each sampling instant gives one (r_in, r_out) sample of the input curve, of bank B and
-of bank A. The clock generator, drivers, sampler, banks and pair are the converter's own.
+Each test point holds a DC input on bank A, runs track and pre-decision, and then amplify
+phases on banks A, B, A, B, ... with decisions forced by the bench. The pair output just
+before each sampling instant gives one (r_in, r_out) sample: of the input curve in phase 1,
+then of bank B and bank A in turn. The clock generator, drivers, sampler, banks and pair are
+the converter's own.
 """
 
+import itertools
 import re
 
 import numpy as np
@@ -14,15 +16,65 @@ import harness
 from harness import PERIOD, edge
 
 ROOT = harness.ROOT
-SETTLE_CYCLES = 13     # 0.8 us: the bias and loops settle to 0.1 mV at the pair output
-POINT_CYCLES = 5
+# Idle cycles after a supply ramp from zero: 0.8 us, in which the bias and loops settle. A bench
+# runs them once (settled_state) and starts each of its transients from their end.
+SETTLE_CYCLES = 13
+MARGIN = 0.03
+
 # Residues at which each decision occurs in a conversion, with room for comparator offsets.
 # Every curve is fitted over its own range only.
 RANGE = {0: (-0.17, 0.17), 1: (0.03, 0.46), -1: (-0.46, -0.03)}
 INPUT_RANGE = {0: (-0.10, 0.10), 1: (0.0, 0.42), -1: (-0.42, 0.0)}
-MARGIN = 0.03
-BINS = 6
-CURVE_POINTS = 22
+FULL = {(bank, d): (INPUT_RANGE if bank == "input" else RANGE)[d]
+        for bank in ("input", "A", "B") for d in (-1, 0, 1)}
+
+
+class Plan:
+    """What a bench decodes: the curves it fits, over which ranges, and how densely.
+
+    targets maps (bank, d) to (low, high, bins, samples per bin); fits maps (bank, d) to the
+    range whose samples enter the fit. starts are decision prefixes (x, d1, ...) placed first."""
+
+    def __init__(self, phases, targets, fits, starts=()):
+        self.phases = phases
+        self.targets = targets
+        self.fits = fits
+        self.starts = list(starts)
+
+
+# every curve over its whole range, for benches that decode inputs across full scale
+CONVERSION = Plan(
+    phases=3,
+    targets={key: (low, high, 7 if key[0] == "input" else 6, 1) for key, (low, high) in FULL.items()},
+    fits=FULL,
+    # the ends of the ranges first: full scale on the input stage, the d = 0 limits of both
+    # banks, and the largest residues that bank A and bank B hold with d = +1 or -1
+    starts=[(0.41, 1, 1, 1), (0.09, 0, 0, 1), (0.05, 0, 0, 0), (0.22, 0, 0, 1), (0.29, 0, 1, 1),
+            (-0.41, -1, -1, -1), (-0.09, 0, 0, -1), (-0.05, 0, 0, 0), (-0.22, 0, 0, -1), (-0.29, 0, -1, -1)])
+
+# d = 0 near zero on both banks and the input for the gain; the full-scale points first, since
+# they set the least tail Vds and sink current of the operating point
+GAIN_RANGE = {("input", 0): (-0.10, 0.10), ("A", 0): (-0.12, 0.12), ("B", 0): (-0.12, 0.12)}
+GAIN = Plan(
+    phases=7,
+    targets={("input", 0): (-0.10, 0.10, 6, 1), ("A", 0): (-0.12, 0.12, 6, 2), ("B", 0): (-0.12, 0.12, 6, 2)},
+    fits=GAIN_RANGE,
+    starts=[(0.41, 1, 1, 1), (-0.41, -1, -1, -1)])
+
+# Mid-scale and +0.15 V: the d = 0 curves over their ranges, the others coarsely. The shift is
+# a difference of two codes decoded with the same curves, so small curve errors cancel in it.
+RIPPLE = Plan(
+    phases=5,
+    targets={**{(bank, 0): (*FULL[(bank, 0)], 6, 1) for bank in ("input", "A", "B")},
+             **{(bank, d): (*FULL[(bank, d)], 3, 2) for bank in ("A", "B") for d in (-1, 1)},
+             ("input", 1): (0.05, 0.30, 6, 1)},
+    fits={key: value for key, value in FULL.items() if key != ("input", -1)})
+
+# mid-scale alone: no input curve but d = 0
+RIPPLE_PHASES = Plan(
+    phases=5,
+    targets={key: value for key, value in RIPPLE.targets.items() if key != ("input", 1)},
+    fits={key: value for key, value in RIPPLE.fits.items() if key[0] != "input" or key[1] == 0})
 
 
 def stage(r, d):
@@ -31,64 +83,80 @@ def stage(r, d):
     return 1.85 * v - 4.6 * v**3
 
 
-def inside(value, d, ranges, margin=0.0):
-    low, high = ranges[d]
-    return low - margin <= value <= high + margin
+def bank_of_phase(k):
+    return "input" if k == 1 else ("A" if k % 2 else "B")
 
 
-def bin_of(value, d, ranges):
-    low, high = ranges[d]
-    return min(BINS - 1, int((value - low) / (high - low) * BINS))
-
-
-def plan(count):
-    """Test points (x, d1, d2, d3) that cover every curve's range, picked greedily.
+def plan(spec):
+    """Test points (x, d1, ..., dM) that give every target bin its samples, picked greedily.
 
     A decision may be forced outside its own range to push the next residue to the end of
     the next curve's range; such samples are left out of the fits."""
-    candidates = []
-    for x in np.round(np.linspace(-0.42, 0.42, 169), 5):
-        for d1 in (-1, 0, 1):
-            r1 = stage(x, d1)
-            for d2 in (-1, 0, 1):
-                r2 = stage(r1, d2)
-                for d3 in (-1, 0, 1):
-                    samples = [("input", d1, x, INPUT_RANGE), ("B", d2, r1, RANGE), ("A", d3, r2, RANGE)]
-                    bins = {(bank, d, bin_of(r, d, ranges)) for bank, d, r, ranges in samples
-                            if inside(r, d, ranges)}
-                    if bins:
-                        candidates.append(((round(float(x), 5), d1, d2, d3), bins))
-    covered, points, counts = set(), [], {}
-    # the ends of the ranges first: full scale on the input stage, the d = 0 limits of both
-    # banks, and the largest residues that bank A and bank B hold with d = +1 or -1
-    ends = [(0.41, 1, 1, 1), (0.09, 0, 0, 1), (0.05, 0, 0, 0), (0.22, 0, 0, 1), (0.29, 0, 1, 1)]
-    ends += [(-x, -d1, -d2, -d3) for x, d1, d2, d3 in ends]
-    for point in ends:
-        match = [c for c in candidates if c[0] == point]
-        if len(match) != 1:
-            raise harness.BenchError(f"end point {point} is not a candidate")
-        candidates.remove(match[0])
-        points.append(point)
-        covered |= match[0][1]
-        for bank, d, _ in match[0][1]:
-            counts[(bank, d)] = counts.get((bank, d), 0) + 1
+    phases = spec.phases
+    inputs = np.round(np.linspace(-0.42, 0.42, 169), 5)
+    decisions = np.array(list(itertools.product((-1, 0, 1), repeat=phases)))
+    x = np.repeat(inputs, len(decisions))
+    d = np.tile(decisions, (len(inputs), 1))
+    held = np.empty(d.shape)
+    r = x.copy()
+    for k in range(phases):
+        held[:, k] = r
+        r = stage(r, d[:, k])
 
-    def score(candidate):
-        point, bins = candidate
-        short = sum(1 for bank, d, _ in bins if counts.get((bank, d), 0) < 6)
-        return (len(bins - covered) + short, -abs(point[0]))
+    # bin number of every sample, -1 where it meets no target
+    bins = np.full(d.shape, -1)
+    need, offset = [], 0
+    for (bank, decision), (low, high, count, per_bin) in spec.targets.items():
+        for k in range(phases):
+            if bank_of_phase(k + 1) != bank:
+                continue
+            inside = (d[:, k] == decision) & (held[:, k] >= low) & (held[:, k] <= high)
+            index = np.minimum(count - 1, ((held[:, k] - low) / (high - low) * count).astype(int))
+            bins[:, k] = np.where(inside, offset + index, bins[:, k])
+        need += [per_bin] * count
+        offset += count
+    need = np.array(need + [0])          # the last entry stands for "no target"
 
-    while len(points) < count:
-        best = max(candidates, key=score)
-        if not best[1] - covered and score(best)[0] == 0:
-            covered = set()          # everything seen once: start a second pass
-            continue
-        points.append(best[0])
-        covered |= best[1]
-        for bank, d, _ in best[1]:
-            counts[(bank, d)] = counts.get((bank, d), 0) + 1
-        candidates.remove(best)
+    # A point may stop after any phase: each is scored by its new samples per cycle, and
+    # keeps the phases up to its best ratio.
+    free = np.ones(len(x), bool)
+    points = []
+    cost = 3 + np.arange(phases)
+
+    def take(i, length):
+        points.append((float(x[i]), *(int(v) for v in d[i, :length])))
+        free[i] = False
+        for b in bins[i, :length]:
+            if b >= 0:
+                need[b] = max(0, need[b] - 1)
+
+    def best_lengths():
+        gained = np.cumsum(need[bins] > 0, axis=1)
+        ratio = gained / cost
+        length = np.argmax(ratio, axis=1)
+        return np.where(free, ratio[np.arange(len(x)), length], -1.0), length + 1
+
+    for start in spec.starts:
+        match = free & np.isclose(x, start[0])
+        for k, value in enumerate(start[1:]):
+            match &= d[:, k] == value
+        if not match.any():
+            raise harness.BenchError(f"start {start} is not a candidate")
+        ratio, length = best_lengths()
+        i = int(np.argmax(np.where(match, ratio, -2.0)))
+        take(i, max(len(start) - 1, int(length[i])))
+    while need[:-1].any():
+        ratio, length = best_lengths()
+        best = int(np.argmax(ratio))
+        if ratio[best] <= 0:
+            raise harness.BenchError("plan cannot reach every target bin")
+        take(best, int(length[best]))
     return points
+
+
+def cycles(points):
+    """Clock cycles of a list of test points: track, pre-decision and one per amplify phase."""
+    return sum(1 + len(p) for p in points)
 
 
 def assembly():
@@ -129,18 +197,36 @@ def decisions_source(forced, vdd):
                       harness.pwl(lo, "vlo", "lo_src", vdd), "rlo lo_src force_lo 100"])
 
 
-def deck(env, points, name, extra_save=""):
-    """One transient of SETTLE_CYCLES idle conversion cycles and then the test points."""
+def deck(env, points, name, extra_save="", state=None):
+    """One transient of the test points.
+
+    With state (from settled_state) it starts where the settling run ended; without, it starts
+    from a supply ramp and SETTLE_CYCLES idle cycles."""
+    body, stop = circuit(env, points, state)
+    control = f"""save v(xconverter.outp) v(xconverter.outm) {extra_save}
+tran 0.1n {stop:.4e} 0 0.5n uic
+wrdata {"controls" if extra_save else "outputs"}.txt v(xconverter.outp) v(xconverter.outm) {extra_save}
+"""
+    return name, harness.deck(env, f"APURA stage curves, {name}", body, control)
+
+
+def first_cycle(state):
+    return 0 if state else SETTLE_CYCLES
+
+
+def circuit(env, points, state):
+    """Deck body and stop time: idle cycles unless there is a state, then the test points."""
     vdd = env["vdd"]
-    roles = ["smp", "pre"] + ["ampa" if c % 2 == 0 else "ampb" for c in range(SETTLE_CYCLES - 2)]
+    g0 = first_cycle(state)
+    roles = (["smp", "pre"] + ["ampa" if c % 2 == 0 else "ampb" for c in range(g0)])[:g0]
     forced, inputs = [], [(0.0, 0.0)]
-    for p, (x, d1, d2, d3) in enumerate(points):
-        g0 = SETTLE_CYCLES + p * POINT_CYCLES
-        roles += ["smp", "pre", "ampa", "ampb", "ampa"]
-        forced += [(g0 + 2, d1), (g0 + 3, d2), (g0 + 4, d3)]
+    for x, *chain in points:
+        roles += ["smp", "pre"] + ["ampa" if k % 2 == 0 else "ampb" for k in range(len(chain))]
+        forced += [(g0 + 2 + k, dk) for k, dk in enumerate(chain)]
         inputs.append((edge(g0), x))
+        g0 += 2 + len(chain)
     stop = edge(len(roles) + 1)
-    body = harness.supply_and_references(env) + harness.input_source(env, inputs) + f"""
+    body = harness.supply_and_references(env, ramp=not state) + harness.input_source(env, inputs) + f"""
 {assembly()}
 xconverter vdd 0 inp inm vrefp vrefm clk smp_en pre_en ampa_en ampb_en force_hi force_lo apura_forced
 {enables(roles + ["smp"], vdd)}
@@ -149,11 +235,69 @@ xconverter vdd 0 inp inm vrefp vrefm clk smp_en pre_en ampa_en ampb_en force_hi 
 cforce_hi force_hi 0 5f
 cforce_lo force_lo 0 5f
 """
-    control = f"""save v(xconverter.outp) v(xconverter.outm) {extra_save}
-tran 0.1n {stop:.4e} 0 0.5n uic
-wrdata {"controls" if extra_save else "outputs"}.txt v(xconverter.outp) v(xconverter.outm) {extra_save}
+    if state:
+        body += "\n* state at the end of the settling run\n" + state
+    return body, stop
+
+
+# bench nets whose state a run takes over; every node inside the converter is taken too
+STATE_NETS = ["vdd", "vrefp", "vrefm", "inp", "inm"]
+# nets of the forced assembly that the whole converter names otherwise
+FORCED_ONLY = ["xconverter.compare_hi", "xconverter.compare_lo"]
+
+
+def settled_state(env):
+    """.ic lines for every node of the converter at the end of one settling run.
+
+    The run ramps the supply from zero and idles SETTLE_CYCLES cycles with d = 0 and no input,
+    as every transient used to do on its own. Its end, SETTLE_CYCLES periods after the start,
+    falls at the same point of the clock and the enables as the start of a run (the clock
+    low, the enables just switched to track), so a run that takes over every node voltage
+    there carries on where the settling run stopped. Made once per bench and corner."""
+    if env["dir"] in _settled:
+        return _settled[env["dir"]]
+    body, _ = circuit(env, [], None)
+    stop = SETTLE_CYCLES * PERIOD
+    control = f"""tran 0.1n {stop:.6e} {stop - 1e-9:.6e} 0.5n uic
+set wr_vecnames
+set wr_singlescale
+wrdata state.txt all
 """
-    return name, harness.deck(env, f"APURA stage curves, {name}", body, control)
+    folder = env["dir"] / "settle"
+    (folder / "state.txt").unlink(missing_ok=True)
+    harness.run(env, [("settle", harness.deck(env, "APURA settling run", body, control))])
+    path = folder / "state.txt"
+    if not path.exists():
+        raise harness.BenchError(f"{path} missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise harness.BenchError(f"{path}: no data")
+    names, values = lines[0].split(), lines[-1].split()
+    if len(names) != len(values):
+        raise harness.BenchError(f"{path}: {len(names)} names but {len(values)} values")
+    if abs(float(values[0]) - stop) > 1e-12:
+        raise harness.BenchError(f"{path}: last line at {values[0]} s, not at {stop:.6e} s")
+    state = {}
+    for name, value in zip(names, values):
+        inside = name.startswith("xconverter.") and "#" not in name and name not in FORCED_ONLY
+        if inside or name in STATE_NETS:
+            state[name] = float(value)
+    if "xconverter.vcmi" not in state or "vdd" not in state:
+        raise harness.BenchError(f"{path}: converter nodes missing")
+    _settled[env["dir"]] = "".join(f".ic v({name})={value:.9g}\n" for name, value in state.items())
+    return _settled[env["dir"]]
+
+
+_settled = {}
+
+
+def instants(points, state=True):
+    """Sampling instants of every amplify phase of each test point, as (point, phase, time)."""
+    result, g0 = [], first_cycle(state)
+    for p, (x, *chain) in enumerate(points):
+        result += [(p, k, edge(g0 + 2 + k) - 0.5e-9) for k in range(1, len(chain) + 1)]
+        g0 += 2 + len(chain)
+    return result
 
 
 # operating point of the pair: tail drain (source of the pair) and cascoded sink current, per side
@@ -163,41 +307,63 @@ PROBES = {"tail_p": "v(xconverter.xcore.xpair.sp)", "tail_m": "v(xconverter.xcor
 
 
 def jobs(env, points, runs, probes=False):
-    """Decks for the test points, dealt out over `runs` transients."""
+    """Decks for the test points, dealt out over `runs` transients of about equal length."""
     extra = " ".join(PROBES.values()) if probes else ""
-    return [deck(env, points[i::runs], f"curves{i}", extra_save=extra) for i in range(runs)]
+    state = settled_state(env)
+    print(f"stage-curve plan: {len(points)} test points, {cycles(points)} cycles in {runs} transients", flush=True)
+    return [deck(env, group, f"curves{i}", extra_save=extra, state=state)
+            for i, group in enumerate(groups(points, runs))]
+
+
+def groups(points, runs):
+    """Test points dealt out over `runs` transients, longest first, to balance their cycles."""
+    order = sorted(range(len(points)), key=lambda i: -len(points[i]))
+    shares, lengths = [[] for _ in range(runs)], [0] * runs
+    for i in order:
+        j = lengths.index(min(lengths))
+        shares[j].append(i)
+        lengths[j] += len(points[i]) + 1
+    return [[points[i] for i in sorted(share)] for share in shares]
 
 
 def operating_point(folders, points, runs):
     """Least tail Vds and least sink current over the sampling instants of the test points."""
     tail, sink = [], []
-    for folder, group in zip(folders, [points[i::runs] for i in range(runs)]):
+    for folder, group in zip(folders, groups(points, runs)):
         time, v = harness.read_table(folder / "controls.txt", ["outp", "outm"] + list(PROBES))
-        instants = [edge(SETTLE_CYCLES + p * POINT_CYCLES + k) - 0.5e-9
-                    for p in range(len(group)) for k in (3, 4, 5)]
-        tail += [min(harness.at(time, v[n], instants)) for n in ("tail_p", "tail_m")]
-        sink += [min(harness.at(time, v[n], instants)) for n in ("sink_p", "sink_m")]
+        when = [t for _, _, t in instants(group)]
+        tail += [min(harness.at(time, v[n], when)) for n in ("tail_p", "tail_m")]
+        sink += [min(harness.at(time, v[n], when)) for n in ("sink_p", "sink_m")]
     return min(tail), min(sink)
 
 
-def read(folders, points, runs):
-    """Sweep rows from the finished transients of jobs()."""
+def read(folders, points, runs, fits=None):
+    """Sweep rows from the finished transients of jobs(), inside each fitted curve's range."""
+    fits = FULL if fits is None else fits
     rows = []
-    for folder, group in zip(folders, [points[i::runs] for i in range(runs)]):
+    for folder, group in zip(folders, groups(points, runs)):
         table = folder / "outputs.txt"
         if not table.exists():
             table = folder / "controls.txt"
         time, v = harness.read_table(table, None)
         out = v["outp"] - v["outm"]
-        for p, (x, d1, d2, d3) in enumerate(group):
-            g0 = SETTLE_CYCLES + p * POINT_CYCLES
-            r1, r2, r3 = harness.at(time, out, [edge(g0 + k) - 0.5e-9 for k in (3, 4, 5)])
-            samples = [("input", d1, x, r1, INPUT_RANGE), ("B", d2, r1, r2, RANGE), ("A", d3, r2, r3, RANGE)]
-            rows += [(bank, d, r_in, r_out) for bank, d, r_in, r_out, ranges in samples
-                     if inside(r_in, d, ranges, MARGIN)]
+        sampled = harness.at(time, out, [t for _, _, t in instants(group)])
+        residues = {}
+        for (p, k, _), r in zip(instants(group), sampled):
+            residues[(p, k)] = r
+        for p, (x, *chain) in enumerate(group):
+            for k, d in enumerate(chain, start=1):
+                bank = bank_of_phase(k)
+                r_in = x if k == 1 else residues[(p, k - 1)]
+                if (bank, d) not in fits:
+                    continue
+                low, high = fits[(bank, d)]
+                if low - MARGIN <= r_in <= high + MARGIN:
+                    rows.append((bank, d, r_in, residues[(p, k)]))
     return rows
 
 
-def measure(env, points, runs=2):
-    """Run the test points in `runs` parallel transients and return sweep rows."""
-    return read(harness.run(env, jobs(env, points, runs)), points, runs)
+def measure(env, spec, runs=2):
+    """Run the test points of a plan in `runs` parallel transients and return sweep rows."""
+    points = plan(spec)
+    return read(harness.run(env, jobs(env, points, runs)), points, runs, spec.fits)

@@ -2,8 +2,11 @@
 
 import fcntl
 import os
+import re
+import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
@@ -15,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 62.5e-9
 EDGE0 = 20e-9          # middle of the first rising clock edge
 CYCLES = 16            # clock cycles per conversion
-RAMP = 100e-9          # supply ramp at the start of every run
+RAMP = 100e-9          # supply ramp of a run that starts from zero
 LSB = 0.8 / 1024
 PARENTS = ["cells/apura_core.spice", "cells/apura_adc.spice"]
 
@@ -54,21 +57,23 @@ def pwl(points, name, node, level_scale=1.0):
     return f"{name} {node} 0 pwl(" + " ".join(text) + ")"
 
 
-def supply_and_references(env, ripple=""):
-    """Supply straight from a source, references through 50 ohm, 16 MHz clock.
+def supply_and_references(env, ripple="", ramp=True):
+    """Supply, references through 50 ohm, 16 MHz clock.
 
-    The ripple bench adds its square wave and the 1 nH package inductance."""
+    With ramp the supply rises from zero, so the run starts from no bias at all; without, it
+    stands at its full value and the run starts from initial conditions. The ripple bench adds
+    its square wave and the 1 nH package inductance."""
     vdd = env["vdd"]
-    ramp = f"pwl(0 0 {RAMP:.3e} {vdd})"
+    level = f"pwl(0 0 {RAMP:.3e} {vdd})" if ramp else f"{vdd}"
     if ripple:
-        supply = f"""vsupply vdd_pin 0 {ramp}
+        supply = f"""vsupply vdd_pin 0 {level}
 vripple vdd_rip vdd_pin {ripple}
 lsupply vdd_rip vdd_l 1n
 rsupply vdd_l vdd 1"""
     else:
-        supply = f"""vsupply vdd 0 {ramp}"""
+        supply = f"""vsupply vdd 0 {level}"""
     return f"""
-* supply ramped from zero, so every run starts from no bias at all
+* supply
 {supply}
 * references through 50 ohm
 vrefp_source vrefp_in 0 0.9
@@ -158,36 +163,69 @@ def core():
         time.sleep(1)
 
 
+def simulated_time(text):
+    """Stop time of the transient in a deck, in seconds."""
+    match = re.search(r"^tran\s+\S+\s+(\S+)", text, re.M)
+    if not match:
+        raise BenchError("no transient in the deck")
+    return float(match.group(1))
+
+
+TOTALS = {"simulated_us": 0.0, "transients": 0}
+_totals_lock = threading.Lock()
+
+
 def run(env, jobs, workers=None):
-    """Run decks in parallel, one ngspice thread each; jobs is a list of (name, text)."""
+    """Run decks in parallel, one ngspice thread each; jobs is a list of (name, text).
+
+    A line is printed as each transient finishes, with its simulated time and CPU seconds."""
     workers = workers or int(os.environ.get("APURA_JOBS", "0")) or len(jobs)
 
     def simulate(folder, text):
         (folder / "run.sp").write_text(text)
         with core(), open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            # wait4 gives this child's own CPU time, which RUSAGE_CHILDREN mixes across threads
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
         logtext = (folder / "run.log").read_text(errors="replace").lower()
         stalled = "timestep too small" in logtext or "simulation(s) aborted" in logtext
-        return result.returncode, stalled
+        if "ic on non-existent node" in logtext:
+            raise BenchError(f"{folder}: an initial condition names a node that the converter lacks")
+        return process.returncode, stalled, usage.ru_utime + usage.ru_stime
 
     def one(job):
         name, text = job
         folder = env["dir"] / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit())
-        code, stalled = simulate(folder, text)
+        code, stalled, cpu = simulate(folder, text)
         for attempt, options in enumerate(RETRY_OPTIONS, start=1):
             if not stalled:
                 break
             (folder / "run.log").rename(folder / f"run_stalled{attempt}.log")
-            code, stalled = simulate(folder, text.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + "\n" + options))
+            code, stalled, more = simulate(folder, text.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + "\n" + options))
+            cpu += more
         if code != 0 or stalled:
             raise BenchError(f"ngspice failed in {folder} (exit {code})")
+        stop = simulated_time(text)
+        with _totals_lock:
+            TOTALS["simulated_us"] += 1e6 * stop
+            TOTALS["transients"] += 1
+        print(f"{name}: {1e6 * stop:.3f} us simulated in {cpu:.0f} CPU-s "
+              f"({cpu / (1e6 * stop):.0f} CPU-s per us)", flush=True)
         return folder
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, jobs))
+
+
+def cpu_seconds():
+    """CPU time of this bench and every program it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def read_table(path, columns):
@@ -224,6 +262,8 @@ def entry(main, name):
     except (BenchError, stage.SweepError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    report("simulated_us", TOTALS["simulated_us"])
+    report("cpu_s", cpu_seconds())
 
 
 def report(name, value):

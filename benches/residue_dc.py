@@ -1,4 +1,4 @@
-"""Residue gain of the core: stage curves of both banks with every forced decision."""
+"""Residue gain of the core: the d = 0 stage curves of both banks and the input near zero."""
 
 import sys
 from pathlib import Path
@@ -10,13 +10,17 @@ import forced
 import harness
 import stage
 
+RUNS = 2
+
+
 def main():
     env = harness.environment()
-    points = forced.plan(forced.CURVE_POINTS)
-    folders = harness.run(env, forced.jobs(env, points, 2, probes=True))
-    rows = forced.read(folders, points, 2)
+    spec = forced.GAIN
+    points = forced.plan(spec)
+    folders = harness.run(env, forced.jobs(env, points, RUNS, probes=True))
+    rows = forced.read(folders, points, RUNS, spec.fits)
     stage.write_sweep(env["dir"] / "sweep.csv", rows)
-    curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv"))
+    curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv", list(spec.fits)), list(spec.fits))
 
     gains = {bank: stage.small_signal_gain(curves[(bank, 0)]) for bank in ("A", "B")}
     for bank in ("A", "B"):
@@ -25,7 +29,7 @@ def main():
     harness.report("gain_input_stage", stage.small_signal_gain(curves[("input", 0)]))
     harness.report("gain_difference", gains["A"] - gains["B"])
     harness.report("fit_rms_mv", 1e3 * max(c.rms_error for c in curves.values()))
-    tail, sink = forced.operating_point(folders, points, 2)
+    tail, sink = forced.operating_point(folders, points, RUNS)
     harness.report("tail_vds_v", tail)
     harness.report("sink_ua", 1e6 * sink)
 

@@ -3,7 +3,8 @@
 Each ripple setting is its own transient on the same mismatch seed, with the supply fed
 through 1 nH and 1 ohm. The shift is the decoded code under ripple minus the code without.
 By default the square wave is aligned to the conversion (edges at the start of track and
-500 ns later) in both polarities, and +0.15 V is converted too. With --phases the rising or
+500 ns later) in both polarities, and +0.15 V is converted too. The stage curves are those
+that mid-scale and +0.15 V decode with (forced.RIPPLE). With --phases the rising or
 falling edge is placed 5 ns before the input sampling instant and before the ends of amplify
 phases 1 and 2, where the common-mode loop has least time to recover.
 """
@@ -25,7 +26,10 @@ AMPLITUDE = 0.05                 # half of 100 mV peak to peak
 MID_SCALE = stage.LSB / 2        # centre of code 512
 PLUS = (round(0.15 / stage.LSB) + 0.5) * stage.LSB
 EARLY = 5e-9                     # edge ahead of a sensitive instant
-CURVE_RUNS = 3
+CURVE_RUNS = 2
+# The settling run has no ripple, so each conversion run idles half a ripple period first,
+# with and without ripple alike, to let the loops take up the square wave.
+WARMUP_CYCLES = 8
 
 
 def square(edge_time, polarity):
@@ -60,16 +64,18 @@ def main():
     args = parser.parse_args()
 
     env = harness.environment()
+    whole.RESET_CYCLES = WARMUP_CYCLES
     vvp = whole.sequencer(env)
-    points = forced.plan(forced.CURVE_POINTS)
+    spec = forced.RIPPLE_PHASES if args.phases else forced.RIPPLE
+    points = forced.plan(spec)
     runs = settings(args.phases)
     jobs = forced.jobs(env, points, CURVE_RUNS)
     jobs += [whole.deck(env, inputs, label, vvp, ripple=square(t, p)) for label, t, p, inputs in runs]
     folders = harness.run(env, jobs)
 
-    rows = forced.read(folders[:CURVE_RUNS], points, CURVE_RUNS)
+    rows = forced.read(folders[:CURVE_RUNS], points, CURVE_RUNS, spec.fits)
     stage.write_sweep(env["dir"] / "sweep.csv", rows)
-    curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv"))
+    curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv", list(spec.fits)), list(spec.fits))
 
     codes = {}
     for folder, (label, _, _, inputs) in zip(folders[CURVE_RUNS:], runs):
@@ -78,6 +84,13 @@ def main():
             codes[(label, x)] = stage.code(stage.decode(d, curves))
     for (label, x), c in codes.items():
         print(f"{label}: input {x:+.5f} V, code {c}")
+
+    # the no-ripple conversions against their ideal codes, on this seed
+    error = {x: codes[("none", x)] - stage.code(x) for label, _, _, inputs in runs if label == "none"
+             for x in inputs}
+    for x, e in error.items():
+        print(f"no ripple: input {x:+.5f} V decoded {e:+d} LSB from its ideal code")
+    harness.report("no_ripple_error_lsb", max(abs(e) for e in error.values()))
 
     shift = max(abs(codes[(label, MID_SCALE)] - codes[("none", MID_SCALE)]) for label, *_ in runs)
     harness.report("code_shift_lsb", shift)
