@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl tables test signoff example conversion ripple ripple-phase clean
+.PHONY: all rtl tables test signoff example conversion ripple ripple-phase crossed clean
 
 all: rtl tables
 
@@ -26,21 +26,30 @@ test: rtl
 signoff:
 	signoff run signoff/apura.toml
 
-# eight inputs converted at typical, with their decisions and code errors
+# three inputs converted at typical, with their decisions and codes, in eight transients
 example: rtl
-	signoff sim sweeps/corners.toml conversion --corner tt
+	signoff sim sweeps/crossed.toml conversion_few --corner tt
 
-# whole-converter benches too long for CI; CORNERS=tt,ss,ss_hot,ff for all of them
+# whole-converter benches one at a time; CORNERS=tt,ss,ss_hot,ff for all of them
 CORNERS ?= tt
 conversion: rtl
-	signoff sim sweeps/corners.toml conversion --corner $(CORNERS)
+	signoff sim signoff/apura.toml conversion --corner $(CORNERS)
 
-# supply ripple on two seeds
-ripple:
-	signoff sim sweeps/ripple.toml ripple --corner $(CORNERS)
+# supply ripple on the two seeds of the row
+ripple: rtl
+	signoff sim signoff/apura.toml ripple --corner $(CORNERS)
 
-ripple-phase:
-	signoff sim sweeps/ripple.toml ripple_phase --corner tt
+ripple-phase: rtl
+	signoff sim signoff/apura.toml ripple_phase --corner tt
+
+# each block's shortest bench and a short conversion at the crossed corners, outside CI
+CROSSED := x_ss_bcs_108_cold,x_ss_bcs_108_hot,x_ff_wcs_108_hot,x_ff_bcs_108_hot,x_ff_wcs_132_cold,x_tt_wcs_120,x_tt_bcs_120
+crossed: rtl
+	signoff sim sweeps/crossed.toml bias_startup --corner $(CROSSED)
+	signoff sim sweeps/crossed.toml replica_loop --corner $(CROSSED)
+	signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 1
+	signoff sim sweeps/crossed.toml residue_dc --corner $(CROSSED)
+	signoff sim sweeps/crossed.toml conversion_few --corner $(CROSSED)
 
 clean:
 	rm -rf $(BUILD)
