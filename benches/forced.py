@@ -201,10 +201,15 @@ def deck(env, points, name, extra_save="", state=None):
     """One transient of the test points.
 
     With state (from settled_state) it starts where the settling run ended; without, it starts
-    from a supply ramp and SETTLE_CYCLES idle cycles."""
+    from a supply ramp and SETTLE_CYCLES idle cycles.
+
+    A run with state has no uic: ngspice holds every node at its .ic value for the operating
+    point and lets go at the start. The device models' internal nodes (gate and source
+    resistance) cannot be named in .ic, and with uic they started at zero, so their charge came
+    out of the floating plates and bias nodes and left the first test point 0.7 to 1.6 mV off."""
     body, stop = circuit(env, points, state)
     control = f"""save v(xconverter.outp) v(xconverter.outm) {extra_save}
-tran 0.1n {stop:.4e} 0 0.5n uic
+tran 0.1n {stop:.4e} 0 0.5n{"" if state else " uic"}
 wrdata {"controls" if extra_save else "outputs"}.txt v(xconverter.outp) v(xconverter.outm) {extra_save}
 """
     return name, harness.deck(env, f"APURA stage curves, {name}", body, control)
@@ -266,7 +271,12 @@ wrdata state.txt all
     folder = env["dir"] / "settle"
     (folder / "state.txt").unlink(missing_ok=True)
     harness.run(env, [("settle", harness.deck(env, "APURA settling run", body, control))])
-    path = folder / "state.txt"
+    _settled[env["dir"]] = read_state(folder / "state.txt", stop)
+    return _settled[env["dir"]]
+
+
+def read_state(path, stop):
+    """.ic lines from the last line of the settling run's wrdata file, which must be at stop."""
     if not path.exists():
         raise harness.BenchError(f"{path} missing")
     lines = path.read_text().splitlines()
@@ -284,8 +294,7 @@ wrdata state.txt all
             state[name] = float(value)
     if "xconverter.vcmi" not in state or "vdd" not in state:
         raise harness.BenchError(f"{path}: converter nodes missing")
-    _settled[env["dir"]] = "".join(f".ic v({name})={value:.9g}\n" for name, value in state.items())
-    return _settled[env["dir"]]
+    return "".join(f".ic v({name})={value:.9g}\n" for name, value in state.items())
 
 
 _settled = {}

@@ -193,6 +193,9 @@ def run(env, jobs, workers=None):
         stalled = "timestep too small" in logtext or "simulation(s) aborted" in logtext
         if "ic on non-existent node" in logtext:
             raise BenchError(f"{folder}: an initial condition names a node that the converter lacks")
+        # without uic a failed operating point silently becomes a transient one
+        if "transient op started" in logtext:
+            raise BenchError(f"{folder}: no operating point at the initial conditions")
         return process.returncode, stalled, usage.ru_utime + usage.ru_stime
 
     def one(job):

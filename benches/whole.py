@@ -33,6 +33,10 @@ def deck(env, inputs, name, vvp, ripple="", extra_save=""):
     """Convert each input once, after RESET_CYCLES of reset; one conversion per input."""
     vdd = env["vdd"]
     state = forced.settled_state(env)
+    if ripple:
+        # Behind the package inductance vdd is left free: held at its settled value for the
+        # operating point, it would start the inductor at the ripple over 1 ohm.
+        state = "".join(line + "\n" for line in state.splitlines() if not line.startswith(".ic v(vdd)="))
     steps = [(0.0, inputs[0])]
     for n, x in enumerate(inputs[1:], start=1):
         steps.append((edge(track_cycle(n) - 1) + PERIOD / 2, x))
@@ -64,7 +68,7 @@ cframe frame 0 5f
 * state at the end of the settling run
 {state}"""
     control = f"""save v(dout1) v(dout0) v(frame) i(vsupply) v(inp) v(inm) {extra_save}
-tran 0.1n {stop:.4e} 0 0.5n uic
+tran 0.1n {stop:.4e} 0 0.5n
 wrdata decisions.txt v(dout1) v(dout0) v(frame) i(vsupply)
 """
     return name, harness.deck(env, f"APURA whole converter, {name}", body, control)
