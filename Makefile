@@ -47,7 +47,7 @@ CROSSED := x_ss_bcs_108_cold,x_ss_bcs_108_hot,x_ff_wcs_108_hot,x_ff_bcs_108_hot,
 crossed: rtl
 	signoff sim sweeps/crossed.toml bias_startup --corner $(CROSSED)
 	signoff sim sweeps/crossed.toml replica_loop --corner $(CROSSED)
-	signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 1
+	signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 2
 	signoff sim sweeps/crossed.toml residue_dc --corner $(CROSSED)
 	signoff sim sweeps/crossed.toml conversion_few --corner $(CROSSED)
 

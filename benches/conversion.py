@@ -31,7 +31,9 @@ def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
     curve_jobs = forced.jobs(env, points, curve_runs)
     groups = [inputs[i::runs] for i in range(runs)]
     convert_jobs = [whole.deck(env, g, f"convert{i}", vvp) for i, g in enumerate(groups)]
-    folders = harness.run(env, curve_jobs + convert_jobs)
+    # the conversions are the longest transients, so they start first
+    folders = harness.run(env, convert_jobs + curve_jobs)
+    folders = folders[len(convert_jobs):] + folders[:len(convert_jobs)]
 
     rows = forced.read(folders[:curve_runs], points, curve_runs, forced.CONVERSION.fits)
     stage.write_sweep(env["dir"] / "sweep.csv", rows)
