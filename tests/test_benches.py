@@ -1,0 +1,128 @@
+"""Bench code that runs no simulator: the stage-curve plans, the reading of the pair output at
+the sampling instants, and the settled state that every run starts from."""
+
+import sys
+from collections import Counter
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import forced
+import harness
+import stage
+
+PLANS = {"conversion": forced.CONVERSION, "gain": forced.GAIN, "ripple": forced.RIPPLE,
+         "ripple_phases": forced.RIPPLE_PHASES}
+
+
+def nominal_outputs(folder, points, gain=1.85):
+    """A wrdata table whose pair output holds the nominal residue of each amplify phase over
+    the whole clock cycle of that phase (track, pre-decision, then one cycle per phase)."""
+    times, values = [0.0], [0.0]
+    cycle, residues = 0, iter(nominal_residues(points, gain))
+    for x, *chain in points:
+        cycle += 2
+        for _ in chain:
+            r = next(residues)
+            times += [harness.edge(cycle) + 1e-9, harness.edge(cycle + 1) - 0.1e-9]
+            values += [r, r]
+            cycle += 1
+    times.append(harness.edge(cycle + 1))
+    values.append(0.0)
+    out = np.array(values)
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "outputs.txt", np.column_stack([times, 0.7 + out / 2, times, 0.7 - out / 2]))
+    return folder
+
+
+def nominal_residues(points, gain):
+    residues = []
+    for x, *chain in points:
+        r = x
+        for d in chain:
+            r = gain / 1.85 * forced.stage(r, d)
+            residues.append(r)
+    return residues
+
+
+@pytest.mark.parametrize("name", sorted(PLANS))
+def test_plan_fills_every_curve_it_fits(name):
+    plan = PLANS[name]
+    points = forced.plan(plan)
+    counts = Counter()
+    for x, *chain in points:
+        r = x
+        for k, d in enumerate(chain, start=1):
+            key = (forced.bank_of_phase(k), d)
+            if key in plan.fits and plan.fits[key][0] <= r <= plan.fits[key][1]:
+                counts[key] += 1
+            r = forced.stage(r, d)
+    for key in plan.fits:
+        assert counts[key] >= stage.MIN_POINTS, f"{name}: curve {key} gets {counts[key]} samples"
+    for start in plan.starts:
+        assert any(p[:len(start)] == start for p in points), f"{name}: start {start} missing"
+
+
+def test_conversion_plan_reaches_both_ends_of_full_scale():
+    inputs = [p[0] for p in forced.plan(forced.CONVERSION)]
+    assert max(inputs) >= 0.41 and min(inputs) <= -0.41
+
+
+@pytest.mark.parametrize("gain", [1.85, 2.0])
+def test_read_recovers_a_known_gain(tmp_path, gain):
+    """Samples read at the sampling instants give back the gain that made them, on both banks,
+    with each phase's input taken from the phase before (a factor of 2 or a swapped sign fails)."""
+    points = forced.plan(forced.GAIN)
+    folders = [nominal_outputs(tmp_path / f"curves{i}", group, gain)
+               for i, group in enumerate(forced.groups(points, 2))]
+    rows = forced.read(folders, points, 2, forced.GAIN.fits)
+    curves = stage.fit_curves(rows, list(forced.GAIN.fits))
+    for key, curve in curves.items():
+        assert stage.small_signal_gain(curve) == pytest.approx(gain, abs=2e-3), key
+
+
+def test_groups_keep_every_point_once():
+    points = forced.plan(forced.CONVERSION)
+    groups = forced.groups(points, 3)
+    assert sorted(p for g in groups for p in g) == sorted(points)
+    lengths = [forced.cycles(g) for g in groups]
+    assert max(lengths) - min(lengths) <= 1 + max(len(p) for p in points)
+
+
+STOP = forced.SETTLE_CYCLES * harness.PERIOD
+
+
+def state_file(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.8e}" for v in row) + "\n" for row in rows))
+    return path
+
+
+def test_state_takes_converter_nodes_only(tmp_path):
+    names = ["time", "vdd", "clk", "xconverter.vcmi", "xconverter.compare_hi",
+             "n.xconverter.xbias.xm1.nsg13_lv_nmos#GP", "time", "vsupply#branch"]
+    path = state_file(tmp_path / "state.txt", names, [[STOP - 1e-9, 1.2, 0, 0.7, 1.2, 0.3, STOP - 1e-9, 1e-4],
+                                                       [STOP, 1.2, 0, 0.75, 1.2, 0.3, STOP, 1e-4]])
+    lines = forced.read_state(path, STOP).splitlines()
+    assert lines == [".ic v(vdd)=1.2", ".ic v(xconverter.vcmi)=0.75"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "header only", "short line", "early end", "no vcmi"])
+def test_state_damaged_fails(tmp_path, damage):
+    names = ["time", "vdd", "xconverter.vcmi"]
+    rows = [[STOP, 1.2, 0.75]]
+    path = tmp_path / "state.txt"
+    if damage == "header only":
+        rows = []
+    if damage == "early end":
+        rows = [[STOP - 2e-9, 1.2, 0.75]]
+    if damage == "no vcmi":
+        names = ["time", "vdd", "xconverter.vbn"]
+    if damage != "missing":
+        state_file(path, names, rows)
+    if damage == "short line":
+        path.write_text(path.read_text().rsplit(" ", 1)[0] + "\n")
+    with pytest.raises(harness.BenchError):
+        forced.read_state(path, STOP)
