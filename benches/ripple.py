@@ -27,9 +27,6 @@ MID_SCALE = stage.LSB / 2        # centre of code 512
 PLUS = (round(0.15 / stage.LSB) + 0.5) * stage.LSB
 EARLY = 5e-9                     # edge ahead of a sensitive instant
 CURVE_RUNS = 2
-# The settling run has no ripple, so each conversion run idles half a ripple period first,
-# with and without ripple alike, to let the loops take up the square wave.
-WARMUP_CYCLES = 8
 
 
 def square(edge_time, polarity):
@@ -64,7 +61,6 @@ def main():
     args = parser.parse_args()
 
     env = harness.environment()
-    whole.RESET_CYCLES = WARMUP_CYCLES
     vvp = whole.sequencer(env)
     spec = forced.RIPPLE_PHASES if args.phases else forced.RIPPLE
     points = forced.plan(spec)

@@ -4,14 +4,14 @@ import subprocess
 
 import numpy as np
 
-import forced
 import harness
 from harness import PERIOD, CYCLES, edge
 
 ROOT = harness.ROOT
-# Cycles held in reset (in track) before the first conversion. A run starts from the end of
-# the bench's settling run (forced.settled_state), so it needs none of its own.
-RESET_CYCLES = 0
+# Cycles held in reset (in track) after the supply ramp, as forced.SETTLE_CYCLES. These runs
+# still start from zero: started from the settling run's state without uic, the sequencer in
+# d_cosim never left its first cycle (frame never set, enables idle), a cause not found yet.
+RESET_CYCLES = 13
 
 
 def sequencer(env):
@@ -32,17 +32,12 @@ def track_cycle(n):
 def deck(env, inputs, name, vvp, ripple="", extra_save=""):
     """Convert each input once, after RESET_CYCLES of reset; one conversion per input."""
     vdd = env["vdd"]
-    state = forced.settled_state(env)
-    if ripple:
-        # Behind the package inductance vdd is left free: held at its settled value for the
-        # operating point, it would start the inductor at the ripple over 1 ohm.
-        state = "".join(line + "\n" for line in state.splitlines() if not line.startswith(".ic v(vdd)="))
     steps = [(0.0, inputs[0])]
     for n, x in enumerate(inputs[1:], start=1):
         steps.append((edge(track_cycle(n) - 1) + PERIOD / 2, x))
     stop = edge(track_cycle(len(inputs)) + 1) + 2e-9
     release = edge(RESET_CYCLES) + 10e-9
-    body = harness.supply_and_references(env, ripple, ramp=False) + harness.input_source(env, steps) + f"""
+    body = harness.supply_and_references(env, ripple) + harness.input_source(env, steps) + f"""
 * reset released just after the rising edge that starts the first track cycle
 vreset rst_src 0 pwl(0 0 {release:.4e} 0 {release + 1e-9:.4e} {vdd})
 rreset rst_src rst_n 100
@@ -64,11 +59,9 @@ rampb ampb_drv ampb_en 200
 cdout1 dout1 0 5f
 cdout0 dout0 0 5f
 cframe frame 0 5f
-
-* state at the end of the settling run
-{state}"""
+"""
     control = f"""save v(dout1) v(dout0) v(frame) i(vsupply) v(inp) v(inm) {extra_save}
-tran 0.1n {stop:.4e} 0 0.5n
+tran 0.1n {stop:.4e} 0 0.5n uic
 wrdata decisions.txt v(dout1) v(dout0) v(frame) i(vsupply)
 """
     return name, harness.deck(env, f"APURA whole converter, {name}", body, control)
