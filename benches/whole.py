@@ -8,7 +8,10 @@ import harness
 from harness import PERIOD, CYCLES, edge
 
 ROOT = harness.ROOT
-RESET_CYCLES = 13      # cycles held in reset after the supply ramp, as forced.SETTLE_CYCLES
+# Cycles held in reset (in track) after the supply ramp, as forced.SETTLE_CYCLES. These runs
+# still start from zero: started from the settling run's state without uic, the sequencer in
+# d_cosim never left its first cycle (frame never set, enables idle), a cause not found yet.
+RESET_CYCLES = 13
 
 
 def sequencer(env):
