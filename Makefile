@@ -31,24 +31,24 @@ signoff:
 	signoff run signoff/apura.toml
 
 # three inputs converted at typical, with their decisions and codes, in eight transients
-example: rtl
+example: rtl layout
 	signoff sim sweeps/crossed.toml conversion_few --corner tt
 
-# whole-converter benches one at a time; CORNERS=tt,ss,ss_hot,ff for all of them
+# whole-converter benches too long for CI; CORNERS=tt,ss,ss_hot,ff for all of them
 CORNERS ?= tt
-conversion: rtl
-	signoff sim signoff/apura.toml conversion --corner $(CORNERS)
+conversion: rtl layout
+	signoff sim sweeps/long.toml conversion --corner $(CORNERS)
 
 # supply ripple on the two seeds of the row
-ripple: rtl
-	signoff sim signoff/apura.toml ripple --corner $(CORNERS)
+ripple: rtl layout
+	signoff sim sweeps/long.toml ripple --corner $(CORNERS)
 
-ripple-phase: rtl
-	signoff sim signoff/apura.toml ripple_phase --corner tt
+ripple-phase: rtl layout
+	signoff sim sweeps/long.toml ripple_phase --corner tt
 
 # each block's shortest bench and a short conversion at the crossed corners, outside CI
 CROSSED := x_ss_bcs_108_cold,x_ss_bcs_108_hot,x_ff_wcs_108_hot,x_ff_bcs_108_hot,x_ff_wcs_132_cold,x_tt_wcs_120,x_tt_bcs_120
-crossed: rtl
+crossed: rtl layout
 	signoff sim sweeps/crossed.toml bias_startup --corner $(CROSSED)
 	signoff sim sweeps/crossed.toml replica_loop --corner $(CROSSED)
 	signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 2
@@ -57,12 +57,12 @@ crossed: rtl
 
 # CPU-seconds per simulated us at typical: the whole converter with its sequencer, then the
 # forced-decision transient of the stage curves
-speed: rtl
+speed: rtl layout
 	signoff sim sweeps/speed.toml speed --corner tt
 	signoff sim sweeps/speed.toml speed_forced --corner tt
 
 # residues of one test point at the benches' tolerances against a reltol 1e-5 run
-tolerance:
+tolerance: rtl layout
 	signoff sim sweeps/speed.toml tolerance --corner tt
 
 clean:

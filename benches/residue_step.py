@@ -4,7 +4,7 @@ Each amplify phase is measured in a cycle of its own that is stretched until the
 less than 0.04 mV in its last 100 ns; every cycle before it runs at the normal period, so phase 1
 follows a real track and pre-decision cycle. One transient per input holds three test points,
 the first stretching phase 1, the second phase 2 and the third phase 3. The settling time runs
-from the closing of the new configuration (the top-plate switch of the driving bank) to the last
+from the closing of the new configuration (the fixed reference switches of the driving bank) to the last
 instant at which the output is outside the band around the settled value.
 """
 
@@ -29,7 +29,7 @@ SETTLE_CYCLES = forced.SETTLE_CYCLES
 # full-scale inputs with the decisions the comparators make on them
 POINTS = [(0.39, 1, 1, 1), (-0.39, -1, -1, -1)]
 ROLES = ["smp", "pre", "ampa", "ampb", "ampa"]
-CONTROL = {"ampa": "a_top", "ampb": "b_top"}
+CONTROL = {"ampa": "a_fixed", "ampb": "b_fixed"}
 
 
 def schedule(stretch):
@@ -93,9 +93,9 @@ rlo lo_src force_lo 100
 cforce_hi force_hi 0 5f
 cforce_lo force_lo 0 5f
 """
-    control = f"""save v(xconverter.outp) v(xconverter.outm) v(xconverter.a_top) v(xconverter.b_top)
+    control = f"""save v(xconverter.outp) v(xconverter.outm) v(xconverter.a_fixed) v(xconverter.b_fixed)
 tran 0.1n {edges[-1] + 2e-9:.4e} 0 0.5n uic
-wrdata controls.txt v(xconverter.outp) v(xconverter.outm) v(xconverter.a_top) v(xconverter.b_top)
+wrdata controls.txt v(xconverter.outp) v(xconverter.outm) v(xconverter.a_fixed) v(xconverter.b_fixed)
 """
     return (name, harness.deck(env, f"APURA residue settling, {name}", body, control)), roles, edges, measured
 
@@ -117,7 +117,7 @@ def measure(env, stretch):
     folders = harness.run(env, [job for job, *_ in built])
     results = []
     for folder, point, (_, roles, edges, measured) in zip(folders, POINTS, built):
-        time, v = harness.read_table(folder / "controls.txt", ["outp", "outm", "a_top", "b_top"])
+        time, v = harness.read_table(folder / "controls.txt", ["outp", "outm", "a_fixed", "b_fixed"])
         out = v["outp"] - v["outm"]
         for phase, g in zip((1, 2, 3), measured):
             control = v[CONTROL[roles[g]]]

@@ -23,7 +23,6 @@ import numpy as np
 
 import forced
 import harness
-from harness import edge
 
 BRACKET = 0.01
 CASES = {
@@ -37,15 +36,14 @@ CASES = {
 }
 
 
-def residues(folder, count):
+def residues(folder, points, state):
     """Pair output before the sampling instants of phases 1, 2 and 3 of each test point."""
     time, v = harness.read_table(folder / "outputs.txt", None)
     out = v["outp"] - v["outm"]
-    rows = []
-    for p in range(count):
-        g0 = forced.SETTLE_CYCLES + p * forced.POINT_CYCLES
-        rows.append(harness.at(time, out, [edge(g0 + k) - 0.5e-9 for k in (3, 4, 5)]))
-    return np.array(rows)
+    rows = np.zeros((len(points), 3))
+    for p, k, instant in forced.instants(points, state=bool(state)):
+        rows[p, k - 1] = harness.at(time, out, [instant])[0]
+    return rows
 
 
 def interpolated(reference_in, bracket_in, bracket_out):
@@ -77,12 +75,13 @@ def memory(case, r):
 
 def main():
     env = harness.environment()
-    jobs = [forced.deck(env, points, case) for case, points in CASES.items()]
+    state = forced.settled_state(env)
+    jobs = [forced.deck(env, points, case, state=state) for case, points in CASES.items()]
     folders = harness.run(env, jobs)
 
     worst = 0.0
     for folder, (case, points) in zip(folders, CASES.items()):
-        r = residues(folder, len(points))
+        r = residues(folder, points, state)
         for (x, d1, d2, d3), (r1, r2, r3) in zip(points, r):
             print(f"{case}: x {x:+.3f} V, d {d1:+d} {d2:+d} {d3:+d}: "
                   f"r1 {1e3 * r1:+8.3f}  r2 {1e3 * r2:+8.3f}  r3 {1e3 * r3:+8.3f} mV")

@@ -36,7 +36,13 @@ xrampb vdd vss ampb_en w34 w34_b rampb rampb_b apura_flop
 * switch phases: every opening sits at 0 or 1 ns and every closing at 4 ns, set by the windows;
 * the roles change inside the windows. The enables are one-hot, so drive = pre or ampa.
 xtrack track rtrk_b w14 vdd vss sg13g2_nor2_1
-xatop atop rampb w14 vdd vss sg13g2_nor2_2
+* bank A keeps the gates from track through amplify phase 1, and its top switch then stays
+* closed: opened from 1 to 4 ns, it split the held charge between top plates and gates while the
+* sampler's and the references' switches kicked the bottom plates, by an amount that hung on
+* sub-picosecond edge timing (0.2 mV at the gates between two equal test points)
+xrold vdd vss rampb clk_b strobe rold rold_b apura_flop
+xswapping swapping ampb_en rold vdd vss sg13g2_or2_1
+xatop atop w14 swapping rampb vdd vss sg13g2_a21oi_2
 xbsel bsel rampb_b w14 vdd vss sg13g2_nor2_2
 xadrive adrive rtrk rampb w14 vdd vss sg13g2_nor3_2
 xareset areset rampb_b w04 vdd vss sg13g2_nor2_1

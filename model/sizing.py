@@ -7,11 +7,11 @@ All three come from ngspice DC sweeps of the kit's models:
             vdd = 1.03 V (the bottom of the supply ripple), carrying 0.45, 0.5, 0.7,
             0.9 and 0.95 V. The sizes are read from the cells:
                 sample_in    apura_sample xtrack_p      (pass devices of its cell)
-                bank_out     apura_bank xsample_p       (pass devices of its cell)
+                bank_out     apura_core xa_out_nmos_p1, xa_out_pmos_p1
                 bank_vrefm   apura_bank xfixed_p4       (pass devices of its cell)
                 bank_vrefp   apura_bank xfixed_p1       PMOS, gate at 0
-                bank_top     apura_bank xgate_p         (pass devices of its cell)
-                bank_vcmi    apura_bank xreset_p        (pass devices of its cell)
+                bank_top     apura_core xa_gate_nmos_p, xa_gate_pmos_p
+                bank_vcmi    apura_core xa_vcmi_nmos_p, xa_vcmi_pmos_p
                 pair_reset   apura_respair xmrp         PMOS, gate at 0
             The pass devices are xpass_n and xpass_p of apura_bootswitch and
             xpass_n1 and xpass_p1 of apura_bootswitch_quad. A bootstrapped NMOS
@@ -101,11 +101,11 @@ BOOTSTRAP_CELLS = {
 # signal switches: name, cell file, instance, lowest and highest carried voltage
 SIGNAL_SWITCHES = [
     ("sample_in", "apura_sample", "xtrack_p", 0.45, 0.95),
-    ("bank_out", "apura_bank", "xsample_p", 0.45, 0.95),
+    ("bank_out", "apura_core", "xa_out_p1", 0.45, 0.95),
     ("bank_vrefm", "apura_bank", "xfixed_p4", 0.5, 0.5),
     ("bank_vrefp", "apura_bank", "xfixed_p1", 0.9, 0.9),
-    ("bank_top", "apura_bank", "xgate_p", 0.45, 0.95),
-    ("bank_vcmi", "apura_bank", "xreset_p", 0.72, 0.86),
+    ("bank_top", "apura_core", "xa_gate_p", 0.45, 0.95),
+    ("bank_vcmi", "apura_core", "xa_vcmi_p", 0.72, 0.86),
     ("pair_reset", "apura_respair", "xmrp", 0.72, 0.86),
 ]
 
@@ -178,8 +178,19 @@ def mos_device(cell, name, polarity):
             "text": " ".join(f"{k}={parameters[k]}" for k in keys)}
 
 
+# pass devices that the drawn core holds apart from their gate drives
+CORE_SWITCHES = {"xa_out_p1": ("xa_out_nmos_p1", "xa_out_pmos_p1"),
+                 "xa_gate_p": ("xa_gate_nmos_p", "xa_gate_pmos_p"),
+                 "xa_vcmi_p": ("xa_vcmi_nmos_p", "xa_vcmi_pmos_p")}
+
+
 def switch_from_cells(label, cell, name, low, high):
     """A signal switch of the converter: its kind and pass devices, as the cells have them."""
+    if name in CORE_SWITCHES:
+        n_name, p_name = CORE_SWITCHES[name]
+        return {"name": label, "kind": "tg_boot", "where": f"{cell} {n_name} and {p_name}",
+                "nmos": mos_device(cell, n_name, "nmos"), "pmos": mos_device(cell, p_name, "pmos"),
+                "low": low, "high": high}
     nodes, model, _ = instance(cell, name)
     if model in BOOTSTRAP_CELLS:
         n_name, p_name = BOOTSTRAP_CELLS[model]
