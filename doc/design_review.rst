@@ -104,3 +104,64 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        instant and before the ends of amplify phases 1 and 2.
      - ``ripple_phase_shift``, the project's own row in ``sweeps/ripple.toml``; not yet run,
        on the pending list
+   * - DR-11
+     - Settling was measured against the output at the normal sampling instant in a run whose
+       every cycle was stretched; phase 1 was not measured and its output still moved 1.2 mV
+       after 35 ns at ss.
+     - serious
+     - ``residue_step`` runs every cycle at the normal period and stretches only the measured
+       one, for phases 1, 2 and 3, and takes the settled value once the output moves less than
+       0.04 mV in the last 100 ns of the stretched cycle. The slow component was vcmi, whose
+       10 uA generator the switches' charge moved from cycle to cycle; it now runs at 80 uA.
+     - ``residue_settling`` on the extracted core, with the stretch and the offset at the
+       normal sampling instant printed
+   * - DR-12
+     - The residue followed the previous decision by 0.5 to 1.4 mV at tt.
+     - serious
+     - vcmi at 80 uA; bank A's top-plate switch stays closed while bank A keeps the gates, so
+       the input sample no longer depends on edge timing.
+     - ``stage_memory``, the project's own row at 0.2 mV at tt; ``sweep_accuracy_typical``
+   * - DR-13
+     - About 300 CPU-s per simulated us and 88,000 CPU-s for the locked benches at every
+       corner: CI could not land on a 2-core machine.
+     - serious
+     - Clock generator and drivers with 202 instead of 350 MOSFETs; stage-curve plans sized per
+       bench, more samples per test point and one shared settled start per bench; CPU-seconds
+       of every bench printed by ``.ci/run``.
+     - ``make speed`` (432 CPU-s per us with the sequencer, 245 for the forced-decision
+       transient, schematic core, tt), ``make tolerance``; the budget is not met and
+       conversion and ripple stay out of CI, on the pending list
+   * - DR-14
+     - ``apura_core`` held both complete banks while the switches were to stay outside the
+       drawing, so LVS would fail.
+     - serious
+     - ``apura_core`` holds exactly what is drawn: the pair, the 16 units and the pass devices
+       of the top-plate, vcmi and output switches. Their bootstrap drives and the reference
+       switches stay schematic in ``apura_bank``.
+     - LVS of ``apura_core`` in ``signoff/apura_core.toml``
+   * - DR-15
+     - The gate and top-plate parasitics would have stayed estimates outside the drawn core.
+     - serious
+     - Every device and wire on those nodes is drawn; the benches simulate the extracted core.
+       The drawn routes carry about 70 and 50 fF against estimates of 20 and 10 fF, and the
+       degeneration was cut from 560 to 380 ohm to bring the gain back.
+     - ``residue_gain`` and ``core_residue_gain`` on the extracted core
+   * - DR-16
+     - Near full scale the pair was thought to be driven past its budget (the case misread the
+       pre-decision output).
+     - minor
+     - None needed. The conversion bench takes the first and last code centres too.
+     - ``conversion_accuracy`` (kept out of CI, on the pending list)
+   * - DR-17
+     - ``model/converter.py`` carried the 3 LSB limit and judged it.
+     - minor
+     - The model prints figures and sign-off judges them.
+     - none needed
+   * - X-1
+     - Crossed corners (ss with bcs at 1.08 V cold and hot, ff with wcs or bcs at 1.08 V hot,
+       ff with wcs at 1.32 V cold, tt with wcs and bcs) were never simulated.
+     - open
+     - ``make crossed`` runs each block's shortest bench and a short conversion at each
+       crossing (``sweeps/crossed.toml``). The clock generator and drivers alone were checked
+       at ss/bcs/1.08 V/-40 C and ff/wcs/1.32 V/-40 C with a scratch deck: every edge in order.
+     - ``make crossed``, not run yet

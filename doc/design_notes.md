@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first transistor-level converter, each with its cause and fix. Figures name the run that showed them. All are schematic simulations.
+Failures met while building the converter, each with its cause and fix. Figures name the run that showed them and say whether they come from the schematic or the extracted core.
 
 ## Residue pair and bias
 
@@ -54,4 +54,32 @@ Failures met while building the first transistor-level converter, each with its 
 
 **Settling measured against a drifting value.** With the cycle stretched to 250 ns the output drifts by about 1.6 mV after settling at ss, −40 °C, so a band around the value at the end of the stretched cycle was left only after 177 ns. The bench now takes the value at the normal sampling instant as the reference and prints the later drift separately (`drift_mv`); the output is within 0.4 mV of it 24 ns after the edge.
 
-**Stage output remembers the previous decision (open).** The cubic fits of the d = +1 and d = −1 curves leave about 1 mV rms, against 0.02 to 0.1 mV for d = 0. In the stage-curve transient of the CI run of `dc_sweep` at tt, every bank B sample with d2 = +1 lies 0.5 to 1.4 mV above the fit when d1 was +1 and 0.8 to 1.1 mV below it when d1 was −1; bank B's d = −1 samples show the mirror image. The residue of a phase therefore depends on the decision of the phase before, which a curve per bank and decision cannot hold. The slope of the output at the sampling instant is under 0.04 mV/ns, so it is not incomplete settling of the step. The candidates are the sampling bank's bottom plates, which come to the outputs from the previous reference pattern, and the charge that its top plates return to vcmi. This limits the decoded accuracy near full scale and is the next thing to fix.
+**Stage output remembers the previous decision.** The cubic fits of the d = +1 and d = −1 curves leave about 1 mV rms, against 0.02 to 0.1 mV for d = 0. In the stage-curve transient of the CI run of `dc_sweep` at tt, every bank B sample with d2 = +1 lies 0.5 to 1.4 mV above the fit when d1 was +1 and 0.8 to 1.1 mV below it when d1 was −1; bank B's d = −1 samples show the mirror image. The residue of a phase therefore depends on the decision of the phase before, which a curve per bank and decision cannot hold. The slope of the output at the sampling instant is under 0.04 mV/ns, so it is not incomplete settling of the step. The candidates are the sampling bank's bottom plates, which come to the outputs from the previous reference pattern, and the charge that its top plates return to vcmi. This limits the decoded accuracy near full scale and is the next thing to fix.
+
+## Stage memory and settling
+
+**vcmi carried the stage's history.** A stage-memory bench (`benches/stage_memory.py`) at tt on the schematic moved the residue by 0.46 mV in phase 1, 1.21 mV in phase 2 and 0.99 mV in phase 3 when only the previous decision changed. Saving the inner nodes of two equal test points after opposite ones showed vcmi 10 mV apart and the gate common mode 6.5 mV apart at the sampling instants, decaying over several cycles. The 10 µA vcmi generator has about 32 kΩ of output impedance. The bootstrap drives of the vcmi switches and the gate reset take about 1 µA of charge from it on average, so it sat about 50 mV low, swung 17 mV within each test point and was still creeping up 1 µs after start-up. The generator now runs at 80 µA. In the same probe at tt vcmi then sits at 724 to 726 mV and the two equal test points differ by under 0.03 mV on vcmi. The tail Vds rose to 0.17 V at ss and 0.21 V at tt (`make tables`), which meets the 0.16 V budget.
+
+**The input was sampled with a timing-dependent charge split.** With vcmi fixed, the two equal test points still held input samples 0.235 mV apart on the gates. The clock generator opened bank A's top-plate switch from 1 to 4 ns after every edge, also at the end of the track cycle, when bank A keeps the gates. Its opening coincided with the sampler's turn-off, so the sampler's charge kick on the bottom plates was shared between the top plates and the gates in a ratio set by sub-picosecond edge timing. The top-plate switch of bank A now stays closed when bank A keeps the gates (track to pre-decision to phase 1), from a latch that holds the old role through the window.
+
+**The fast common-mode loop was not the carrier.** Coupling the fast loop to the sinks at DC instead of through 0.6 pF changed the stage-memory figures by under 0.01 mV at tt, so the AC coupling stays.
+
+**Settling measured in a stretched copy of the whole conversion.** The first settling bench stretched every cycle, so phase 1 followed a stretched pre-decision and vcmi recovered during the stretch. The bench now runs every cycle at the normal period and stretches only the measured one, once for each of phases 1, 2 and 3, and takes the settled value at the end of that cycle once the output moves less than 0.04 mV in its last 100 ns.
+
+## Drawn core
+
+**Extracted gain under the limit.** The drawn routes put about 70 fF on each top plate and 50 fF on each pair gate, against the 20 and 10 fF that the schematic estimated. The extracted core then gave 1.65 (ff) to 1.75 (ss) in `core_gain` (`signoff run signoff/apura_core.toml`). The degeneration went from 80 to 54 µm of rsil (560 to 380 Ω), which brought the extracted gain to 1.79 (ff) to 1.89 (ss). The slope at 0.13 V fell with it, to 0.74 of small signal at ss (`make tables`).
+
+**Long shared buses ruined the gain.** The first routing gave every net a track, with both banks' tracks side by side, and put about 400 fF on each top plate: `core_gain` read 1.07 and 1.26 with a 31 mV offset. Keeping the top plates and gates in one row beside the array, with empty tracks around them, brought them to about 70 and 50 fF.
+
+**Layout rules met on the way.** LU.a and LU.b want a substrate tie within 20 µm of every active area, so ties go in every 18 µm. rsil segments at 1.6 µm pitch break the EXTBlock spacing, so one merged EXTBlock covers the rsil block, while rhigh keeps 2 µm because it carries its own pSD and SalBlock. Short Metal4 tracks fail the 0.144 µm² minimum area and are lengthened. The kit's rhigh PCell draws l per segment, so a bent rhigh is (b + 1)·l long, and straight series segments are used instead.
+
+**Core bench judged on the schematic.** A core bench that lists cells which are not drawn is judged on the schematic, with an extra row/schematic item. `core_gain` lists only `apura_core` and includes the switch cells itself.
+
+## Simulation time
+
+**Clock generator and drivers rebuilt for fewer device evaluations.** The role registers are 8-transistor latches open only from 3 to 4 ns after the rising edge, the delay stages are RC plus one inverter with a bypass that returns the taps in order at the falling edge, and the decision gating sits in the first driver stage. The MOSFETs of the clock generator fell from 214 to 96 and of the drivers from 136 to 106. On one loaded machine (`make speed`, tt, schematic core) the whole converter with its sequencer went from 658 to 432 CPU-s per simulated µs and the forced-decision transient from 389 to 245. The first RC-plus-inverter taps came out 0.5 ns late, because the tap inverter drives the next RC with a slow edge, and were shortened. Clearing all taps at once at the falling edge could let c3 fall before c15 and pulse the gate reset mid-cycle, so each stage has its own bypass.
+
+**Tolerances.** `make tolerance` compares one stage-curve test point (0.41 V, d = +1, +1, +1) at the benches' settings against reltol 1e-5. With the new cells the first three residues move by 44, 65 and 115 µV, over the 40 µV rule, and with the old cells by 20, 34 and 67 µV; a 2 ns maximum step and `xtrtol=7` move them further. No tolerance or step was loosened.
+
+**A shared settled start.** Every stage-curve transient used to run 13 cycles of start-up. A bench now runs them once and starts each transient from the saved node voltages. Under `uic` the device models' internal nodes, which `.ic` cannot name, started at zero and left the first test point 0.7 to 1.6 mV off; without `uic` ngspice solves the operating point with every node held at its saved value, and the first test point lands within 4.3 µV of a full start. The same start stopped the sequencer in `d_cosim` (frame never rose), so whole-converter runs still start from a supply ramp.
