@@ -111,16 +111,20 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - serious
      - ``residue_step`` runs every cycle at the normal period and stretches only the measured
        one, for phases 1, 2 and 3, and takes the settled value once the output moves less than
-       0.04 mV in the last 100 ns of the stretched cycle. The slow component was vcmi, whose
-       10 uA generator the switches' charge moved from cycle to cycle; it now runs at 80 uA.
+       0.04 mV in the last 100 ns of the stretched cycle. One slow carrier was vcmi, whose
+       10 uA generator the switches' charge moved from cycle to cycle; it now runs at 80 uA. At
+       ss the output still moved 0.15 mV in the last 100 ns of a 250 ns stretch, so a slow
+       component remains.
      - ``residue_settling`` on the extracted core, with the stretch and the offset at the
-       normal sampling instant printed
+       normal sampling instant printed; on the pending list
    * - DR-12
      - The residue followed the previous decision by 0.5 to 1.4 mV at tt.
      - serious
      - vcmi at 80 uA; bank A's top-plate switch stays closed while bank A keeps the gates, so
-       the input sample no longer depends on edge timing.
-     - ``stage_memory``, the project's own row at 0.2 mV at tt; ``sweep_accuracy_typical``
+       the input sample no longer depends on edge timing. Phase 1 now moves 0.003 mV; phases 2
+       and 3 still follow the previous decision by about 2.3 mV, cause not found.
+     - ``stage_memory``, the project's own row at 0.2 mV at tt, on the pending list;
+       ``sweep_accuracy_typical``
    * - DR-13
      - About 300 CPU-s per simulated us and 88,000 CPU-s for the locked benches at every
        corner: CI could not land on a 2-core machine.

@@ -2,7 +2,7 @@
 
 APURA is a 10-bit, 1 MS/s fully differential cyclic ADC on IHP SG13G2, the housekeeping converter beside the digital core of a controller chip. It converts 0.8 Vpp differential from a 1.2 V supply. One open-loop residue stage is used fifteen times per conversion: an rsil-loaded NMOS pair with a residue gain of about 1.85, fed by two ping-pong banks of cap_cmim units. Each cycle makes a 1.5-bit decision with two comparators at quarter scale. The gain below two leaves redundancy for comparator errors, and the decoder inverts the measured residue curve of each bank and decision instead of assuming a radix, so the pair's nonlinearity need not cost accuracy.
 
-This is the first transistor-level cut: every block is a hand-written SPICE subcircuit on sg13_lv devices, the sequencer is SystemVerilog run inside ngspice, and nothing is drawn yet.
+Every block is a hand-written SPICE subcircuit on sg13_lv devices and the sequencer is SystemVerilog run inside ngspice. The core (pair, replica, both banks' units and the pass devices on their plates) is drawn by `layout/core.py` and the converter benches simulate its extraction; the rest stays schematic.
 
 ## Block diagram
 
@@ -22,27 +22,36 @@ A conversion is sixteen clock cycles at 16 MHz: one track cycle, one pre-decisio
 
 ## Results
 
-Figures are from the schematic (no layout exists yet), simulated by `signoff` with the runs named in each row. Corners: tt (1.2 V, 27 °C), ss (1.08 V, −40 °C), ss_hot (1.08 V, 125 °C), ff (1.32 V, 125 °C).
+Every row below comes from `signoff` runs of the converter with the extracted core and the schematic of the other blocks, unless the row says otherwise. Corners: tt (1.2 V, 27 °C), ss (1.08 V, −40 °C), ss_hot (1.08 V, 125 °C), ff (1.32 V, 125 °C).
 
-| Row (specification) | Limit | tt | ss | ss_hot | ff | Run |
+| Row | Limit | tt | ss | ss_hot | ff | Run |
 |---|---|---|---|---|---|---|
-| Residue gain, bank A / bank B | 1.75 to 1.95 | 1.848 / 1.870 | 1.875 / 1.895 | 1.862 / 1.885 | 1.789 / 1.807 | `residue_dc`, CI run |
-| Gain difference between banks | recorded | −0.021 | −0.020 | −0.023 | −0.018 | `residue_dc`, CI run |
-| Settling to 0.05 % of 0.8 V | ≤ 35 ns at ss | | 24.1 ns | | | `residue_step`, CI run |
-| 32 DC inputs, decoded | ≤ 3 LSB | 2 LSB (0.98 LSB rms) | | | | `dc_sweep`, CI run |
-| Eight DC inputs, decoded | ≤ 3 LSB | 3 LSB (see below) | not run | not run | not run | `conversion`, run by hand |
-| Supply current | ≤ 0.8 mA at tt | 0.593 mA (see below) | | | | `conversion`, run by hand |
-| Mid-scale shift under supply ripple, both polarities | ≤ 2 LSB | 1 LSB (seed 1 only; +0.15 V: 1 LSB) | not run | not run | not run | `ripple`, run by hand |
-| Comparator threshold error, 3σ of 30 seeds | ±40 mV | +16.3 (low), −16.2 (high) mV | | | | `comparator_offset`, CI run |
-| Phase margin, worse of the two loops | ≥ 45° | 57.2° | 55.7° | 85.0° | 79.5° | `replica_loop`, CI run |
-| Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI run |
+| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.853 / 1.850 | 1.877 / 1.883 | 1.864 / 1.868 | 1.811 / 1.800 | `residue_dc`, CI rehearsal |
+| Core gain, bank A / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.855 / 1.843 | 1.891 / 1.874 | 1.859 / 1.857 | 1.790 / 1.790 | `core_gain`, `signoff run signoff/apura_core.toml` |
+| Gain difference between banks | recorded | 0.003 | −0.006 | −0.004 | 0.012 | `residue_dc`, CI rehearsal |
+| Least tail Vds / sink current per side at the sampling instants | recorded | 0.217 V / 95 µA | 0.169 V / 73 µA | 0.214 V / 36 µA | 0.261 V / 99 µA | `residue_dc`, CI rehearsal |
+| Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | see below | | | `residue_step` |
+| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 2.26 mV | | | | `stage_memory`, `signoff sim` at tt |
+| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | see below | | | | `dc_sweep` |
+| Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | not run | not run | not run | not run | `conversion`, outside CI |
+| Supply current (`supply_current`) | ≤ 0.8 mA at tt | not run | | | | `conversion`, outside CI |
+| Mid-scale shift under supply ripple (`supply_ripple`) | ≤ 2 LSB | not run | not run | not run | not run | `ripple`, outside CI |
+| Comparator threshold error, 3σ about the mean of 30 seeds | ±40 mV | −16.2 to +15.8 (high), −13.3 to +16.3 (low) mV | | | | `comparator_offset`, CI rehearsal |
+| Phase margin, worse of the two loops | ≥ 45° | 57.3° | 55.8° | 85.3° | 79.5° | `replica_loop`, CI rehearsal |
+| Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
 | Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
 
-"CI run" figures come from a rehearsal of `.ci/run` on a clean clone; only documents changed after it. The conversion bench ran once at tt by hand (`signoff sim`), before the last change to the stage-curve plan and the role registers, and is kept out of CI for its run time, as is the ripple bench, which ran by hand (`signoff sim sweeps/ripple.toml ripple --corner tt`) for the first of its two seeds only; the second was stopped unfinished. The decoded accuracy is limited by a memory of the previous decision in the stage output, described in the design notes. At the pair output, the operating point that `residue_dc` prints at the sampling instants is a tail Vds of at least 0.128 V at tt (0.085 V at ss) and a sink current of at least 94 µA per side at tt (34 µA at ss_hot); the tail falls below the 0.16 V budget at the largest residues.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone, which shared the machine with one `make example` run for its first 40 minutes; only documents and the pending list changed after it.
 
-Simulation speed at tt: about 300 CPU-seconds per simulated µs for the forced-decision transient of `benches/forced.py` (0.8 µs in 237 s on an idle core), and about 430 for the whole converter with its sequencer in d_cosim (4.87 µs in 35 CPU-minutes, `conversion` bench, on a loaded machine). A CI run took 62 minutes on 8 cores.
+The core (`doc/apura_core.png`) is 242.5 × 273.3 µm (0.066 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Its drawn routes put about 70 fF on each top plate and 50 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85.
 
-Open rows and parts not built yet are listed in `signoff/pending`, which CI prints.
+`make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
+
+Stage memory: in phase 1 the residue no longer depends on the previous test point (0.003 mV), after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. In phases 2 and 3 the residue still follows the previous decision by about 2.3 mV on the extracted core (1.6 mV on the schematic core), and the cause is not found yet (design notes).
+
+Simulation speed at tt (`make speed`, schematic core, on a machine loaded with other runs): 432 CPU-seconds per simulated µs for the whole converter with its sequencer and 245 for the forced-decision transient, down from 658 and 389 on the same machine with the first clock generator and drivers. With the extracted core the forced-decision transients of `residue_dc` ran at 350 to 380. The conversion and ripple benches (about 8,800 CPU-s per corner and 6,600 per seed and corner) do not fit the 12,000 CPU-s budget and run outside CI (`make conversion`, `make ripple`).
+
+Open rows and parts not built yet are listed in `signoff/pending`, which CI prints with the CPU-seconds of every bench.
 
 ## Blocks
 
@@ -50,16 +59,18 @@ Open rows and parts not built yet are listed in `signoff/pending`, which CI prin
 |---|---|
 | `apura_bias` | beta-multiplier plus Vgs/rsil reference with start-up; `vbn`, `vbp`, `vcmi` |
 | `apura_respair` | degenerated NMOS pair, rsil loads, cascoded sinks, 1/8 replica loop, fast common-mode loop, gate reset |
+| `apura_bootdrive` | bootstrap gate drive of one pass pair |
+| `apura_bootdrive_quad` | bootstrap gate drive shared by four pass pairs |
 | `apura_bootswitch` | transmission gate with bootstrapped NMOS gate |
 | `apura_bootswitch_quad` | four such gates on one bootstrapped gate drive, one pass pair per unit |
 | `apura_sample` | input sampler onto the bottom plates of bank A |
-| `apura_bank` | 4 + 4 units of 250 fF with top, vcmi, output and reference switches |
+| `apura_bank` | gate drives of one bank's plate switches and its reference switches, beside the core |
 | `apura_comparator` | rsil-loaded four-input preamplifier, regenerative latch, set-reset latch |
 | `apura_ladder` | eight rsil segments between the references, taps at 0.65, 0.70 and 0.75 V |
-| `apura_clockgen` | role registers and the 0, 1, 1.5, 3 and 4 ns switch windows |
-| `apura_flop`, `apura_delay` | register and RC delay stage of the clock generator |
+| `apura_clockgen` | role latches and the 0, 1, 1.5, 3 and 4 ns switch windows |
+| `apura_flop`, `apura_delay` | role latch and RC delay stage of the clock generator |
 | `apura_drivers` | decision gating and complementary drivers for every switch |
-| `apura_core` | pair and both banks, the part to be drawn as one common-centroid core |
+| `apura_core` | pair, the 16 units of both banks and the pass devices on their plates, drawn by `layout/core.py` |
 | `apura_adc` | the whole analog converter |
 | `rtl/apura_seq.sv` | sequencer: phase enables, decision capture, serial output |
 
@@ -78,20 +89,26 @@ Ports of the converter (`apura_adc`) and the sequencer:
 
 ## Decoding
 
-Stage curves are measured on transistors by forcing the decisions through the real clock generator and drivers (`benches/forced.py`): each test point holds a DC input on bank A and runs three amplify phases, which gives one sample each of the input-stage curve, bank B and bank A. `model/stage.py` fits one falling cubic per bank and decision and decodes backwards from the last decision with r(k−1) = d(k)·0.2 V − F⁻¹(r(k)).
+Stage curves are measured on transistors by forcing the decisions through the real clock generator and drivers (`benches/forced.py`): each test point holds a DC input on bank A and runs up to seven amplify phases, which give samples of the input-stage curve and then of bank B and bank A in turn. Each bench plans only the curves it decodes, and its transients start from the node voltages of one shared settling run. `model/stage.py` fits one falling cubic per bank and decision and decodes backwards from the last decision with r(k−1) = d(k)·0.2 V − F⁻¹(r(k)).
 
 ## Using it
 
-The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
+The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
 
-Convert the eight test inputs at typical and print their decisions, codes and errors (about 40 minutes on 4 cores):
+Convert three inputs at typical and print their decisions and codes (estimated at about 20 minutes on 8 cores, not timed since the last change of the cells):
 
     make example
 
-Pass the tests (decoder tests, then `signoff run` on every configuration in `signoff/`; about an hour on 8 cores):
+Pass the tests (decoder tests, the core's layout, then `signoff run` on every configuration in `signoff/`; about an hour on 8 cores):
 
     make test
 
-`make conversion CORNERS=tt,ss,ss_hot,ff`, `make ripple` and `make ripple-phase` run the benches that are too long for CI.
-
-`model/sizing.py` prints the switch on-resistance table and the pair's DC figures at every corner; `--only gmid` writes the gm/ID tables.
+| Target | What it runs |
+|---|---|
+| `make layout` | draws the core into `build/gds/apura_core.gds` |
+| `make conversion CORNERS=tt,ss,ss_hot,ff` | eight inputs and both ends of full scale, decoded, and the supply current (outside CI) |
+| `make ripple`, `make ripple-phase` | supply ripple on two seeds, and the ripple edge before the sensitive instants (outside CI) |
+| `make crossed` | each block's shortest bench and a short conversion at the crossed corners |
+| `make speed` | CPU-seconds per simulated µs at tt, a benchmark that judges nothing |
+| `make tolerance` | residues of one test point at the benches' tolerances against reltol 1e-5 |
+| `make tables` | switch on-resistance and pair DC tables at every corner; `model/sizing.py --only gmid` writes the gm/ID tables |

@@ -62,7 +62,9 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **The input was sampled with a timing-dependent charge split.** With vcmi fixed, the two equal test points still held input samples 0.235 mV apart on the gates. The clock generator opened bank A's top-plate switch from 1 to 4 ns after every edge, also at the end of the track cycle, when bank A keeps the gates. Its opening coincided with the sampler's turn-off, so the sampler's charge kick on the bottom plates was shared between the top plates and the gates in a ratio set by sub-picosecond edge timing. The top-plate switch of bank A now stays closed when bank A keeps the gates (track to pre-decision to phase 1), from a latch that holds the old role through the window.
 
-**The fast common-mode loop was not the carrier.** Coupling the fast loop to the sinks at DC instead of through 0.6 pF changed the stage-memory figures by under 0.01 mV at tt, so the AC coupling stays.
+**The fast common-mode loop was not the carrier.** Coupling the fast loop to the sinks at DC instead of through 0.6 pF changed the stage-memory figures by under 0.01 mV at tt (schematic, first vcmi generator), so the AC coupling stays. Cutting the comparators' inputs from the pair outputs changed them by under 0.02 mV, so comparator kickback is not the carrier either.
+
+**Phases 2 and 3 still remember the previous decision (open).** After both fixes the phase-1 residue moves 0.003 mV between equal test points (`stage_memory`, tt, extracted core), but the residue of phase 2 moves by −2.26 mV when bank A drove phase 1 with d = +1 instead of 0, and by +0.43 mV with d = −1; phase 3 moves 2.21 mV. On the schematic core the figures are +0.89 and −1.55 mV. The sampling bank's bottom plates come to the outputs from the previous reference pattern, which is the one thing these cases change, so the next suspects are the plate switches' bootstrap drives and coupling from those plates into the gates while bank B closes onto them.
 
 **Settling measured in a stretched copy of the whole conversion.** The first settling bench stretched every cycle, so phase 1 followed a stretched pre-decision and vcmi recovered during the stretch. The bench now runs every cycle at the normal period and stretches only the measured one, once for each of phases 1, 2 and 3, and takes the settled value at the end of that cycle once the output moves less than 0.04 mV in its last 100 ns.
 
