@@ -24,7 +24,8 @@ PERIOD = harness.PERIOD
 TOLERANCE = 0.0005 * 0.8
 QUIET = 0.04e-3            # settled: moves less than this in the last 100 ns of the cycle
 QUIET_WINDOW = 100e-9
-STRETCHES = [250e-9, 500e-9, 1000e-9]
+# 250 ns left 0.15 mV of movement in the last 100 ns at ss, so the search starts at 500 ns
+STRETCHES = [500e-9, 1000e-9]
 SETTLE_CYCLES = forced.SETTLE_CYCLES
 # full-scale inputs with the decisions the comparators make on them
 POINTS = [(0.39, 1, 1, 1), (-0.39, -1, -1, -1)]

@@ -66,6 +66,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Phases 2 and 3 still remember the previous decision (open).** After both fixes the phase-1 residue moves 0.003 mV between equal test points (`stage_memory`, tt, extracted core), but the residue of phase 2 moves by −2.26 mV when bank A drove phase 1 with d = +1 instead of 0, and by +0.43 mV with d = −1; phase 3 moves 2.21 mV. On the schematic core the figures are +0.89 and −1.55 mV. The sampling bank's bottom plates come to the outputs from the previous reference pattern, which is the one thing these cases change, so the next suspects are the plate switches' bootstrap drives and coupling from those plates into the gates while bank B closes onto them.
 
+**Settling misses at ss (open).** Against the settled value, phase 1 at ss settles in 65 ns: the output overshoots by 7.5 mV at 20 ns and is still 6.9 mV off at 35 ns, while phases 2 and 3 settle in 33 to 45 ns (CI rehearsal, extracted core, 250 ns stretch). The new configuration closes 9.8 ns after the edge at ss, not 4 ns, because the RC taps of the clock generator slow down with the cold slow devices, and the output still moves 0.15 mV in the last 100 ns of a 250 ns stretch.
+
 **Settling measured in a stretched copy of the whole conversion.** The first settling bench stretched every cycle, so phase 1 followed a stretched pre-decision and vcmi recovered during the stretch. The bench now runs every cycle at the normal period and stretches only the measured one, once for each of phases 1, 2 and 3, and takes the settled value at the end of that cycle once the output moves less than 0.04 mV in its last 100 ns.
 
 ## Drawn core
