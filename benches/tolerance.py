@@ -5,8 +5,9 @@ tran line of benches/forced.py); the reference is the same deck at reltol 1e-5 w
 maximum step. A change of tolerance or time step is kept only if no residue of the first three
 phases moves by more than 40 uV.
 
-Recorded at tt on the schematic. make tolerance with the rebuilt clock generator and drivers, before the top-plate switch change: the benches' own
-settings (reltol 1e-4, 0.5 ns) moved phases 1 to 3 by -44, -65 and -115 uV. The same deck run by
+Recorded at tt on the schematic. make tolerance with the rebuilt clock generator and drivers,
+before the top-plate switch change: the benches' own settings (reltol 1e-4, 0.5 ns) moved phases
+1 to 3 by -44, -65 and -115 uV. The same deck run by
 hand with the previous clock generator and drivers moved them by -20, -34 and -67 uV, so neither
 meets 40 uV at this point, where the phase 1 error is carried on with the stage gain. Also run by
 hand on the new cells: a 2 ns maximum step moved them by -51, -79 and -141 uV, and reltol 1e-5 with
