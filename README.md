@@ -49,7 +49,7 @@ The core (`doc/apura_core.png`) is 242.5 × 273.3 µm (0.066 mm², over the 0.04
 
 Stage memory: in phase 1 the residue no longer depends on the previous test point (0.003 mV), after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. In phases 2 and 3 the residue still follows the previous decision by about 2.3 mV on the extracted core (1.6 mV on the schematic core), and the cause is not found yet (design notes).
 
-Simulation speed at tt (`make speed`, schematic core, on a machine loaded with other runs): 432 CPU-seconds per simulated µs for the whole converter with its sequencer and 245 for the forced-decision transient, down from 658 and 389 on the same machine with the first clock generator and drivers. With the extracted core the forced-decision transients of `residue_dc` ran at 350 to 380. The conversion and ripple benches (about 8,800 CPU-s per corner and 6,600 per seed and corner) do not fit the 12,000 CPU-s budget and run outside CI (`make conversion`, `make ripple`).
+Simulation speed at tt (`make speed`, schematic core, on a machine loaded with other runs): 432 CPU-seconds per simulated µs for the whole converter with its sequencer and 245 for the forced-decision transient, down from 658 and 389 on the same machine with the first clock generator and drivers. In the CI rehearsal, with the extracted core, the forced-decision transients of `residue_dc` ran at 350 to 430 CPU-s per µs and the whole-converter transients of `dc_sweep` at about 690, so CI needs about 45,000 CPU-s, far over the 12,000 CPU-s budget (pending as `ci_budget`). The conversion and ripple benches (about 8,800 CPU-s per corner and 6,600 per seed and corner) do not fit the 12,000 CPU-s budget and run outside CI (`make conversion`, `make ripple`).
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints with the CPU-seconds of every bench.
 
