@@ -1,8 +1,10 @@
 bias start-up from zero current
 * Copy a sees its supply rise from 0 V over 20 us. Copy z has its full supply
 * from the start, with every node of both loops forced by .ic to the
-* zero-current state (pmos gates at the supply, nmos gates at 0 V), which
-* without the start-up devices is a stable state. Copy b gives the reference
+* zero-current state (pmos gates at the supply, nmos gates at 0 V). With the
+* start-up pull-up held off, that state held at ss and -40 C (3.4 pA after
+* 60 us), while leakage alone started the loops at the other corners within
+* 0.8 us. Copy b gives the reference
 * current at its normal operating point. The reference current is read in a
 * copy of the vbn device (2u/1u) on each vbn.
 
@@ -70,13 +72,9 @@ if iref_b > 1e-6
       echo "current_ratio = $&ratio"
       meas tran kick_final avg v(xbias_z.kick) from=50u to=60u
       echo "startup_kick_final_v = $&kick_final"
-      let half = iref_b/2
-      let t_half = -1
-      meas tran t_half when iz=half rise=1
-      if t_half > 0
-        let t_half_us = t_half*1e6
-        echo "zero_state_start_time_us = $&t_half_us"
-      end
+      meas tran iz_peak max iz from=0 to=60u
+      let iz_peak_ua = iz_peak*1e6
+      echo "zero_state_peak_ua = $&iz_peak_ua"
     end
   end
 end
