@@ -36,12 +36,15 @@ xrdeg sp sm vss rsil w=1u l=54u
 
 * tails, 80 uA each, gm/ID 22 at 0.2 V
 * Two tails and a resistor between the sources carry no dc in the resistor.
+* 4 um fingers as every device on vtail: the current per um of the kit's
+* models rises with finger width (8 um carries 18 % more than 4 um at l=1u),
+* and 4 um is the widest finger that divides 20, 24 and 192 um.
 xmtp sp vtail vss vss sg13_lv_nmos w=192u l=1u ng=48 as=33.32p ad=32.64p ps=266.3u pd=263.6u
 xmtm sm vtail vss vss sg13_lv_nmos w=192u l=1u ng=48 as=33.32p ad=32.64p ps=266.3u pd=263.6u
 
-* common-mode sinks, cascoded
-xmcp outp vcasc kp vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.8p ad=5.44p ps=45.6u pd=34.72u
-xmcm outm vcasc km vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.8p ad=5.44p ps=45.6u pd=34.72u
+* common-mode sinks, cascoded, cascodes in 8 um fingers
+xmcp outp vcasc kp vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xmcm outm vcasc km vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * replica-set part, six units (three quarters)
 xmsap kp vsr vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.19p ad=1.02p ps=12.38u pd=10.2u
 xmsam km vsr vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.19p ad=1.02p ps=12.38u pd=10.2u
@@ -68,8 +71,8 @@ xmsr kr vsr vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 * l=4u inputs: at l=1u gm/gds of the nmos was only 20
 xme1p d1 rep te1 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xme1m vsr vcmo te1 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xme1l d1 d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.7p ad=1.36p ps=11.4u pd=8.68u
-xme1o vsr d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.7p ad=1.36p ps=11.4u pd=8.68u
+xme1l d1 d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xme1o vsr d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xme1t te1 vtail vss vss sg13_lv_nmos w=24u l=1u ng=6 as=4.42p ad=4.08p ps=32.1u pd=28.7u
 * dominant pole of the replica loop, returned to vdd
 * A vdd step then moves vsr by about three quarters of itself, which raises
@@ -85,10 +88,10 @@ xcsp outp cms cap_cmim w=5.8u l=5.8u
 xcsm outm cms cap_cmim w=5.8u l=5.8u
 
 * fast common-mode amplifier, 12 uA
-xme2p d2 cms te2 vss sg13_lv_nmos w=12u l=0.5u ng=3 as=2.38p ad=2.04p ps=16.4u pd=13.4u
-xme2m fast vcmo te2 vss sg13_lv_nmos w=12u l=0.5u ng=3 as=2.38p ad=2.04p ps=16.4u pd=13.4u
-xme2l d2 d2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.7p ad=1.36p ps=11.4u pd=8.68u
-xme2o fast d2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.7p ad=1.36p ps=11.4u pd=8.68u
+xme2p d2 cms te2 vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xme2m fast vcmo te2 vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xme2l d2 d2 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xme2o fast d2 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xme2t te2 vtail vss vss sg13_lv_nmos w=24u l=1u ng=6 as=4.42p ad=4.08p ps=32.1u pd=28.7u
 * ac coupling, the fast loop acts only above about 0.3 MHz
 * At dc vsf equals vsr, so all eight sink units follow the replica and its
@@ -100,7 +103,8 @@ xrfb vsr vsf vss rhigh w=0.5u l=300u
 * vcmi sits near 0.75 V at ss, where an NMOS at 1.03 V has no drive at -40 C,
 * so the reset is three PMOS: two to vcmi and an equaliser between the gates
 * 24 um: under 0.45 kohm from vcmi = 0.72 V up, ss, -40 C, 1.03 V (switch table)
-xmrp gp rst_b vcmi vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=3.4p ps=31.4u pd=25.4u
-xmrm gm rst_b vcmi vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=3.4p ps=31.4u pd=25.4u
-xmrq gp rst_b gm vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=3.4p ps=31.4u pd=25.4u
+* three 8 um fingers
+xmrp gp rst_b vcmi vdd sg13_lv_pmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+xmrm gm rst_b vcmi vdd sg13_lv_pmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+xmrq gp rst_b gm vdd sg13_lv_pmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 .ends apura_respair

@@ -403,7 +403,8 @@ def split(device, unit_fingers):
 
 
 def dummy(template, net):
-    return Mos(template.kind, (net, net, net), template.w, template.l, template.ng)
+    """One finger of the template's width and length: every dummy finger is one extracted device."""
+    return Mos(template.kind, (net, net, net), template.w, template.l, 1)
 
 
 def interleave(a, b, middle=()):
@@ -437,9 +438,9 @@ def plan(found):
     tails = interleave(tail_a, tail_b, split(take("xpair_xmtr"), 6))
     tails = [dummy(tail_a[0], "vss")] + tails + [dummy(tail_a[0], "vss")]
 
-    # cascoded sinks, each pair interleaved, the replica's in the middle
-    cascode = interleave(split(take("xpair_xmcp"), 2), split(take("xpair_xmcm"), 2), split(take("xpair_xmcr"), 1))
-    cascode = [dummy(cascode[0], "vss")] + cascode + [dummy(cascode[0], "vss")]
+    # cascoded sinks, each pair interleaved, the replica's in the middle;
+    # the cascodes set no current, so they go without dummies
+    cascode = interleave(split(take("xpair_xmcp"), 1), split(take("xpair_xmcm"), 1), split(take("xpair_xmcr"), 1))
     sink = interleave(split(take("xpair_xmsap"), 2), split(take("xpair_xmsam"), 2))
     sink_fast = interleave(split(take("xpair_xmsbp"), 2), split(take("xpair_xmsbm"), 2))
     sinks = sink[:3] + sink_fast[:1] + split(take("xpair_xmsr"), 1) + sink_fast[1:] + sink[3:]
