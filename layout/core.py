@@ -433,8 +433,8 @@ def plan(found):
     pair = interleave(pair_a, pair_b, split(take("xpair_xmr"), 1))
     pair = [dummy(pair_a[0], "vss")] + pair + [dummy(pair_a[0], "vss")]
 
-    # tails with the replica tail between them
-    tail_a, tail_b = split(take("xpair_xmtp"), 8), split(take("xpair_xmtm"), 8)
+    # tails with the replica tail between them, four 48 um units a side
+    tail_a, tail_b = split(take("xpair_xmtp"), 12), split(take("xpair_xmtm"), 12)
     tails = interleave(tail_a, tail_b, split(take("xpair_xmtr"), 6))
     tails = [dummy(tail_a[0], "vss")] + tails + [dummy(tail_a[0], "vss")]
 
@@ -489,21 +489,29 @@ def plan(found):
             resistors + capacitors,
             tails]
 
-    # the rest, by kind
-    row, width = [], 0.0
+    # the rest, by kind: first in the room beside the tails and the resistors, then in rows of their own;
+    # not in the outputs' row, where they added 20 fF to each output
+    rest = []
     for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
         for name in sorted(found):
             device = found[name]
             if name in used or device["model"] != model:
                 continue
             used.add(name)
-            for item in split(device, device["ng"]):
-                if width + item.width + GAP > ROW_WIDTH:
-                    rows.append(row)
-                    row, width = [], 0.0
-                row.append(item)
-                width += item.width + GAP
-    rows.append(row)
+            rest += split(device, device["ng"])
+    limit = row_width(rows[0])
+    for k in (3, 2):
+        while rest and row_width(rows[k] + rest[:1]) <= limit:
+            rows[k].append(rest.pop(0))
+    row, width = [], 0.0
+    for item in rest:
+        if width + item.width + GAP > ROW_WIDTH:
+            rows.append(row)
+            row, width = [], 0.0
+        row.append(item)
+        width += item.width + GAP
+    if row:
+        rows.append(row)
 
     if missed := sorted(set(found) - used):
         raise SystemExit(f"devices not placed: {missed}")
@@ -567,6 +575,10 @@ def with_taps(row):
         run += item.width + GAP
         kind = here
     return out + [tie(kind)] if kind else out
+
+
+def row_width(row):
+    return sum(item.width + GAP for item in with_taps(row))
 
 
 def tie(kind):
