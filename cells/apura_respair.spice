@@ -37,8 +37,8 @@ xrdeg sp sm vss rsil w=1u l=54u
 * tails, 80 uA each, gm/ID 22 at 0.2 V
 * Two tails and a resistor between the sources carry no dc in the resistor.
 * 4 um fingers as every device on vtail: the current per um of the kit's
-* models rises with finger width (8 um carries 18 % more than 4 um at l=1u),
-* and 4 um is the widest finger that divides 20, 24 and 192 um.
+* models rises with finger width (18 % more at 8 um than at 4 um, l=1u,
+* Vgs 0.4 V, tt), and 4 um is the widest finger that divides 20, 24 and 192 um.
 xmtp sp vtail vss vss sg13_lv_nmos w=192u l=1u ng=48 as=33.32p ad=32.64p ps=266.3u pd=263.6u
 xmtm sm vtail vss vss sg13_lv_nmos w=192u l=1u ng=48 as=33.32p ad=32.64p ps=266.3u pd=263.6u
 
@@ -103,8 +103,8 @@ xrfb vsr vsf vss rhigh w=0.5u l=300u
 * vcmi sits near 0.75 V at ss, where an NMOS at 1.03 V has no drive at -40 C,
 * so the reset is three PMOS: two to vcmi and an equaliser between the gates
 * 24 um: under 0.45 kohm from vcmi = 0.72 V up, ss, -40 C, 1.03 V (switch table)
-* three 8 um fingers
-xmrp gp rst_b vcmi vdd sg13_lv_pmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-xmrm gm rst_b vcmi vdd sg13_lv_pmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-xmrq gp rst_b gm vdd sg13_lv_pmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+* 6 um fingers: three 8 um fingers gave 1 mV more output offset
+xmrp gp rst_b vcmi vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=3.4p ps=31.4u pd=25.4u
+xmrm gm rst_b vcmi vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=3.4p ps=31.4u pd=25.4u
+xmrq gp rst_b gm vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=3.4p ps=31.4u pd=25.4u
 .ends apura_respair

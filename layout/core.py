@@ -438,9 +438,9 @@ def plan(found):
     tails = interleave(tail_a, tail_b, split(take("xpair_xmtr"), 6))
     tails = [dummy(tail_a[0], "vss")] + tails + [dummy(tail_a[0], "vss")]
 
-    # cascoded sinks, each pair interleaved, the replica's in the middle;
-    # the cascodes set no current, so they go without dummies
-    cascode = interleave(split(take("xpair_xmcp"), 1), split(take("xpair_xmcm"), 1), split(take("xpair_xmcr"), 1))
+    # cascoded sinks, each pair interleaved, the replica's in the middle; the cascodes set no current,
+    # so they go without dummies, and in two-finger units, whose drain on the output is the shared one
+    cascode = interleave(split(take("xpair_xmcp"), 2), split(take("xpair_xmcm"), 2), split(take("xpair_xmcr"), 1))
     sink = interleave(split(take("xpair_xmsap"), 2), split(take("xpair_xmsam"), 2))
     sink_fast = interleave(split(take("xpair_xmsbp"), 2), split(take("xpair_xmsbm"), 2))
     sinks = sink[:3] + sink_fast[:1] + split(take("xpair_xmsr"), 1) + sink_fast[1:] + sink[3:]

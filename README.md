@@ -43,7 +43,7 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 
 "CI rehearsal" figures come from one run of `.ci/run` on a clean clone, which shared the machine with one `make example` run for its first 40 minutes; only documents and the pending list changed after it.
 
-The core (`doc/apura_core.png`) is 242.5 × 273.3 µm (0.066 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Its drawn routes put about 70 fF on each top plate and 50 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85.
+The core (`doc/apura_core.png`) is 244.0 × 272.1 µm (0.066 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger: 245 in the core, 6 of them dummies, down from 329 with narrower fingers. Its drawn routes put about 70 fF on each top plate and 50 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85.
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 
