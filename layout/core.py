@@ -403,7 +403,8 @@ def split(device, unit_fingers):
 
 
 def dummy(template, net):
-    return Mos(template.kind, (net, net, net), template.w, template.l, template.ng)
+    """One finger of the template's width and length: every dummy finger is one extracted device."""
+    return Mos(template.kind, (net, net, net), template.w, template.l, 1)
 
 
 def interleave(a, b, middle=()):
@@ -432,14 +433,14 @@ def plan(found):
     pair = interleave(pair_a, pair_b, split(take("xpair_xmr"), 1))
     pair = [dummy(pair_a[0], "vss")] + pair + [dummy(pair_a[0], "vss")]
 
-    # tails with the replica tail between them
-    tail_a, tail_b = split(take("xpair_xmtp"), 8), split(take("xpair_xmtm"), 8)
+    # tails with the replica tail between them, four 48 um units a side
+    tail_a, tail_b = split(take("xpair_xmtp"), 12), split(take("xpair_xmtm"), 12)
     tails = interleave(tail_a, tail_b, split(take("xpair_xmtr"), 6))
     tails = [dummy(tail_a[0], "vss")] + tails + [dummy(tail_a[0], "vss")]
 
-    # cascoded sinks, each pair interleaved, the replica's in the middle
+    # cascoded sinks, each pair interleaved, the replica's in the middle; the cascodes set no current,
+    # so they go without dummies, and in two-finger units, whose drain on the output is the shared one
     cascode = interleave(split(take("xpair_xmcp"), 2), split(take("xpair_xmcm"), 2), split(take("xpair_xmcr"), 1))
-    cascode = [dummy(cascode[0], "vss")] + cascode + [dummy(cascode[0], "vss")]
     sink = interleave(split(take("xpair_xmsap"), 2), split(take("xpair_xmsam"), 2))
     sink_fast = interleave(split(take("xpair_xmsbp"), 2), split(take("xpair_xmsbm"), 2))
     sinks = sink[:3] + sink_fast[:1] + split(take("xpair_xmsr"), 1) + sink_fast[1:] + sink[3:]
@@ -488,21 +489,29 @@ def plan(found):
             resistors + capacitors,
             tails]
 
-    # the rest, by kind
-    row, width = [], 0.0
+    # the rest, by kind: first in the room beside the tails and the resistors, then in rows of their own;
+    # not in the outputs' row, where they added 20 fF to each output
+    rest = []
     for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
         for name in sorted(found):
             device = found[name]
             if name in used or device["model"] != model:
                 continue
             used.add(name)
-            for item in split(device, device["ng"]):
-                if width + item.width + GAP > ROW_WIDTH:
-                    rows.append(row)
-                    row, width = [], 0.0
-                row.append(item)
-                width += item.width + GAP
-    rows.append(row)
+            rest += split(device, device["ng"])
+    limit = row_width(rows[0])
+    for k in (3, 2):
+        while rest and row_width(rows[k] + rest[:1]) <= limit:
+            rows[k].append(rest.pop(0))
+    row, width = [], 0.0
+    for item in rest:
+        if width + item.width + GAP > ROW_WIDTH:
+            rows.append(row)
+            row, width = [], 0.0
+        row.append(item)
+        width += item.width + GAP
+    if row:
+        rows.append(row)
 
     if missed := sorted(set(found) - used):
         raise SystemExit(f"devices not placed: {missed}")
@@ -566,6 +575,10 @@ def with_taps(row):
         run += item.width + GAP
         kind = here
     return out + [tie(kind)] if kind else out
+
+
+def row_width(row):
+    return sum(item.width + GAP for item in with_taps(row))
 
 
 def tie(kind):
