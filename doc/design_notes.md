@@ -18,7 +18,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Supply steps corrected twice.** Both loops reacted to a vdd step and left −22 mV at 10 ns. The replica loop's compensation capacitor now returns to vdd, so the sink bias follows the supply.
 
-**Start-up injected in normal operation.** With the core in weak inversion the device meant to switch the start-up off never turned on. It is now a copy of the core device. The start-up bench forces the zero-current state with initial conditions, because the models leave the bias at zero only at ss without the injector (own trial deck).
+**Start-up injected in normal operation.** With the core in weak inversion the device meant to switch the start-up off never turned on. It is now a copy of the core device. The start-up bench forces the zero-current state with initial conditions, because the models leave the bias at zero only at ss without the injector (own trial deck). With the start-up pull-up held off (the planted fault `tests/faults/circuit/bias_startup_pullup_off.patch`), the zero-current state held at ss, −40 °C (3.4 pA after 60 µs) and leakage alone started the loops at the other corners within 0.8 µs, so `bias_startup` catches that fault at ss only.
 
 ## Switches and banks
 
@@ -79,6 +79,12 @@ Failures met while building the converter, each with its cause and fix. Figures 
 **Layout rules met on the way.** LU.a and LU.b want a substrate tie within 20 µm of every active area, so ties go in every 18 µm. rsil segments at 1.6 µm pitch break the EXTBlock spacing, so one merged EXTBlock covers the rsil block, while rhigh keeps 2 µm because it carries its own pSD and SalBlock. Short Metal4 tracks fail the 0.144 µm² minimum area and are lengthened. The kit's rhigh PCell draws l per segment, so a bent rhigh is (b + 1)·l long, and straight series segments are used instead.
 
 **Core bench judged on the schematic.** A core bench that lists cells which are not drawn is judged on the schematic, with an extra row/schematic item. `core_gain` lists only `apura_core` and includes the switch cells itself.
+
+**One extracted MOSFET per finger.** Magic extracts every finger as a device of its own, so the extracted core had 329 MOSFETs against 83 instances in its schematic, 28 of them dummies, and each costs one device evaluation per time point. The bank pass devices are now one finger, the cascodes, loop-amplifier devices and gate reset use wider fingers, and every dummy is one finger, which leaves 245 (`signoff run signoff/apura_core.toml`, gain within 0.4 % of before). The pair tails and every other device mirrored from `vtail` stay in 4 µm fingers (119 devices). The kit's models give about 18 % more current per µm in 8 µm fingers than in 4 µm ones at l = 1 µm, so tails in 8 µm fingers with a 10 µm-finger reference dropped the extracted gain by about 6 %, under 1.78 at every corner. Moving them all to 8 µm fingers needs the reference device at 24 µm and its branch scaled with it; that has not been tried.
+
+**Bias devices beside the outputs.** Filling the outputs' row with the leftover bias devices added 20 fF to each output and took bank A's gain at ff to 1.765 against 1.787 for bank B. They now fill the tails' and resistors' rows only.
+
+**Gate reset in three 8 µm fingers.** The output offset went from −1.5 to −2.5 mV at tt and the gain fell 0.4 %, so the reset keeps four 6 µm fingers.
 
 ## Simulation time
 
