@@ -61,9 +61,11 @@ speed: rtl layout
 	signoff sim sweeps/speed.toml speed --corner tt
 	signoff sim sweeps/speed.toml speed_forced --corner tt
 
-# residues of one test point at the benches' tolerances against a reltol 1e-5 run
+# residues of one test point at the benches' tolerances against a reltol 1e-5 run, on the
+# stage-curve deck and on the whole converter
 tolerance: rtl layout
 	signoff sim sweeps/speed.toml tolerance --corner tt
+	signoff sim sweeps/speed.toml tolerance_whole --corner tt
 
 clean:
 	rm -rf $(BUILD)

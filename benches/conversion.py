@@ -28,12 +28,12 @@ def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
     """Stage curves and conversions of each input, all transients run side by side."""
     vvp = whole.sequencer(env)
     points = forced.plan(forced.CONVERSION)
-    curve_jobs = forced.jobs(env, points, curve_runs)
     groups = [inputs[i::runs] for i in range(runs)]
     convert_jobs = [whole.deck(env, g, f"convert{i}", vvp) for i, g in enumerate(groups)]
     # the conversions are the longest transients, so they start first
-    folders = harness.run(env, convert_jobs + curve_jobs)
-    folders = folders[len(convert_jobs):] + folders[:len(convert_jobs)]
+    curve_folders, convert_folders = harness.run_beside(
+        env, convert_jobs, lambda: forced.jobs(env, points, curve_runs))
+    folders = curve_folders + convert_folders
 
     rows = forced.read(folders[:curve_runs], points, curve_runs, forced.CONVERSION.fits)
     stage.write_sweep(env["dir"] / "sweep.csv", rows)

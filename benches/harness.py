@@ -224,6 +224,17 @@ def run(env, jobs, workers=None):
         return list(pool.map(one, jobs))
 
 
+def run_beside(env, jobs, later):
+    """Run jobs while later() prepares its own decks (a settling run first), then run those too.
+
+    Returns the folders of later's decks and of jobs. The whole-converter transients start
+    at once instead of waiting for the settling run of the stage curves."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        started = pool.submit(run, env, jobs)
+        folders = run(env, later())
+        return folders, started.result()
+
+
 def cpu_seconds():
     """CPU time of this bench and every program it ran."""
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -65,9 +65,10 @@ def main():
     spec = forced.RIPPLE_PHASES if args.phases else forced.RIPPLE
     points = forced.plan(spec)
     runs = settings(args.phases)
-    jobs = forced.jobs(env, points, CURVE_RUNS)
-    jobs += [whole.deck(env, inputs, label, vvp, ripple=square(t, p)) for label, t, p, inputs in runs]
-    folders = harness.run(env, jobs)
+    convert_jobs = [whole.deck(env, inputs, label, vvp, ripple=square(t, p)) for label, t, p, inputs in runs]
+    curve_folders, convert_folders = harness.run_beside(
+        env, convert_jobs, lambda: forced.jobs(env, points, CURVE_RUNS))
+    folders = curve_folders + convert_folders
 
     rows = forced.read(folders[:CURVE_RUNS], points, CURVE_RUNS, spec.fits)
     stage.write_sweep(env["dir"] / "sweep.csv", rows)

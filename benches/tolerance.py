@@ -1,17 +1,23 @@
-"""Solver tolerances against a reltol 1e-5 run: sampled residues of one stage-curve test point.
+"""Solver tolerances against a reltol 1e-5 run: sampled residues of phases 1 to 3 of one test point.
 
-The candidate is the forced-decision transient exactly as the benches run it (harness options,
-tran line of benches/forced.py); the reference is the same deck at reltol 1e-5 with a 0.5 ns
-maximum step. A change of tolerance or time step is kept only if no residue of the first three
-phases moves by more than 40 uV.
+The candidate is a deck exactly as the benches run it: the forced-decision transient of the
+stage curves, or with --whole one conversion on the whole converter with its sequencer. The
+reference is the same deck at reltol 1e-5 with a 0.5 ns maximum step, and for the whole converter
+at ngspice's own trtol of 1. A change of tolerance or time step is kept only if no residue of the
+first three phases moves by more than 40 uV.
 
-Recorded at tt on the schematic. make tolerance with the rebuilt clock generator and drivers,
-before the top-plate switch change: the benches' own settings (reltol 1e-4, 0.5 ns) moved phases
-1 to 3 by -44, -65 and -115 uV. The same deck run by
-hand with the previous clock generator and drivers moved them by -20, -34 and -67 uV, so neither
-meets 40 uV at this point, where the phase 1 error is carried on with the stage gain. Also run by
-hand on the new cells: a 2 ns maximum step moved them by -51, -79 and -141 uV, and reltol 1e-5 with
-trtol 70 by -61, -96 and -174 uV. Neither is used."""
+Recorded at tt (make tolerance), residues of phases 1 to 3:
+
+| deck | settings | moved by | core |
+|---|---|---|---|
+| stage curves | benches' own (reltol 1e-4, trtol 7, 0.5 ns) | -44, -65, -115 uV | schematic |
+| stage curves | 2 ns maximum step, run by hand | -51, -79, -141 uV | schematic |
+| stage curves | reltol 1e-5 with trtol 70, run by hand | -61, -96, -174 uV | schematic |
+| whole converter | trtol 1 (ngspice's own with d_cosim) | 0.0, -3.1, -7.1 uV | extracted, 329 MOSFETs |
+| whole converter | xtrtol 7, now the benches' own | -1.0, -18.1, -39.6 uV | extracted, 329 MOSFETs |
+
+So the stage-curve decks miss 40 uV at their standing settings, which were not loosened, and the
+whole-converter decks run at xtrtol 7."""
 
 import argparse
 import re
@@ -23,6 +29,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import forced
 import harness
+import whole
 from harness import edge
 
 # the first point of every stage-curve plan: full scale, every decision +1
@@ -44,34 +51,61 @@ def with_options(text, options):
     return text.replace(harness.SOLVER_OPTIONS, harness.SOLVER_OPTIONS + "\n" + options)
 
 
-def residues(folder):
+def residues(folder, first):
     """Differential pair output just before the sampling instants of amplify phases 1 to 3."""
     time, v = harness.read_table(folder / "outputs.txt", None)
-    g0 = forced.SETTLE_CYCLES
-    return harness.at(time, v["outp"] - v["outm"], [edge(g0 + k) - 0.5e-9 for k in (3, 4, 5)])
+    return harness.at(time, v["outp"] - v["outm"], [edge(first + k) - 0.5e-9 for k in (3, 4, 5)])
+
+
+def whole_deck(env):
+    """One conversion of the test point's input on the whole converter, stopped after phase 4."""
+    name, text = whole.deck(env, [POINT[0]], "candidate", whole.sequencer(env),
+                            extra_save="v(xconverter.outp) v(xconverter.outm)")
+    stop = edge(whole.track_cycle(0) + 7)
+    text, count = re.subn(r"^(tran \S+) \S+", rf"\1 {stop:.4e}", text, flags=re.M)
+    if count != 1:
+        raise harness.BenchError("no single tran line in the whole-converter deck")
+    text = text.replace("wrdata decisions.txt", "wrdata outputs.txt v(xconverter.outp) v(xconverter.outm)\n"
+                        "wrdata decisions.txt")
+    return name, text
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--options", default="", help="extra .option line for the candidate (trials)")
-    parser.add_argument("--max-step", default="", help="maximum step of the candidate (trials)")
+    parser.add_argument("--options", default="", help="extra .option line for a trial beside the candidate")
+    parser.add_argument("--max-step", default="", help="maximum step of the trial")
+    parser.add_argument("--whole", action="store_true",
+                        help="the whole converter with its sequencer instead of the stage-curve deck")
     args = parser.parse_args()
     env = harness.environment()
 
-    name, text = forced.deck(env, [POINT], "candidate")
-    candidate = text
-    if args.options:
-        candidate = with_options(candidate, args.options)
-    if args.max_step:
-        candidate = with_max_step(candidate, args.max_step)
-    reference = with_max_step(with_options(text, REFERENCE), REFERENCE_STEP)
-    folders = harness.run(env, [("candidate", candidate), ("reference", reference)])
+    if args.whole:
+        name, text = whole_deck(env)
+        first = whole.track_cycle(0)
+    else:
+        name, text = forced.deck(env, [POINT], "candidate")
+        first = forced.SETTLE_CYCLES
+    # the reference runs at ngspice's own trtol for the deck
+    if args.whole:
+        if text.count(whole.TRUNCATION) != 1:
+            raise harness.BenchError("truncation option not found once in the whole-converter deck")
+        reference_text = text.replace(whole.TRUNCATION, "")
+    else:
+        reference_text = text
+    reference = with_max_step(with_options(reference_text, REFERENCE), REFERENCE_STEP)
+    jobs = [("reference", reference), ("candidate", text)]
+    if args.options or args.max_step:
+        trial = with_options(text, args.options) if args.options else text
+        jobs.append(("trial", with_max_step(trial, args.max_step) if args.max_step else trial))
+    folders = harness.run(env, jobs)
 
-    shift = residues(folders[0]) - residues(folders[1])
-    for k, (value, moved) in enumerate(zip(residues(folders[1]), shift), start=1):
-        print(f"phase {k}: reference {1e3 * value:+.4f} mV, candidate moved {1e6 * moved:+.1f} uV")
-        harness.report(f"shift_phase{k}_uv", 1e6 * moved)
-    harness.report("max_shift_uv", 1e6 * max(abs(shift)))
+    settled = residues(folders[0], first)
+    for label, folder in zip(["candidate", "trial"], folders[1:]):
+        shift = residues(folder, first) - settled
+        for k, (value, moved) in enumerate(zip(settled, shift), start=1):
+            print(f"{label} phase {k}: reference {1e3 * value:+.4f} mV, moved {1e6 * moved:+.1f} uV")
+            harness.report(f"{label}_shift_phase{k}_uv", 1e6 * moved)
+        harness.report(f"{label}_max_shift_uv", 1e6 * max(abs(shift)))
 
 
 if __name__ == "__main__":

@@ -12,6 +12,10 @@ ROOT = harness.ROOT
 # still start from zero: started from the settling run's state without uic, the sequencer in
 # d_cosim never left its first cycle (frame never set, enables idle), a cause not found yet.
 RESET_CYCLES = 13
+# With d_cosim in the deck ngspice runs the whole transient at trtol 1 unless xtrtol says
+# otherwise. At 7 the residues of phases 1 to 3 moved by 1.0, 18.1 and 39.6 uV against reltol 1e-5
+# (make tolerance, tt), and the run took 1.6 times less CPU.
+TRUNCATION = ".option xtrtol=7"
 
 
 def sequencer(env):
@@ -38,6 +42,7 @@ def deck(env, inputs, name, vvp, ripple="", extra_save=""):
     stop = edge(track_cycle(len(inputs)) + 1) + 2e-9
     release = edge(RESET_CYCLES) + 10e-9
     body = harness.supply_and_references(env, ripple) + harness.input_source(env, steps) + f"""
+{TRUNCATION}
 * reset released just after the rising edge that starts the first track cycle
 vreset rst_src 0 pwl(0 0 {release:.4e} 0 {release + 1e-9:.4e} {vdd})
 rreset rst_src rst_n 100
