@@ -164,8 +164,10 @@ that exercises it; rows of the sign-off configuration are named as in the specif
    * - X-1
      - Crossed corners (ss with bcs at 1.08 V cold and hot, ff with wcs or bcs at 1.08 V hot,
        ff with wcs at 1.32 V cold, tt with wcs and bcs) were never simulated.
-     - open
+     - major
      - ``make crossed`` runs each block's shortest bench and a short conversion at each
-       crossing (``sweeps/crossed.toml``). The clock generator and drivers alone were checked
-       at ss/bcs/1.08 V/-40 C and ff/wcs/1.32 V/-40 C with a scratch deck: every edge in order.
-     - ``make crossed``, not run yet
+       crossing (``sweeps/crossed.toml``). Its block benches found the residue gain outside
+       1.75 to 1.95 at three crossings (1.69 to 2.02) and the fast common-mode loop at 43.7°
+       or under unity gain; both are open and listed. Bias start-up and the comparators held.
+     - ``make crossed`` block benches (design notes, Crossed corners); the short conversion
+       not run

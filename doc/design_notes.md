@@ -90,6 +90,27 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Clock generator and drivers rebuilt for fewer device evaluations.** The role registers are 8-transistor latches open only from 3 to 4 ns after the rising edge, the delay stages are RC plus one inverter with a bypass that returns the taps in order at the falling edge, and the decision gating sits in the first driver stage. The MOSFETs of the clock generator fell from 214 to 96 and of the drivers from 136 to 106. On one loaded machine (`make speed`, tt, schematic core) the whole converter with its sequencer went from 658 to 432 CPU-s per simulated µs and the forced-decision transient from 389 to 245. The first RC-plus-inverter taps came out 0.5 ns late, because the tap inverter drives the next RC with a slow edge, and were shortened. Clearing all taps at once at the falling edge could let c3 fall before c15 and pulse the gate reset mid-cycle, so each stage has its own bypass.
 
-**Tolerances.** `make tolerance` compares one stage-curve test point (0.41 V, d = +1, +1, +1) at the benches' settings against reltol 1e-5. With the new cells the first three residues move by 44, 65 and 115 µV, over the 40 µV rule, and with the old cells by 20, 34 and 67 µV; a 2 ns maximum step and `xtrtol=7` move them further. No tolerance or step was loosened.
+**Tolerances.** `make tolerance` compares one test point (0.41 V, d = +1, +1, +1) at the benches' settings against reltol 1e-5. On the stage-curve deck, with the new cells, the first three residues move by 44, 65 and 115 µV, over the 40 µV rule, and with the old cells by 20, 34 and 67 µV; a 2 ns maximum step moves them further. No tolerance or step of that deck was loosened. The error comes from the truncation-error tolerance: the whole-converter deck, which ngspice runs at trtol 1 because of `d_cosim`, moved them by only 0.0, 3.1 and 7.1 µV, and at `xtrtol=7` by 1.0, 18.1 and 39.6 µV, with 1.6 times less CPU (372 against 584 CPU-s per µs, extracted core with 329 MOSFETs, on a loaded machine). The whole-converter decks now run at `xtrtol=7`.
 
 **A shared settled start.** Every stage-curve transient used to run 13 cycles of start-up. A bench now runs them once and starts each transient from the saved node voltages. Under `uic` the device models' internal nodes, which `.ic` cannot name, started at zero and left the first test point 0.7 to 1.6 mV off; without `uic` ngspice solves the operating point with every node held at its saved value, and the first test point lands within 4.3 µV of a full start. The same start stopped the sequencer in `d_cosim` (frame never rose), so whole-converter runs still start from a supply ramp.
+
+## Crossed corners
+
+`make crossed` ran each block's shortest bench once at the crossings of process, resistors and capacitors, supply and temperature below, on the extracted core before its finger change, on a machine shared with other runs. The short conversion of three inputs was not run at any crossing, because its stage curves cost about 8,000 CPU-s each.
+
+| MOS, R and C, vdd, temperature | bias start-up | replica / fast loop margin | residue gain, bank A / B |
+|---|---|---|---|
+| ss, bcs, 1.08 V, −40 °C | 1.000 | 66.8° / 60.0° | not finished within the bench's 60 minutes |
+| ss, bcs, 1.08 V, 125 °C | 1.000 | 87.0° / 97.5° | 1.689 / 1.691 |
+| ff, wcs, 1.08 V, 125 °C | 1.000 | 116.8° / fast loop under unity gain | 1.890 / 1.904 |
+| ff, bcs, 1.08 V, 125 °C | 1.000 | 112.7° / fast loop under unity gain | 1.746 / 1.724 |
+| ff, wcs, 1.32 V, −40 °C | 1.000 | 50.5° / 43.7° | 1.996 / 2.020 |
+| tt, wcs, 1.2 V, 27 °C | 1.000 | 63.0° / 55.1° | 1.924 / 1.932 |
+| tt, bcs, 1.2 V, 27 °C | 1.000 | 66.1° / 59.7° | 1.772 / 1.754 |
+
+The comparator thresholds stayed within −22.4 to +21.2 mV (3σ of two samples at every crossing), inside the ±40 mV row.
+
+**Residue gain follows the resistor corner (open).** The gain moves from 1.69 (ss, bcs, hot) to 2.02 (ff, wcs, cold), outside the 1.75 to 1.95 row at four crossings, and past 2 at one, where the stage loses its redundancy. The pair's gain is gm·RL/(1 + gm·Rdeg) with gm·Rdeg near 1 since the degeneration was cut to 380 Ω, so it leans on gm·RL. The bias makes gm follow 1/rsil only in part (the beta multiplier's share), and the locked corners pair slow devices with high resistors, where the two effects cancel. With the resistor corner crossed they add. The fix is a gain that rests on the ratio of RL to Rdeg (more degeneration at a higher gm), or a bias whose gm follows 1/rsil fully, which the beta multiplier alone did not do at ss, −40 °C. Not done yet.
+
+**Replica loop out of range at 1.08 V and 125 °C on ff (open).** The output common mode sits 29 to 50 mV under vcmo, because the error amplifier cannot pull the sink gates below 0.43 to 0.46 V: its input devices are left with 0.12 to 0.16 V across them, and the replica loop keeps only 4 to 6 dB of gain (operating point at the crossing). The locked corners tie 1.08 V to ss, where the sinks need a higher gate voltage. Sinks at l = 4 µm instead of 2 µm brought that crossing to 18 mV under vcmo in the same operating-point trial, but pushed the sink gates to 0.96 V at ff, 1.32 V and 125 °C, near the top of the amplifier's range, so they were not changed. The fast loop's gain stays under unity at every frequency there, so the bench finds no crossing to take a margin from, and at ff, wcs, 1.32 V, −40 °C its margin is 43.7°, under the 45° row.
+
