@@ -10,7 +10,9 @@ each its own transient of forced-decision test points (x, d1, d2, d3):
     phase 3   bank A holds r2 with d3 = 0; bank B drove phase 2 with d2 = 0, +1 or -1.
 
 In phases 2 and 3 the held residue cannot be made equal exactly, so each d = +1 or -1 case
-runs twice around the reference residue and its output is interpolated to the reference input.
+runs three times around the reference residue and its output is read off the parabola through
+the three at the reference input. A straight line through two points read the curvature of the
+stage as memory: -0.12 mV in phase 2 and -0.41 mV in phase 3 with every decision at 0.
 """
 
 import sys
@@ -25,14 +27,18 @@ import forced
 import harness
 
 BRACKET = 0.01
+
+
+def bracket(centre, *chain):
+    return [(round(centre + k * BRACKET, 4), *chain) for k in (-1, 0, 1)]
+
+
+# phase 3 centres from the held residues at tt: x = 0.30 and -0.32 held r2 at about -64 and
+# -2 mV against +33 mV for the reference
 CASES = {
     "phase1": [(0.05, 0, 1, 0), (0.06, 0, 0, 0), (-0.05, 0, -1, 0), (0.06, 0, 0, 0)],
-    "phase2": [(0.02, 0, 0, 0),
-               (0.22 - BRACKET, 1, 0, 0), (0.22 + BRACKET, 1, 0, 0),
-               (-0.18 - BRACKET, -1, 0, 0), (-0.18 + BRACKET, -1, 0, 0)],
-    "phase3": [(0.01, 0, 0, 0),
-               (0.30 - BRACKET, 1, 1, 0), (0.30 + BRACKET, 1, 1, 0),
-               (-0.32 - BRACKET, -1, -1, 0), (-0.32 + BRACKET, -1, -1, 0)],
+    "phase2": [(0.02, 0, 0, 0)] + bracket(0.22, 1, 0, 0) + bracket(-0.18, -1, 0, 0),
+    "phase3": [(0.01, 0, 0, 0)] + bracket(0.328, 1, 1, 0) + bracket(-0.31, -1, -1, 0),
 }
 
 
@@ -47,11 +53,18 @@ def residues(folder, points, state):
 
 
 def interpolated(reference_in, bracket_in, bracket_out):
-    """Output of the bracketing pair at the reference input, on the straight line through them."""
-    (x0, x1), (y0, y1) = bracket_in, bracket_out
-    if x1 == x0:
+    """Output of the bracketing points at the reference input, on the parabola through them."""
+    x, y = np.asarray(bracket_in, float), np.asarray(bracket_out, float)
+    if len(x) != 3 or len(y) != 3:
+        raise harness.BenchError("a bracket needs three points")
+    if min(abs(x[i] - x[j]) for i in range(3) for j in range(i + 1, 3)) < 1e-6:
         raise harness.BenchError("bracketing points gave the same held residue")
-    return y0 + (y1 - y0) * (reference_in - x0) / (x1 - x0)
+    total = 0.0
+    for i in range(3):
+        others = [j for j in range(3) if j != i]
+        weight = np.prod([(reference_in - x[j]) / (x[i] - x[j]) for j in others])
+        total += weight * y[i]
+    return float(total)
 
 
 def memory(case, r):
@@ -61,15 +74,15 @@ def memory(case, r):
     held, out = (0, 1) if case == "phase2" else (1, 2)
     reference_in, reference_out = r[0, held], r[0, out]
     shifts = []
-    for first in (1, 3):
-        bracket_in = (r[first, held], r[first + 1, held])
-        low, high = sorted(bracket_in)
+    for first in (1, 4):
+        rows = slice(first, first + 3)
+        bracket_in = r[rows, held]
+        low, high = min(bracket_in), max(bracket_in)
         span = high - low
-        if not low - span <= reference_in <= high + span:
+        if not low - span / 2 <= reference_in <= high + span / 2:
             raise harness.BenchError(f"{case}: held residue {reference_in:+.4f} V far outside "
                                      f"the bracket {low:+.4f} to {high:+.4f} V")
-        shifts.append(interpolated(reference_in, bracket_in, (r[first, out], r[first + 1, out]))
-                      - reference_out)
+        shifts.append(interpolated(reference_in, bracket_in, r[rows, out]) - reference_out)
     return shifts
 
 

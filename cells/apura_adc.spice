@@ -30,9 +30,10 @@ xbank_b vdd vss outp outm vrefp vrefm vcmi b_topp b_topm b_botp1 b_botp2 b_botp3
 xcomp_hi vdd vss outp outm t75 t65 cmp_strobe hi hi_b vbn apura_comparator
 xcomp_lo vdd vss outp outm t65 t75 cmp_strobe lo lo_b vbn apura_comparator
 
-xclock vdd vss clk smp_en pre_en ampa_en ampb_en strobe track atop bsel adrive apre areset breset greset apura_clockgen
+xclock vdd vss clk smp_en pre_en ampa_en ampb_en strobe track atop bsel adrive apre areset breset greset
++ w34 w34_b apura_clockgen
 
-xdrive vdd vss strobe track atop bsel adrive apre areset breset greset hi lo
+xdrive vdd vss strobe track atop bsel adrive apre areset breset greset hi lo w34 w34_b
 + cmp_strobe trk trk_b rst rst_b
 + a_top a_top_b a_reset a_reset_b a_sample a_sample_b a_fixed a_fixed_b
 + a_raise2 a_raise2_b a_lower2 a_lower2_b a_raise3 a_raise3_b a_lower3 a_lower3_b

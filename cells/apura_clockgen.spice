@@ -1,5 +1,6 @@
 * apura_clockgen: role registers and switch windows
 .subckt apura_clockgen vdd vss clk smp_en pre_en ampa_en ampb_en strobe track atop bsel adrive apre areset breset greset
++ w34 w34_b
 
 * clock input; the strobe also starts the delay chain
 xclk_b clk_b clk vdd vss sg13g2_inv_2

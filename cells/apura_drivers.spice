@@ -1,5 +1,5 @@
 * apura_drivers: decision gating and switch drivers
-.subckt apura_drivers vdd vss strobe track atop bsel adrive apre areset breset greset hi lo
+.subckt apura_drivers vdd vss strobe track atop bsel adrive apre areset breset greset hi lo w34 w34_b
 + cmp_strobe trk trk_b rst rst_b a_top a_top_b a_reset a_reset_b a_sample a_sample_b a_fixed a_fixed_b
 + a_raise2 a_raise2_b a_lower2 a_lower2_b a_raise3 a_raise3_b a_lower3 a_lower3_b b_top b_top_b b_reset b_reset_b
 + b_sample b_sample_b b_fixed b_fixed_b b_raise2 b_raise2_b b_lower2 b_lower2_b b_raise3 b_raise3_b b_lower3 b_lower3_b
@@ -7,9 +7,18 @@
 * comparator strobe
 xst cmp_strobe strobe vdd vss sg13g2_buf_4
 
-* decisions and pre-decision in both senses
-xhi_b hi_b hi vdd vss sg13g2_inv_1
-xlo_b lo_b lo vdd vss sg13g2_inv_1
+* decisions held from the role change on
+* The comparators decide about 1 ns after the edge, while the bank that leaves the gates is still
+* gated on until about 2 ns. Fed straight through, the next decision reached that bank's bottom
+* plates for about 0.9 ns and its floating top plates carried the step into the next phase.
+xhold_hi vdd vss hi w34 w34_b hi_held hi_held_b apura_flop
+xhold_lo vdd vss lo w34 w34_b lo_held lo_held_b apura_flop
+xhi_b hi_b hi_held vdd vss sg13g2_inv_1
+xhi hi_d hi_b vdd vss sg13g2_inv_1
+xlo_b lo_b lo_held vdd vss sg13g2_inv_1
+xlo lo_d lo_b vdd vss sg13g2_inv_1
+
+* pre-decision in both senses
 xapre_b apre_b apre vdd vss sg13g2_inv_1
 
 * Each switch pair: the first stage gives the complement, which carries the pmos gates, and an
@@ -19,10 +28,10 @@ xapre_b apre_b apre vdd vss sg13g2_inv_1
 * bank A, forced to d = 0 in pre-decision (raise unit 2, lower unit 3)
 * raise2_b = not (adrive and (lo or apre))
 xa_raise2_n1 a_raise2_b adrive a_raise2_x vss sg13_lv_nmos w=2.96u l=0.13u ng=2 as=1.01p ad=0.56p ps=7.28u pd=3.72u
-xa_raise2_n2 a_raise2_x lo vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 as=1.01p ad=0.56p ps=7.28u pd=3.72u
+xa_raise2_n2 a_raise2_x lo_d vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 as=1.01p ad=0.56p ps=7.28u pd=3.72u
 xa_raise2_n3 a_raise2_x apre vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 as=1.01p ad=0.56p ps=7.28u pd=3.72u
 xa_raise2_p1 a_raise2_b adrive vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.76p ad=0.43p ps=5.84u pd=3u
-xa_raise2_p2 a_raise2_y lo vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=2 as=1.52p ad=0.85p ps=10.32u pd=5.24u
+xa_raise2_p2 a_raise2_y lo_d vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=2 as=1.52p ad=0.85p ps=10.32u pd=5.24u
 xa_raise2_p3 a_raise2_b apre a_raise2_y vdd sg13_lv_pmos w=4.48u l=0.13u ng=2 as=1.52p ad=0.85p ps=10.32u pd=5.24u
 xa_raise2 a_raise2 a_raise2_b vdd vss sg13g2_inv_2
 * lower2_b = not (adrive and not lo and not apre)
@@ -35,10 +44,10 @@ xa_lower2_p3 a_lower2_b apre_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.76
 xa_lower2 a_lower2 a_lower2_b vdd vss sg13g2_inv_2
 * raise3_b = not (adrive and hi and not apre)
 xa_raise3_n1 a_raise3_b adrive a_raise3_x vss sg13_lv_nmos w=4.44u l=0.13u ng=2 as=1.51p ad=0.84p ps=10.24u pd=5.2u
-xa_raise3_n2 a_raise3_x hi a_raise3_y vss sg13_lv_nmos w=4.44u l=0.13u ng=2 as=1.51p ad=0.84p ps=10.24u pd=5.2u
+xa_raise3_n2 a_raise3_x hi_d a_raise3_y vss sg13_lv_nmos w=4.44u l=0.13u ng=2 as=1.51p ad=0.84p ps=10.24u pd=5.2u
 xa_raise3_n3 a_raise3_y apre_b vss vss sg13_lv_nmos w=4.44u l=0.13u ng=2 as=1.51p ad=0.84p ps=10.24u pd=5.2u
 xa_raise3_p1 a_raise3_b adrive vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.76p ad=0.43p ps=5.84u pd=3u
-xa_raise3_p2 a_raise3_b hi vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.76p ad=0.43p ps=5.84u pd=3u
+xa_raise3_p2 a_raise3_b hi_d vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.76p ad=0.43p ps=5.84u pd=3u
 xa_raise3_p3 a_raise3_b apre_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.76p ad=0.43p ps=5.84u pd=3u
 xa_raise3 a_raise3 a_raise3_b vdd vss sg13g2_inv_2
 * lower3_b = not (adrive and (not hi or apre))
@@ -51,11 +60,11 @@ xa_lower3_p3 a_lower3_b apre a_lower3_y vdd sg13_lv_pmos w=4.48u l=0.13u ng=2 as
 xa_lower3 a_lower3 a_lower3_b vdd vss sg13g2_inv_2
 
 * bank B
-xb_raise2_b b_raise2_b bsel lo vdd vss sg13g2_nand2_2
+xb_raise2_b b_raise2_b bsel lo_d vdd vss sg13g2_nand2_2
 xb_raise2 b_raise2 b_raise2_b vdd vss sg13g2_inv_2
 xb_lower2_b b_lower2_b bsel lo_b vdd vss sg13g2_nand2_2
 xb_lower2 b_lower2 b_lower2_b vdd vss sg13g2_inv_2
-xb_raise3_b b_raise3_b bsel hi vdd vss sg13g2_nand2_2
+xb_raise3_b b_raise3_b bsel hi_d vdd vss sg13g2_nand2_2
 xb_raise3 b_raise3 b_raise3_b vdd vss sg13g2_inv_2
 xb_lower3_b b_lower3_b bsel hi_b vdd vss sg13g2_nand2_2
 xb_lower3 b_lower3 b_lower3_b vdd vss sg13g2_inv_2

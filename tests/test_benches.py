@@ -126,3 +126,40 @@ def test_state_damaged_fails(tmp_path, damage):
         path.write_text(path.read_text().rsplit(" ", 1)[0] + "\n")
     with pytest.raises(harness.BenchError):
         forced.read_state(path, STOP)
+
+
+def test_memory_reads_a_known_shift_off_a_curved_stage():
+    import stage_memory
+
+    def stage_out(r):
+        return 1.85 * r - 4.6 * r**3
+
+    # a curved stage with a 0.5 mV memory on d = +1 and none on d = -1, in phase 2
+    r = np.zeros((7, 3))
+    r[0] = (0.037, stage_out(0.037), 0.0)
+    for row, (held, shift) in enumerate([(0.010, 5e-4), (0.030, 5e-4), (0.055, 5e-4),
+                                         (0.005, 0.0), (0.040, 0.0), (0.060, 0.0)], start=1):
+        r[row] = (held, stage_out(held) + shift, 0.0)
+    shifts = stage_memory.memory("phase2", r)
+    assert shifts == pytest.approx([5e-4, 0.0], abs=2e-5)
+
+    # the same bracket listed in the other order
+    r[[1, 3]] = r[[3, 1]]
+    assert stage_memory.memory("phase2", r) == pytest.approx([5e-4, 0.0], abs=2e-5)
+
+
+def test_memory_fails_on_a_bracket_that_misses_the_reference():
+    import stage_memory
+    r = np.zeros((7, 3))
+    r[0, :2] = (0.037, 0.068)
+    r[1:, 0] = [0.20, 0.21, 0.22, 0.20, 0.21, 0.22]
+    with pytest.raises(harness.BenchError):
+        stage_memory.memory("phase2", r)
+
+
+def test_interpolation_needs_three_distinct_points():
+    import stage_memory
+    with pytest.raises(harness.BenchError):
+        stage_memory.interpolated(0.1, [0.1, 0.2], [1.0, 2.0])
+    with pytest.raises(harness.BenchError):
+        stage_memory.interpolated(0.1, [0.1, 0.1, 0.2], [1.0, 1.0, 2.0])

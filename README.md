@@ -47,9 +47,9 @@ The core (`doc/apura_core.png`) is 244.0 × 272.1 µm (0.066 mm², over the 0.04
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 
-Stage memory: in phase 1 the residue no longer depends on the previous test point (0.003 mV), after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. In phases 2 and 3 the residue still follows the previous decision by about 2.3 mV on the extracted core (1.6 mV on the schematic core), and the cause is not found yet (design notes).
+Stage memory: in phase 1 the residue no longer depends on the previous test point (0.006 mV), after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers now hold each decision from the role change, so the bank that leaves the gates no longer sees the next decision; that took phases 2 and 3 from about 2.3 mV to 0.85 and 0.88 mV (`stage_memory`, `signoff sim` at tt, extracted core). The rest comes from unequal coupling between the banks in the drawn core (design notes).
 
-Simulation speed at tt (`make speed`, schematic core, on a machine loaded with other runs): 432 CPU-seconds per simulated µs for the whole converter with its sequencer and 245 for the forced-decision transient, down from 658 and 389 on the same machine with the first clock generator and drivers. In the CI rehearsal, with the extracted core, the forced-decision transients of `residue_dc` ran at 350 to 430 CPU-s per µs and the whole-converter transients of `dc_sweep` at about 690, so CI needs about 45,000 CPU-s, far over the 12,000 CPU-s budget (pending as `ci_budget`). The conversion and ripple benches (about 8,800 CPU-s per corner and 6,600 per seed and corner) do not fit the 12,000 CPU-s budget and run outside CI (`make conversion`, `make ripple`).
+Simulation speed at tt (`make speed`, extracted core with 245 MOSFETs, on a machine shared with other runs): 358 CPU-seconds per simulated µs for the whole converter with its sequencer and 332 for the forced-decision transient, against the architecture's 60. The whole-converter decks now run at `xtrtol=7` (1.6 times less CPU, residues moved by at most 37 µV against reltol 1e-5, `make tolerance`); before, they ran at about 690 CPU-s per µs in the CI rehearsal. The conversion and ripple benches still do not fit the 12,000 CPU-s budget of CI and run outside it (`make conversion`, `make ripple`).
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints with the CPU-seconds of every bench.
 
@@ -95,7 +95,7 @@ Stage curves are measured on transistors by forcing the decisions through the re
 
 The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
 
-Convert three inputs at typical and print their decisions and codes (estimated at about 20 minutes on 8 cores, not timed since the last change of the cells):
+Convert three inputs at typical and print their decisions and codes (14.1 µs of transients, 4,900 CPU-s; on 8 free cores about 15 minutes, estimated from its transients, which run side by side, and each prints a line in the bench's `command.log` as it finishes):
 
     make example
 

@@ -64,9 +64,15 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **The fast common-mode loop was not the carrier.** Coupling the fast loop to the sinks at DC instead of through 0.6 pF changed the stage-memory figures by under 0.01 mV at tt (schematic, first vcmi generator), so the AC coupling stays. Cutting the comparators' inputs from the pair outputs changed them by under 0.02 mV, so comparator kickback is not the carrier either.
 
-**Phases 2 and 3 still remember the previous decision (open).** After both fixes the phase-1 residue moves 0.003 mV between equal test points (`stage_memory`, tt, extracted core), but the residue of phase 2 moves by −2.26 mV when bank A drove phase 1 with d = +1 instead of 0, and by +0.43 mV with d = −1; phase 3 moves 2.21 mV. On the schematic core the figures are +0.89 and −1.55 mV. The sampling bank's bottom plates come to the outputs from the previous reference pattern, which is the one thing these cases change, so the next suspects are the plate switches' bootstrap drives and coupling from those plates into the gates while bank B closes onto them.
+**Phases 2 and 3 followed the next decision.** After both fixes the phase-1 residue moved 0.003 mV between equal test points, but the residue of phase 2 moved by −2.26 mV when bank A drove phase 1 with d = +1 instead of 0, and by +0.43 mV with d = −1 (`stage_memory`, tt, extracted core). Saving the plates, gates and references of those cases showed the cause. The decision reaches the drivers about 0.9 ns after the edge (the comparators, or the forced decision of the benches), while the bank that leaves the gates stays gated on until about 1.9 ns. For about 0.9 ns that bank's bottom plates took the next decision's pattern, its top plates left the gates at 2.0 ns about 80 mV apart from the d = 0 case, and their reset to vcmi at about 6 ns reached the gates through about 7 fF of drawn route after the gate reset had opened at 4.7 ns. The drivers now take the decisions through two latches that open in the 3 to 4 ns window with the role registers (20 transistors). Phase 2 went to −0.46 and −0.97 mV and phase 3 from −2.21 and −0.01 to −0.63 and −1.34 mV (`stage_memory`, tt, extracted core, two-point bench).
 
-**Settling misses at ss (open).** Against the settled value, phase 1 at ss settles in 65 ns: the output overshoots by 7.5 mV at 20 ns and is still 6.9 mV off at 35 ns, while phases 2 and 3 settle in 33 to 45 ns (CI rehearsal, extracted core, 250 ns stretch). The new configuration closes 9.8 ns after the edge at ss, not 4 ns, because the RC taps of the clock generator slow down with the cold slow devices, and the output still moves 0.15 mV in the last 100 ns of a 250 ns stretch.
+**The bench read the stage's curvature as memory.** With every decision at 0, the two-point brackets of `stage_memory` read −0.12 mV in phase 2 and −0.41 mV in phase 3 (probe decks at tt), because a straight line through two points misses the curve's bend, and in phase 3 the brackets held r2 at about −64 and −2 mV against +33 mV for the reference, so the line was extrapolated. Each bracket now has three points, read off the parabola through them, and the phase-3 brackets are centred on the reference residue.
+
+**Unequal coupling between the banks (open).** In the drawn core, the top-plate route of each bank sees the two halves of the other bank's units 2 and 3 unequally: b_topp couples 0.58 to 0.60 fF to a_botp2 and a_botm3 but only 0.12 to 0.22 fF to a_botm2 and a_botp3, and the other routes show the same pattern. The sampling bank's charge is frozen about 0.6 ns after the edge, while the bank that drove still has its bottom plates at the previous decision's ±0.4 V pattern, and those plates move afterwards, so a differential charge that follows the previous decision stays on the held plates. Equal couplings in a probe netlist took phase 2 from −0.45 and −0.97 mV to +0.22 and −0.42 mV. The fix is in the core layout: each top-plate route must see the p and m plates of a unit alike, or be shielded from them. The reference switches also release different charge on the plates of the bank that drove (the PMOS-only vrefp switch against the bootstrapped vrefm switch), worth 0.1 to 0.27 mV through the same 7 fF of route coupling. vcmi held ideal, the fast loop coupled at DC and the references were each ruled out in the same probe decks.
+
+**Settling misses at ss (open).** Against the settled value, phase 1 at ss settles in 65 ns: the output overshoots by 7.5 mV at 20 ns and is still 6.9 mV off at 35 ns, while phases 2 and 3 settle in 33 to 45 ns (CI rehearsal, extracted core, 250 ns stretch). Probe decks built from the bench's runs at ss found four parts. The pair's source common mode drops about 50 mV when phase 1 closes, the two 192 µm tails couple that into the shared tail-bias node, which falls 5.5 mV and is restored by its 10 µA diode in about 17 ns. The tail current falls 2 to 3 %, and the output common mode rises 24 mV, which at a 0.31 V residue is the −6.9 mV lobe at 30 ns; a 40 µA tail bias removed the lobe in a probe deck, for about 30 µA more supply current. The dominant pole is 5.7 ns at ss against the 3.9 ns budget, because the two banks' bottom plates couple by 0.6 to 0.7 pF per side in the drawn core, which nearly doubles the sampling load; without that coupling it is 4.2 ns and phase 3 settles about 30 ns after closing. The AC-coupled fast common-mode loop rings with a period of about 90 ns and swings the output common mode by 10 to 25 mV, which shows at large residues; with the first two removed, phase 1 still keeps a +0.6 mV hump at 40 ns that decays in about 60 ns. Finally, the 10 GΩ shunts and gmin of the benches bleed the held gates by 0.25 mV per µs differentially, so in a 1000 ns stretch the output still moved 0.07 mV per 100 ns and the bench found no settled value; with gmin at 1e-12 and no shunt the gates held to 1 µV in a probe deck. None of these is fixed yet.
+
+**Earlier switch closing not kept.** The RC taps of the clock generator close the switches 6.1 ns after the edge at tt and 9.5 ns at ss, not 4 ns, because each tap's inverter switches on the slow ramp of its RC node, 2.3 times slower at ss, −40 °C, 1.08 V. Shorter taps (9, 8, 19 and 14 µm) closed them at 4.4, 7.1 and 3.2 ns at tt, ss and ff (deck of the clock generator, drivers and banks), but `residue_dc` at tt then fitted its curves with 0.92 mV rms instead of 0.62, for a reason not found, and at ff the gate reset closed only 0.58 ns after the top switch opened. The taps were left as they were; `residue_settling` is timed from the closing, so the change would not have moved its figure.
 
 **Settling measured in a stretched copy of the whole conversion.** The first settling bench stretched every cycle, so phase 1 followed a stretched pre-decision and vcmi recovered during the stretch. The bench now runs every cycle at the normal period and stretches only the measured one, once for each of phases 1, 2 and 3, and takes the settled value at the end of that cycle once the output moves less than 0.04 mV in its last 100 ns.
 
