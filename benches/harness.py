@@ -114,7 +114,9 @@ def spiceinit():
 # A run that stops on "timestep too small" is repeated with tighter tolerances, which change the
 # time steps. (A looser truncation-error tolerance with KLU was 25 % faster in a recorded trial at
 # tt but stalled once in six 3.6 us runs, so it is not used.)
-RETRY_OPTIONS = [".option trtol=5", ".option trtol=3 reltol=5e-5"]
+# xtrtol goes with trtol: with d_cosim in the deck, xtrtol overrides trtol for the whole run, and a
+# retry at trtol 5 alone repeated the stall of a conversion at xtrtol 7 at the same instant.
+RETRY_OPTIONS = [".option trtol=5 xtrtol=5", ".option trtol=3 xtrtol=3 reltol=5e-5"]
 # 10 Gohm from every node to ground: without it the floating top plates and gates stalled the time
 # step at switching instants ("timestep too small" at ss). It bleeds a held residue by about 4 uV
 # in a cycle.
@@ -208,7 +210,8 @@ def run(env, jobs, workers=None):
             if not stalled:
                 break
             (folder / "run.log").rename(folder / f"run_stalled{attempt}.log")
-            code, stalled, more = simulate(folder, text.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + "\n" + options))
+            retry = re.sub(r"^\.option xtrtol=\S+\n", "", text, flags=re.M)
+            code, stalled, more = simulate(folder, retry.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + "\n" + options))
             cpu += more
         if code != 0 or stalled:
             raise BenchError(f"ngspice failed in {folder} (exit {code})")

@@ -113,16 +113,21 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        one, for phases 1, 2 and 3, and takes the settled value once the output moves less than
        0.04 mV in the last 100 ns of the stretched cycle. One slow carrier was vcmi, whose
        10 uA generator the switches' charge moved from cycle to cycle; it now runs at 80 uA. At
-       ss the output still moved 0.15 mV in the last 100 ns of a 250 ns stretch, so a slow
-       component remains.
+       ss the output still moved 0.15 mV in the last 100 ns of a 250 ns stretch. Probe decks
+       traced the rest to the shared tail-bias node (kicked at the closing, restored in about
+       17 ns), 0.6 to 0.7 pF of drawn coupling between the banks' bottom plates, the fast
+       common-mode loop's ringing, and the benches' 10 Gohm shunts, which bleed the held gates
+       by 0.25 mV per us; none is fixed yet.
      - ``residue_settling`` on the extracted core, with the stretch and the offset at the
        normal sampling instant printed; on the pending list
    * - DR-12
      - The residue followed the previous decision by 0.5 to 1.4 mV at tt.
      - serious
      - vcmi at 80 uA; bank A's top-plate switch stays closed while bank A keeps the gates, so
-       the input sample no longer depends on edge timing. Phase 1 now moves 0.003 mV; phases 2
-       and 3 still follow the previous decision by about 2.3 mV, cause not found.
+       the input sample no longer depends on edge timing; the drivers hold each decision from
+       the role change, so the bank leaving the gates no longer takes the next decision's
+       pattern. Phase 1 moves 0.006 mV and phases 2 and 3 0.85 and 0.88 mV; the rest is the
+       drawn core's unequal coupling between the banks.
      - ``stage_memory``, the project's own row at 0.2 mV at tt, on the pending list;
        ``sweep_accuracy_typical``
    * - DR-13
@@ -132,8 +137,10 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - Clock generator and drivers with 202 instead of 350 MOSFETs; stage-curve plans sized per
        bench, more samples per test point and one shared settled start per bench; CPU-seconds
        of every bench printed by ``.ci/run``.
-     - ``make speed`` (432 CPU-s per us with the sequencer, 245 for the forced-decision
-       transient, schematic core, tt), ``make tolerance``; the budget is not met and
+       The whole-converter decks run at ``xtrtol=7`` after the residue check, and the
+       extracted core has 245 instead of 329 MOSFETs.
+     - ``make speed`` (358 CPU-s per us with the sequencer, 332 for the forced-decision
+       transient, extracted core, tt), ``make tolerance``; the budget is not met and
        conversion and ripple stay out of CI, on the pending list
    * - DR-14
      - ``apura_core`` held both complete banks while the switches were to stay outside the

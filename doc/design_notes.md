@@ -98,6 +98,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Tolerances.** `make tolerance` compares one test point (0.41 V, d = +1, +1, +1) at the benches' settings against reltol 1e-5. On the stage-curve deck, with the new cells, the first three residues move by 44, 65 and 115 µV, over the 40 µV rule, and with the old cells by 20, 34 and 67 µV; a 2 ns maximum step moves them further. No tolerance or step of that deck was loosened. The error comes from the truncation-error tolerance: the whole-converter deck, which ngspice runs at trtol 1 because of `d_cosim`, moved them by only 0.0, 3.1 and 7.1 µV, and at `xtrtol=7` by 1.0, 18.1 and 39.6 µV, with 1.6 times less CPU (372 against 584 CPU-s per µs, extracted core with 329 MOSFETs, on a loaded machine). The whole-converter decks now run at `xtrtol=7`.
 
+**Retries that changed nothing.** In the CI rehearsal with the whole-converter decks at `xtrtol=7`, two of `dc_sweep`'s eight conversion transients stopped on "timestep too small" at 2.05 µs. The first retry set trtol 5, which the deck's own xtrtol overrode, so it stopped at the same instant, and only the retry at reltol 5e-5 ran through; each stall cost about 700 CPU-s. A retry now sets xtrtol with trtol and drops the deck's own xtrtol line.
+
 **A shared settled start.** Every stage-curve transient used to run 13 cycles of start-up. A bench now runs them once and starts each transient from the saved node voltages. Under `uic` the device models' internal nodes, which `.ic` cannot name, started at zero and left the first test point 0.7 to 1.6 mV off; without `uic` ngspice solves the operating point with every node held at its saved value, and the first test point lands within 4.3 µV of a full start. The same start stopped the sequencer in `d_cosim` (frame never rose), so whole-converter runs still start from a supply ramp.
 
 ## Crossed corners
