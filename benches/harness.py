@@ -278,6 +278,8 @@ def entry(main, name):
         main()
     except (BenchError, stage.SweepError) as error:
         print(f"{name}: {error}", file=sys.stderr)
+        # the CPU of a failed bench still counts in CI's table
+        print(f"cpu_s = {cpu_seconds():.6g}", flush=True)
         sys.exit(1)
     report("simulated_us", TOTALS["simulated_us"])
     report("cpu_s", cpu_seconds())

@@ -26,24 +26,28 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 
 | Row | Limit | tt | ss | ss_hot | ff | Run |
 |---|---|---|---|---|---|---|
-| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.853 / 1.850 | 1.877 / 1.883 | 1.864 / 1.868 | 1.811 / 1.800 | `residue_dc`, CI rehearsal |
-| Core gain, bank A / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.855 / 1.843 | 1.891 / 1.874 | 1.859 / 1.857 | 1.790 / 1.790 | `core_gain`, `signoff run signoff/apura_core.toml` |
-| Gain difference between banks | recorded | 0.003 | −0.006 | −0.004 | 0.012 | `residue_dc`, CI rehearsal |
-| Least tail Vds / sink current per side at the sampling instants | recorded | 0.217 V / 95 µA | 0.169 V / 73 µA | 0.214 V / 36 µA | 0.261 V / 99 µA | `residue_dc`, CI rehearsal |
-| Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | see below | | | `residue_step` |
-| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 2.26 mV | | | | `stage_memory`, `signoff sim` at tt |
-| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | see below | | | | `dc_sweep` |
+| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.842 / 1.851 | 1.872 / 1.883 | 1.856 / 1.865 | 1.787 / 1.799 | `residue_dc`, CI rehearsal |
+| Core gain, bank A / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.850 / 1.841 | 1.887 / 1.871 | 1.852 / 1.855 | 1.785 / 1.791 | `core_gain`, CI rehearsal |
+| Gain difference between banks | recorded | −0.009 | −0.011 | −0.010 | −0.012 | `residue_dc`, CI rehearsal |
+| Least tail Vds / sink current per side at the sampling instants | recorded | 0.216 V / 96 µA | 0.168 V / 74 µA | 0.214 V / 36 µA | 0.261 V / 100 µA | `residue_dc`, CI rehearsal |
+| Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | no figure, see below | | | `residue_step`, CI rehearsal |
+| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.88 mV | | | | `stage_memory`, CI rehearsal |
+| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 3 LSB (0.73 LSB rms) | | | | `dc_sweep`, CI rehearsal |
 | Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | not run | not run | not run | not run | `conversion`, outside CI |
 | Supply current (`supply_current`) | ≤ 0.8 mA at tt | not run | | | | `conversion`, outside CI |
 | Mid-scale shift under supply ripple (`supply_ripple`) | ≤ 2 LSB | not run | not run | not run | not run | `ripple`, outside CI |
 | Comparator threshold error, 3σ about the mean of 30 seeds | ±40 mV | −16.2 to +15.8 (high), −13.3 to +16.3 (low) mV | | | | `comparator_offset`, CI rehearsal |
-| Phase margin, worse of the two loops | ≥ 45° | 57.3° | 55.8° | 85.3° | 79.5° | `replica_loop`, CI rehearsal |
+| Phase margin, worse of the two loops | ≥ 45° | 57.2° | 55.9° | 85.2° | 79.3° | `replica_loop`, CI rehearsal |
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
 | Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
 
-"CI rehearsal" figures come from one run of `.ci/run` on a clean clone, which shared the machine with one `make example` run for its first 40 minutes; only documents and the pending list changed after it.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone, on an otherwise idle machine with 8 cores: 88 minutes and 33,557 CPU-seconds, of which `dc_sweep` took 20,140 (two of its eight conversion transients stalled and were retried), the four `residue_dc` corners 1,530 to 1,760 each and `stage_memory` 2,260. The 12,000 CPU-s budget is not met (pending as `ci_budget`). Only documents, the pending list and the retry options of stalled runs changed after it. The worst input of `dc_sweep` was −0.38188 V, 3 LSB low.
+
+The settling bench found no settled value at ss: in stretches of 500 and 1000 ns the output still moved 0.065 mV in the last 100 ns, over the bench's 0.04 mV, because the 10 GΩ shunts and gmin that keep the benches from stalling bleed the held gates. The causes of the slow settling itself are in the design notes.
 
 The core (`doc/apura_core.png`) is 244.0 × 272.1 µm (0.066 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger: 245 in the core, 6 of them dummies, down from 329 with narrower fingers. Its drawn routes put about 70 fF on each top plate and 50 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85.
+
+At the crossed corners (`make crossed`, block benches only, extracted core before its finger change, design notes), bias start-up and the comparator thresholds held everywhere, but the residue gain ran from 1.69 (ss, bcs, 1.08 V, 125 °C) to 2.02 (ff, wcs, 1.32 V, −40 °C), outside its row at three crossings, and the fast common-mode loop had 43.7° at ff, wcs, 1.32 V, −40 °C. The short conversion was not run at any crossing.
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 
