@@ -71,9 +71,9 @@ Open rows and parts not built yet are listed in `signoff/pending`, which CI prin
 | `apura_bank` | gate drives of one bank's plate switches and its reference switches, beside the core |
 | `apura_comparator` | rsil-loaded four-input preamplifier, regenerative latch, set-reset latch |
 | `apura_ladder` | eight rsil segments between the references, taps at 0.65, 0.70 and 0.75 V |
-| `apura_clockgen` | role latches and the 0, 1, 1.5, 3 and 4 ns switch windows |
+| `apura_clockgen` | role latches and the switch windows, set by RC taps meant for 0, 1, 1.5, 3 and 4 ns (the switches close 6.1 ns after the edge at tt and 9.5 ns at ss, from a deck of the clock generator, drivers and banks) |
 | `apura_flop`, `apura_delay` | role latch and RC delay stage of the clock generator |
-| `apura_drivers` | decision gating and complementary drivers for every switch |
+| `apura_drivers` | decision latches, decision gating and complementary drivers for every switch |
 | `apura_core` | pair, the 16 units of both banks and the pass devices on their plates, drawn by `layout/core.py` |
 | `apura_adc` | the whole analog converter |
 | `rtl/apura_seq.sv` | sequencer: phase enables, decision capture, serial output |
