@@ -46,6 +46,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Measures in ngspice keep old values.** A `meas` that fails leaves its previous result in place. The decks keep results in variables and print a figure only when every measure behind it found its event.
 
+**A measure that signoff reads even where the deck skips it.** `bias_startup` measured the start time of the zero-current copy inside an `if` that ran only once the copy had started. With the planted start-up fault at ss the copy never started, and signoff still reported the measure as having found nothing, so the run gave no figure instead of a failing ratio. The bench now prints the copy's peak current, a measure that always finds its value, and no start time.
+
 **Role registers stuck at ss, −40 °C.** The first 12-transistor flip-flop held its nodes with ratioed keepers. At ss and −40 °C the pass gates could not overpower them and the register never changed, which the stretched-clock settling bench showed as a bank that never returned to the gates. The latches now use clocked feedback inverters that are off while their pass gate is on (16 transistors); a register check at all four corners passes.
 
 ## Benches
