@@ -29,8 +29,13 @@ def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
     vvp = whole.sequencer(env)
     points = forced.plan(forced.CONVERSION)
     groups = [inputs[i::runs] for i in range(runs)]
-    convert_jobs = [whole.deck(env, g, f"convert{i}", vvp) for i, g in enumerate(groups)]
-    # the conversions are the longest transients, so they start first
+    state = {}
+
+    def convert_jobs():
+        # the conversions start from the whole converter's own settling run
+        state["ic"] = whole.settled_state(env, vvp)
+        return [whole.deck(env, g, f"convert{i}", vvp, state=state["ic"]) for i, g in enumerate(groups)]
+
     curve_folders, convert_folders = harness.run_beside(
         env, convert_jobs, lambda: forced.jobs(env, points, curve_runs))
     folders = curve_folders + convert_folders
@@ -41,10 +46,10 @@ def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
 
     decided, currents = {}, []
     for folder, group in zip(folders[curve_runs:], groups):
-        results, time, isupply = whole.decisions(folder, len(group), env["vdd"])
+        results, time, isupply = whole.decisions(folder, len(group), env["vdd"], state["ic"])
         decided.update(zip(group, results))
         if len(group) > 2:
-            currents.append(whole.supply_current(time, isupply, 1, len(group)))
+            currents.append(whole.supply_current(time, isupply, 1, len(group), state["ic"]))
     return curves, [decided[x] for x in inputs], currents
 
 

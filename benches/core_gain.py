@@ -94,6 +94,7 @@ def deck(env, points):
 .include {env['netlist']}
 {beside}
 {harness.SOLVER_OPTIONS}
+{harness.INTEGRATION}
 
 * supply ramped from zero, references through 50 ohm
 vsupply vdd 0 pwl(0 0 {harness.RAMP:.3e} {vdd})

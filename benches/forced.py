@@ -276,8 +276,10 @@ wrdata state.txt all
     return _settled[env["dir"]]
 
 
-def read_state(path, stop):
-    """.ic lines from the last line of the settling run's wrdata file, which must be at stop."""
+def read_state(path, stop, nets=STATE_NETS, skip=FORCED_ONLY):
+    """.ic lines from the last line of the settling run's wrdata file, which must be at stop.
+
+    Every node inside the converter is taken, and the bench nets in nets, but for the names in skip."""
     if not path.exists():
         raise harness.BenchError(f"{path} missing")
     lines = path.read_text().splitlines()
@@ -290,8 +292,9 @@ def read_state(path, stop):
         raise harness.BenchError(f"{path}: last line at {values[0]} s, not at {stop:.6e} s")
     state = {}
     for name, value in zip(names, values):
-        inside = name.startswith("xconverter.") and "#" not in name and name not in FORCED_ONLY
-        if inside or name in STATE_NETS:
+        if "#" in name or name in skip:
+            continue
+        if name.startswith("xconverter.") or name in nets:
             state[name] = float(value)
     if "xconverter.vcmi" not in state or "vdd" not in state:
         raise harness.BenchError(f"{path}: converter nodes missing")

@@ -111,15 +111,16 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-# A run that stops on "timestep too small" is repeated with tighter tolerances, which change the
-# time steps. (A looser truncation-error tolerance with KLU was 25 % faster in a recorded trial at
-# tt but stalled once in six 3.6 us runs, so it is not used.)
+# Trapezoidal integration and KLU: at tt the stage-curve and whole-converter transients ran 19 and
+# 15 % faster than with gear, and KLU saved about 9 % more (probe runs). Plain trap stopped one
+# conversion of make example on "timestep too small" near its end; xmu 0.4 (a little damping) ran
+# it through with the same decisions. make tolerance records the residues at these settings.
+INTEGRATION = ".option method=trap klu xmu=0.4"
+# A run that stops on "timestep too small" is repeated with gear, which the kit's models need in
+# some stalls, then with tighter tolerances, which change the time steps.
 # xtrtol goes with trtol: with d_cosim in the deck, xtrtol overrides trtol for the whole run, and a
 # retry at trtol 5 alone repeated the stall of a conversion at xtrtol 7 at the same instant.
-RETRY_OPTIONS = [".option trtol=5 xtrtol=5", ".option trtol=3 xtrtol=3 reltol=5e-5"]
-# 10 Gohm from every node to ground: without it the floating top plates and gates stalled the time
-# step at switching instants ("timestep too small" at ss). It bleeds a held residue by about 4 uV
-# in a cycle.
+RETRY_OPTIONS = [".option method=gear klu trtol=5 xtrtol=5", ".option method=gear klu trtol=3 xtrtol=3 reltol=5e-5"]
 SOLVER_OPTIONS = ".option gmin=1e-10 rshunt=1e10"
 
 
@@ -130,6 +131,7 @@ def deck(env, title, body, control):
 .include {env['netlist']}
 {includes}
 {SOLVER_OPTIONS}
+{INTEGRATION}
 {body}
 .control
 set num_threads=1
@@ -211,7 +213,9 @@ def run(env, jobs, workers=None):
                 break
             (folder / "run.log").rename(folder / f"run_stalled{attempt}.log")
             retry = re.sub(r"^\.option xtrtol=\S+\n", "", text, flags=re.M)
-            code, stalled, more = simulate(folder, retry.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + "\n" + options))
+            if retry.count(INTEGRATION) != 1:
+                raise BenchError(f"{folder}: integration options not found once in the deck")
+            code, stalled, more = simulate(folder, retry.replace(INTEGRATION, options))
             cpu += more
         if code != 0 or stalled:
             raise BenchError(f"ngspice failed in {folder} (exit {code})")
@@ -227,13 +231,14 @@ def run(env, jobs, workers=None):
         return list(pool.map(one, jobs))
 
 
-def run_beside(env, jobs, later):
-    """Run jobs while later() prepares its own decks (a settling run first), then run those too.
+def run_beside(env, first, later):
+    """Run first's decks while later() prepares its own (a settling run first), then run those too.
 
-    Returns the folders of later's decks and of jobs. The whole-converter transients start
-    at once instead of waiting for the settling run of the stage curves."""
+    first is a list of decks or, like later, a function that prepares them. Returns the folders
+    of later's decks and of first's. The whole-converter transients start at once instead of
+    waiting for the settling run of the stage curves."""
     with ThreadPoolExecutor(max_workers=1) as pool:
-        started = pool.submit(run, env, jobs)
+        started = pool.submit(lambda: run(env, first() if callable(first) else first))
         folders = run(env, later())
         return folders, started.result()
 

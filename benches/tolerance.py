@@ -6,18 +6,25 @@ reference is the same deck at reltol 1e-5 with a 0.5 ns maximum step, and for th
 at ngspice's own trtol of 1. A change of tolerance or time step is kept only if no residue of the
 first three phases moves by more than 40 uV.
 
-Recorded at tt (make tolerance), residues of phases 1 to 3:
+Recorded at tt (make tolerance unless marked), residues of phases 1 to 3:
 
 | deck | settings | moved by | core |
 |---|---|---|---|
-| stage curves | benches' own (reltol 1e-4, trtol 7, 0.5 ns) | -44, -65, -115 uV | schematic |
-| stage curves | 2 ns maximum step, run by hand | -51, -79, -141 uV | schematic |
-| stage curves | reltol 1e-5 with trtol 70, run by hand | -61, -96, -174 uV | schematic |
-| whole converter | trtol 1 (ngspice's own with d_cosim) | 0.0, -3.1, -7.1 uV | extracted, 329 MOSFETs |
-| whole converter | xtrtol 7, now the benches' own | -1.0, -18.1, -39.6 uV | extracted, 329 MOSFETs |
+| stage curves | gear, reltol 1e-4, trtol 7, 0.5 ns | -44, -65, -115 uV | schematic |
+| stage curves | gear, 2 ns maximum step, run by hand | -51, -79, -141 uV | schematic |
+| stage curves | gear, reltol 1e-5 with trtol 70, run by hand | -61, -96, -174 uV | schematic |
+| whole converter | gear, trtol 1 (ngspice's own with d_cosim) | 0.0, -3.1, -7.1 uV | extracted, 329 MOSFETs |
+| whole converter | gear, xtrtol 7 | -1.0, -18.1, -39.6 uV | extracted, 329 MOSFETs |
+| stage curves | gear, reltol 1e-4, trtol 7, 0.5 ns, probe run | +0.7, -7.3, -16.4 uV | extracted, 245 MOSFETs |
+| stage curves | trap and KLU, reltol 1e-4, trtol 7, 0.5 ns (the benches' own) | +0.4, -2.2, -3.6 uV | extracted, 245 MOSFETs |
+| whole converter | trap and KLU, xtrtol 7 (the benches' own) | -0.2, -8.3, -18.2 uV | extracted, 245 MOSFETs |
+| whole converter | trap and KLU, xtrtol 7, 2 ns maximum step, probe run | +3.9, +19.4, +30.6 uV | extracted, 245 MOSFETs |
+| whole converter | gear and KLU, xtrtol 7, 2 ns maximum step, probe run | +11.9, +113.4, +193.3 uV | extracted, 245 MOSFETs |
 
-So the stage-curve decks miss 40 uV at their standing settings, which were not loosened, and the
-whole-converter decks run at xtrtol 7."""
+The make tolerance references run with the deck's own integration method, the probe runs' with
+gear; against that gear reference, trap alone moved the residues by +0.7, -1.3, -1.3 uV (stage
+curves) and -0.9, -19.7, -35.5 uV (whole converter). Both decks hold the 40 uV rule at their own
+settings. The maximum step stays at 0.5 ns, since at 2 ns the result depended on the method."""
 
 import argparse
 import re

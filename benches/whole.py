@@ -4,18 +4,27 @@ import subprocess
 
 import numpy as np
 
+import forced
 import harness
 from harness import PERIOD, CYCLES, edge
 
 ROOT = harness.ROOT
-# Cycles held in reset (in track) after the supply ramp, as forced.SETTLE_CYCLES. These runs
-# still start from zero: started from the settling run's state without uic, the sequencer in
-# d_cosim never left its first cycle (frame never set, enables idle), a cause not found yet.
+# Cycles held in reset (in track) after the supply ramp, as forced.SETTLE_CYCLES, in a run that
+# starts from zero.
 RESET_CYCLES = 13
+# Cycles in reset of a run that starts from the settled state (settled_state). Against a run from
+# zero with 13 reset cycles, the first conversion's residues moved by 10.7, 3.1 and 13.3 uV in
+# phases 1 to 3 and the second's by under 1.1 uV, with the same 30 decisions (two inputs at tt,
+# probe runs of this deck).
+STATE_RESET_CYCLES = 2
 # With d_cosim in the deck ngspice runs the whole transient at trtol 1 unless xtrtol says
-# otherwise. At 7 the residues of phases 1 to 3 moved by 1.0, 18.1 and 39.6 uV against reltol 1e-5
-# (make tolerance, tt), and the run took 1.6 times less CPU.
+# otherwise. At 7 the residues of phases 1 to 3 moved by 0.2, 8.3 and 18.2 uV against reltol 1e-5
+# (make tolerance, tt, trap and KLU); with gear the run took 1.6 times less CPU than at 1.
 TRUNCATION = ".option xtrtol=7"
+# nets outside the converter whose state a run takes over
+STATE_NETS = ["vdd", "vrefp", "vrefm", "inp", "inm", "clk", "rst_n", "smp_en", "pre_en", "ampa_en",
+              "ampb_en", "hi", "lo"]
+_settled = {}
 
 
 def sequencer(env):
@@ -28,20 +37,24 @@ def sequencer(env):
     return target
 
 
-def track_cycle(n):
+def reset_cycles(state):
+    return STATE_RESET_CYCLES if state else RESET_CYCLES
+
+
+def track_cycle(n, state=None):
     """Cycle index of the track cycle of conversion n."""
-    return RESET_CYCLES + n * CYCLES
+    return reset_cycles(state) + n * CYCLES
 
 
-def deck(env, inputs, name, vvp, ripple="", extra_save=""):
-    """Convert each input once, after RESET_CYCLES of reset; one conversion per input."""
+def circuit(env, inputs, vvp, ripple="", state=None):
+    """Deck body and stop time: the converter and its sequencer, reset, then one conversion per input."""
     vdd = env["vdd"]
     steps = [(0.0, inputs[0])]
     for n, x in enumerate(inputs[1:], start=1):
-        steps.append((edge(track_cycle(n) - 1) + PERIOD / 2, x))
-    stop = edge(track_cycle(len(inputs)) + 1) + 2e-9
-    release = edge(RESET_CYCLES) + 10e-9
-    body = harness.supply_and_references(env, ripple) + harness.input_source(env, steps) + f"""
+        steps.append((edge(track_cycle(n, state) - 1) + PERIOD / 2, x))
+    stop = edge(track_cycle(len(inputs), state) + 1) + 2e-9
+    release = edge(reset_cycles(state)) + 10e-9
+    body = harness.supply_and_references(env, ripple, ramp=not state) + harness.input_source(env, steps) + f"""
 {TRUNCATION}
 * reset released just after the rising edge that starts the first track cycle
 vreset rst_src 0 pwl(0 0 {release:.4e} 0 {release + 1e-9:.4e} {vdd})
@@ -65,20 +78,31 @@ cdout1 dout1 0 5f
 cdout0 dout0 0 5f
 cframe frame 0 5f
 """
+    if state:
+        body += "\n* state at the end of the settling run\n" + state
+    return body, stop
+
+
+def deck(env, inputs, name, vvp, ripple="", extra_save="", state=None):
+    """Convert each input once after the reset cycles; one conversion per input.
+
+    With state (from settled_state) the run starts where the settling run ended, without uic,
+    as forced.deck does, and holds reset for STATE_RESET_CYCLES only."""
+    body, stop = circuit(env, inputs, vvp, ripple, state)
     control = f"""save v(dout1) v(dout0) v(frame) i(vsupply) v(inp) v(inm) {extra_save}
-tran 0.1n {stop:.4e} 0 0.5n uic
+tran 0.1n {stop:.4e} 0 0.5n{"" if state else " uic"}
 wrdata decisions.txt v(dout1) v(dout0) v(frame) i(vsupply)
 """
     return name, harness.deck(env, f"APURA whole converter, {name}", body, control)
 
 
-def decisions(folder, count, vdd):
+def decisions(folder, count, vdd, state=None):
     """The 15 decisions of each of `count` conversions, read from dout and frame."""
     time, v = harness.read_table(folder / "decisions.txt", ["dout1", "dout0", "frame", "isupply"])
     results = []
     for n in range(count):
         # the sequencer updates dout on the falling edge; read it 10 ns later
-        start = track_cycle(n) + 2
+        start = track_cycle(n, state) + 2
         instants = [edge(start + k) + PERIOD / 2 + 10e-9 for k in range(15)]
         hi = harness.at(time, v["dout1"], instants) > vdd / 2
         lo = harness.at(time, v["dout0"], instants) > vdd / 2
@@ -89,10 +113,31 @@ def decisions(folder, count, vdd):
     return results, time, v["isupply"]
 
 
-def supply_current(time, current, first, last):
+def supply_current(time, current, first, last, state=None):
     """Average supply current in mA over conversions first..last-1."""
-    t0, t1 = edge(track_cycle(first)), edge(track_cycle(last))
+    t0, t1 = edge(track_cycle(first, state)), edge(track_cycle(last, state))
     window = (time >= t0) & (time <= t1)
     if window.sum() < 10:
         raise harness.BenchError("too few points to average the supply current")
     return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3
+
+
+def settled_state(env, vvp):
+    """.ic lines for every node of the converter after RESET_CYCLES in reset from a supply ramp.
+
+    The settling run's end falls at the same point of the clock as the start of a run, so a run
+    that takes over every node there carries on where it stopped. Made once per bench and corner."""
+    if env["dir"] in _settled:
+        return _settled[env["dir"]]
+    body, _ = circuit(env, [0.0], vvp)
+    stop = RESET_CYCLES * PERIOD
+    control = f"""tran 0.1n {stop:.6e} {stop - 1e-9:.6e} 0.5n uic
+set wr_vecnames
+set wr_singlescale
+wrdata state.txt all
+"""
+    folder = env["dir"] / "settle_whole"
+    (folder / "state.txt").unlink(missing_ok=True)
+    harness.run(env, [("settle_whole", harness.deck(env, "APURA whole converter, settling run", body, control))])
+    _settled[env["dir"]] = forced.read_state(folder / "state.txt", stop, STATE_NETS, skip=())
+    return _settled[env["dir"]]

@@ -102,7 +102,11 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Retries that changed nothing.** In the CI rehearsal with the whole-converter decks at `xtrtol=7`, two of `dc_sweep`'s eight conversion transients stopped on "timestep too small" at 2.05 µs. The first retry set trtol 5, which the deck's own xtrtol overrode, so it stopped at the same instant, and only the retry at reltol 5e-5 ran through; each stall cost about 700 CPU-s. A retry now sets xtrtol with trtol and drops the deck's own xtrtol line.
 
-**A shared settled start.** Every stage-curve transient used to run 13 cycles of start-up. A bench now runs them once and starts each transient from the saved node voltages. Under `uic` the device models' internal nodes, which `.ic` cannot name, started at zero and left the first test point 0.7 to 1.6 mV off; without `uic` ngspice solves the operating point with every node held at its saved value, and the first test point lands within 4.3 µV of a full start. The same start stopped the sequencer in `d_cosim` (frame never rose), so whole-converter runs still start from a supply ramp.
+**A shared settled start.** Every stage-curve transient used to run 13 cycles of start-up. A bench now runs them once and starts each transient from the saved node voltages. Under `uic` the device models' internal nodes, which `.ic` cannot name, started at zero and left the first test point 0.7 to 1.6 mV off; without `uic` ngspice solves the operating point with every node held at its saved value, and the first test point lands within 4.3 µV of a full start. Tried on whole-converter runs, the same start stopped the sequencer in `d_cosim` (frame never rose). Whole-converter runs now start the same way, from a settling run of the whole converter with its sequencer held in reset (`whole.settled_state`), and keep 2 cycles of reset instead of 13. From that state the sequencer ran; in two conversions at tt the 30 decisions matched a run from zero, the first conversion's residues moved by 10.7, 3.1 and 13.3 µV in phases 1 to 3 and the second's by under 1.1 µV (probe runs). What stopped it before was not found. A start under `uic` from the same state moved the first residues by up to 0.36 mV and changed decisions, so it is not used.
+
+**Where the time points go.** In the forced-decision transient at tt (gear, `make speed`), about 260 of the 466 accepted points of a cycle fall in the 7.5 ns after the rising edge (clock buffers, comparators, role change, the closing at about 6 ns), about 100 at the falling edge, and the 50 quiet nanoseconds take about 105 at the 0.5 ns maximum step. A quarter of all points are rejected.
+
+**Trapezoidal integration and KLU.** On that transient (1.83 µs, probe runs side by side on a loaded machine) gear took 725 CPU-s, 18,225 points and 66,700 iterations; trapezoidal integration 549 CPU-s, 13,792 points and 53,653 iterations; KLU alone 658 CPU-s with the same points; a 1 or 2 ns maximum step 662 and 657 CPU-s. The benches now run trap with KLU (`harness.INTEGRATION`) at the standing tolerances and 0.5 ns step, which `make tolerance` holds within 3.6 µV (stage curves) and 18.2 µV (whole converter) of reltol 1e-5. `make speed` then gave 257 CPU-s per simulated µs for the whole converter with its sequencer, against 358 with gear. A stalled run is retried with gear, which the kit's models needed at ss before. A 2 ns step was not kept: with gear it moved the whole converter's residues by 193 µV, with trap by 31 µV.
 
 ## Crossed corners
 
