@@ -5,12 +5,15 @@
 xmpb1 vpl vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpb2 vpl vpl vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* local tail bias, 10 uA
+* local tail bias, 40 uA
 * xmtb3 at half the pair density holds the drain of xmtb2 near the tail Vds;
 * a plain diode at 0.3 V made the tails carry 10 to 20 % less at ss.
-xmtb1 vtail vpl vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtb3 vtail vcmi tref vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtb2 tref vtail vss vss sg13_lv_nmos w=20u l=1u ng=5 as=3.74p ad=3.4p ps=27.4u pd=24.08u
+* 40 uA, not 10: the closing of phase 1 drops the pair sources by about 50 mV,
+* the tails couple that into vtail, and a 10 uA diode took about 17 ns to
+* restore it, a -6.9 mV lobe in the residue at 30 ns at ss.
+xmtb1 vtail vpl vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtb3 vtail vcmi tref vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtb2 tref vtail vss vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 
 * local cascode bias, 10 uA
 * sink drains sit at the Vgs of a low-density sink device
