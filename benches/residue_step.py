@@ -22,8 +22,7 @@ import harness
 
 # The benches' 10 Gohm shunts and gmin of 1e-10 bleed the held gates by about 0.25 mV per us
 # differentially, so at ss a stretched cycle still moved 0.065 mV per 100 ns and never counted as
-# settled. This bench runs without the shunt and with gmin at 1e-12. The harness's retries after
-# a stalled time step add their tolerances to this same line.
+# settled. This bench runs without the shunt and with gmin at 1e-12.
 harness.SOLVER_OPTIONS = ".option gmin=1e-12"
 
 PERIOD = harness.PERIOD
