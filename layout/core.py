@@ -34,12 +34,17 @@ TAP_SPACING = 18.0   # latch-up: every active within 20 um of a tie
 # since every 10 fF on them moves the gain by about 0.9 %.
 SENSITIVE = re.compile(r"^([ab]_top[pm]|gp|gm)$")
 
-# unit capacitor array: 22.4 um across leaves each channel four top-plate lanes on a triple
-# pitch and four bottom-plate lanes, with Metal5 and TopMetal1 spacing to the next unit;
-# 14.4 um along keeps the TopMetal1 plates 1.64 um apart
+# unit capacitor array: 22.4 um across leaves each channel eight lanes, with Metal5 and TopMetal1
+# spacing to the next unit; 14.4 um along keeps the TopMetal1 plates 1.64 um apart
 UNIT = 12.9
 UNIT_PITCH_X = 22.4
 UNIT_PITCH_Y = 14.4
+LANE = 1.04
+
+# Bottom-plate tracks of one bank and side lie together, each group between vss shields, so
+# that no bus track couples one bank's bottom plates to the other's or one side to the other.
+BOTTOM = re.compile(r"^([ab])_bot([pm])(\d+)$")
+BOTTOM_GROUPS = [("a", "p"), ("b", "p"), ("a", "m"), ("b", "m")]
 
 
 def snap(value):
@@ -351,9 +356,11 @@ class UnitArray(Item):
                 count[group] = count.get(group, 0) + 1
                 bank, side = group.split("_")
                 self.units[(r, c)] = (f"{bank}_top{side}", f"{bank}_bot{side}{count[group]}")
-        # the two banks' tracks side by side, so their routes run alike
-        self.nets = sorted({net for pair in self.units.values() for net in pair},
-                           key=lambda n: (not n[2:].startswith("top"), n[2:], n)) + ["vss"]
+        # the two banks' tracks side by side, so their routes run alike; the bottom plates go up
+        # to the next row's bus and the top plates down to this row's
+        tops = {top for top, _ in self.units.values()}
+        self.nets = sorted(tops, key=lambda n: (n[2:], n)) + ["vss"]
+        self.up = sorted(bottom for _, bottom in self.units.values())
         self.key = "cmim_unit"
         self.width = 6 * UNIT_PITCH_X
         self.low, self.high = -1.0, 5 * UNIT_PITCH_Y + UNIT + 0.7
@@ -363,7 +370,9 @@ class UnitArray(Item):
 
     def draw(self, drawing, x0, y0, library):
         terminals = []
-        # row 4 of the pattern is the top inner row; the columns go down the channel to the right
+        # Row 4 of the pattern is the top inner row. In the channel to the right of a unit its top
+        # plate has lane r - 1, run down, and its bottom plate lane 8 - r, run up: the top-plate lanes
+        # end below every bottom-plate lane beside them, so no top lane runs beside a bottom lane.
         for r in range(6):
             for c in range(6):
                 x, y = x0 + 0.6 + c * UNIT_PITCH_X, y0 + r * UNIT_PITCH_Y
@@ -371,9 +380,8 @@ class UnitArray(Item):
                 edge = x + UNIT + 0.6
                 if (r, c) in self.units:
                     top, bottom = self.units[(r, c)]
-                    lane = r - 1
-                    terminals.append(top_stack(drawing, edge + 0.52 + lane * 3 * PITCH, y + 3.0, x + UNIT - 1.0, top))
-                    terminals.append(bottom_stack(drawing, edge + 0.52 + (11 + lane) * PITCH, y + 8.0, edge - 0.3,
+                    terminals.append(top_stack(drawing, edge + 0.52 + (r - 1) * LANE, y + 3.0, x + UNIT - 1.0, top))
+                    terminals.append(bottom_stack(drawing, edge + 0.52 + (8 - r) * LANE, y + 8.0, edge - 0.3,
                                                   bottom))
                     continue
                 # dummy: top plate to its own bottom plate, bottom plates joined round the ring
@@ -591,16 +599,33 @@ def build():
     library = draw_pcells(rows)
     drawing = Drawing()
 
-    placed, y = [], 0.0
+    placed, y, rising, rising_nets = [], 0.0, [], []
     for row in rows:
         nets = []
         for item in row:
             for net in item_nets(item):
                 if net not in nets:
                     nets.append(net)
+        # bottom plates that come up from the row below, and that net in every row
+        nets += [net for net in rising_nets if net not in nets]
+        if rising_nets and "vss" not in nets:
+            nets.append("vss")
         nets.sort(key=lambda n: not SENSITIVE.match(n))
-        slots, position = {}, 0
+        slots, shields, position = {}, [], 0
+        if rising_nets:
+            for bank, side in BOTTOM_GROUPS:
+                shields.append(position)
+                position += 2
+                group = sorted((n for n in nets if (m := BOTTOM.match(n)) and m.group(1, 2) == (bank, side)),
+                               key=lambda n: int(BOTTOM.match(n).group(3)))
+                for net in group:
+                    slots[net] = position
+                    position += 2
+            shields.append(position)
+            position += 2
         for net in nets:
+            if net in slots:
+                continue
             if SENSITIVE.match(net):
                 position += 2
             slots[net] = position
@@ -608,10 +633,14 @@ def build():
         bus_low = y
         bus_high = bus_low + TRACK * position + 0.3
         origin = bus_high + 1.0 - min(item.low for item in row)
-        x, terminals, wells = 0.0, [], []
+        x, terminals, wells = 0.0, list(rising), []
+        rising, rising_nets = [], []
         top = origin + max(item.high for item in row)
         for item in row:
-            terminals += item.draw(drawing, x, origin, library)
+            up = getattr(item, "up", [])
+            for terminal in item.draw(drawing, x, origin, library):
+                (rising if terminal[0] in up else terminals).append(terminal)
+            rising_nets += [net for net in up if net not in rising_nets]
             if item.well:
                 if wells and wells[-1][1] == x - GAP:
                     wells[-1][1] = x + item.width
@@ -621,8 +650,11 @@ def build():
         for left, right_edge in wells:
             drawing.rect(NWELL, left - 0.3, origin - 1.0, right_edge + 0.3, origin + max(
                 item.high for item in row if item.well) + 0.3)
-        placed.append({"nets": nets, "slots": slots, "bus": bus_low, "terminals": terminals, "right": x})
+        placed.append({"nets": nets, "slots": slots, "shields": shields, "bus": bus_low, "terminals": terminals,
+                       "right": x})
         y = top + 1.5
+    if rising:
+        raise SystemExit("the top row has nets routed up")
 
     # one track per net in each row's bus; nets in several rows or ports meet on trunks at the right
     rows_of = {}
@@ -641,7 +673,10 @@ def build():
         span = {}
         for net, x, y_terminal in row["terminals"]:
             y_track = track[net]
-            drawing.rect(METAL3, x - 0.1, y_track - 0.145, x + 0.1, max(y_terminal + 0.145, y_track + 0.6))
+            if y_terminal < y_track:
+                drawing.rect(METAL3, x - 0.1, y_terminal - 0.145, x + 0.1, y_track + 0.145)
+            else:
+                drawing.rect(METAL3, x - 0.1, y_track - 0.145, x + 0.1, max(y_terminal + 0.145, y_track + 0.6))
             drawing.square(VIA3, x, y_track, 0.19)
             low, high = span.get(net, (x, x))
             span[net] = (min(low, x), max(high, x))
@@ -650,6 +685,8 @@ def build():
                 high = trunks[net]
                 drawing.square(VIA3, high, track[net], 0.19)
             drawing.rect(METAL4, low - 0.3, track[net] - 0.1, max(high + 0.3, low + 0.5), track[net] + 0.1)
+        if row["shields"]:
+            shield(drawing, row, track, span)
         row["track"] = track
     for net, x in trunks.items():
         levels = [placed[k]["track"][net] for k in rows_of[net]]
@@ -672,6 +709,26 @@ def build():
     library_out.write_gds(str(OUT))
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     print(f"apura_core: {x1 - x0:.1f} um x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) * 1e-6:.4f} mm2, {OUT}")
+
+
+def shield(drawing, row, track, span):
+    """vss tracks between the bottom-plate groups, joined to the row's vss track by a Metal3 strap
+    at the first column right of the groups that no terminal of the row uses."""
+    covered = [span[net] for net in span if BOTTOM.match(net)]
+    low = min(a for a, _ in covered) - 0.3
+    x = max(b for _, b in covered) + 0.9
+    while any(abs(x - x_terminal) < 0.7 for _, x_terminal, _ in row["terminals"]):
+        x += 0.1
+    x = snap(x)
+    levels = [row["bus"] + 0.45 + slot * TRACK for slot in row["shields"]]
+    for level in levels:
+        drawing.rect(METAL4, low, level - 0.1, x + 0.3, level + 0.1)
+        drawing.square(VIA3, x, level, 0.19)
+    drawing.square(VIA3, x, track["vss"], 0.19)
+    drawing.rect(METAL3, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels + [track["vss"]]) + 0.145)
+    vss_low, vss_high = span.get("vss", (x, x))
+    if not vss_low - 0.3 <= x <= vss_high + 0.3:
+        drawing.rect(METAL4, min(vss_low, x) - 0.3, track["vss"] - 0.1, max(vss_high, x) + 0.3, track["vss"] + 0.1)
 
 
 def item_nets(item):
