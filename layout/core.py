@@ -34,8 +34,8 @@ TAP_SPACING = 18.0   # latch-up: every active within 20 um of a tie
 # since every 10 fF on them moves the gain by about 0.9 %.
 SENSITIVE = re.compile(r"^([ab]_top[pm]|gp|gm)$")
 
-# unit capacitor array: 22.4 um across leaves each channel eight lanes, with Metal5 and TopMetal1
-# spacing to the next unit; 14.4 um along keeps the TopMetal1 plates 1.64 um apart
+# unit capacitor array: 22.4 um across leaves each channel four top-plate lanes, 8 um and more from
+# the bottom-plate lanes under the next column; 14.4 um along keeps the TopMetal1 plates 1.64 um apart
 UNIT = 12.9
 UNIT_PITCH_X = 22.4
 UNIT_PITCH_Y = 14.4
@@ -45,6 +45,10 @@ LANE = 1.04
 # that no bus track couples one bank's bottom plates to the other's or one side to the other.
 BOTTOM = re.compile(r"^([ab])_bot([pm])(\d+)$")
 BOTTOM_GROUPS = [("a", "p"), ("b", "p"), ("a", "m"), ("b", "m")]
+
+# Top-plate tracks of a bank side by side, the banks apart with vss shields on both sides, so that
+# every top-plate track has its own bank's other side on one side and vss on the other.
+TOP_ORDER = [None, "a_topp", "a_topm", None, "b_topm", "b_topp", None]
 
 
 def snap(value):
@@ -348,41 +352,56 @@ class UnitArray(Item):
                ["b_p", "a_p", "a_m", "b_m"],
                ["a_m", "b_m", "b_p", "a_p"]]
 
+    # Pattern rows from the bottom up. A top plate couples to the bottom plates of the units above
+    # and below it: in this order those are the other side of its own bank, except across the
+    # middle, where the other bank's same side lies beyond a wider gap.
+    ROWS = (3, 0, 2, 1)
+    MIDDLE_GAP = 2.0
+
+    # Rows of the top-plate lanes in each column's channel, from the plate edge out. Magic couples
+    # a lane to its nearest neighbours only; in this order the other bank's same-side and
+    # opposite-side lanes lie beside each top lane for equal lengths over the array.
+    TOP_LANES = ((0, 2, 1, 3), (0, 3, 1, 2), (0, 3, 1, 2), (0, 2, 1, 3))
+
     def __init__(self):
-        self.units, count = {}, {}
+        self.units = {}
         for r in range(1, 5):
             for c in range(1, 5):
-                group = self.PATTERN[4 - r][c - 1]
-                count[group] = count.get(group, 0) + 1
-                bank, side = group.split("_")
-                self.units[(r, c)] = (f"{bank}_top{side}", f"{bank}_bot{side}{count[group]}")
-        # the two banks' tracks side by side, so their routes run alike; the bottom plates go up
-        # to the next row's bus and the top plates down to this row's
+                bank, side = self.PATTERN[self.ROWS[r - 1]][c - 1].split("_")
+                # a unit's number is its column, so the p and m units of a number share a column
+                self.units[(r, c)] = (f"{bank}_top{side}", f"{bank}_bot{side}{c}")
+        # the bottom plates go up to the next row's bus and the top plates down to this row's
         tops = {top for top, _ in self.units.values()}
         self.nets = sorted(tops, key=lambda n: (n[2:], n)) + ["vss"]
         self.up = sorted(bottom for _, bottom in self.units.values())
         self.key = "cmim_unit"
         self.width = 6 * UNIT_PITCH_X
-        self.low, self.high = -1.0, 5 * UNIT_PITCH_Y + UNIT + 0.7
+        self.low, self.high = -1.0, self.row_y(5) + UNIT + 0.7
+
+    def row_y(self, r):
+        return r * UNIT_PITCH_Y + (self.MIDDLE_GAP if r >= 3 else 0.0)
 
     def pcells(self):
         return [(self.key, "cmim", {"w": f"{UNIT:g}u", "l": f"{UNIT:g}u"})]
 
     def draw(self, drawing, x0, y0, library):
         terminals = []
-        # Row 4 of the pattern is the top inner row. In the channel to the right of a unit its top
-        # plate has lane r - 1, run down, and its bottom plate lane 8 - r, run up: the top-plate lanes
-        # end below every bottom-plate lane beside them, so no top lane runs beside a bottom lane.
+        # Top plates go down the channel to the right of their column. Bottom plates go up under
+        # their own column through a Via4 under the plate, where the bottom plates above shield
+        # them from every top plate; 5 um in from the plate edge keeps them clear of the output
+        # switches' columns above and farther than Magic's 8 um halo from the top lanes beside them.
         for r in range(6):
             for c in range(6):
-                x, y = x0 + 0.6 + c * UNIT_PITCH_X, y0 + r * UNIT_PITCH_Y
+                x, y = x0 + 0.6 + c * UNIT_PITCH_X, y0 + self.row_y(r)
                 drawing.place(library[self.key], x, y)
                 edge = x + UNIT + 0.6
                 if (r, c) in self.units:
                     top, bottom = self.units[(r, c)]
-                    terminals.append(top_stack(drawing, edge + 0.52 + (r - 1) * LANE, y + 3.0, x + UNIT - 1.0, top))
-                    terminals.append(bottom_stack(drawing, edge + 0.52 + (8 - r) * LANE, y + 8.0, edge - 0.3,
-                                                  bottom))
+                    lane = self.TOP_LANES[c - 1].index(r - 1)
+                    terminals.append(top_stack(drawing, edge + 0.52 + lane * LANE, y + 3.0, x + UNIT - 1.0, top))
+                    x_bottom = x + 5.0 + (r - 1) * LANE
+                    drawing.via45(x_bottom, y + 8.0)
+                    terminals.append((bottom, x_bottom, y + 8.0))
                     continue
                 # dummy: top plate to its own bottom plate, bottom plates joined round the ring
                 drawing.rect(TOPMETAL1, x + UNIT - 1.0, y + 2.18, edge + 1.2, y + 3.82)
@@ -391,7 +410,7 @@ class UnitArray(Item):
                 if c < 5 and r in (0, 5):
                     drawing.rect(METAL5, edge - 0.3, y + 10.0, edge + UNIT_PITCH_X - 13.5 + 0.3, y + 11.0)
                 if r < 5 and c in (0, 5):
-                    drawing.rect(METAL5, x + 5.0, y + UNIT - 0.3 + 0.6, x + 6.0, y + UNIT_PITCH_Y)
+                    drawing.rect(METAL5, x + 5.0, y + UNIT - 0.3 + 0.6, x + 6.0, y0 + self.row_y(r + 1))
         # the ring's tie to vss, in the channel left of the inner units
         x = x0 + 0.6 + UNIT + 0.6 + 2.0
         terminals.append(bottom_stack(drawing, x, y0 + 5.0, x - 2.3, "vss"))
@@ -612,17 +631,29 @@ def build():
             nets.append("vss")
         nets.sort(key=lambda n: not SENSITIVE.match(n))
         slots, shields, position = {}, [], 0
+        if all(net in nets for net in TOP_ORDER if net):
+            levels = []
+            for net in TOP_ORDER:
+                if net:
+                    slots[net] = position
+                else:
+                    levels.append(position)
+                position += 5
+            shields.append((levels, [net for net in TOP_ORDER if net]))
+            position -= 2
         if rising_nets:
+            levels = []
             for bank, side in BOTTOM_GROUPS:
-                shields.append(position)
+                levels.append(position)
                 position += 2
                 group = sorted((n for n in nets if (m := BOTTOM.match(n)) and m.group(1, 2) == (bank, side)),
                                key=lambda n: int(BOTTOM.match(n).group(3)))
                 for net in group:
                     slots[net] = position
                     position += 2
-            shields.append(position)
+            levels.append(position)
             position += 2
+            shields.append((levels, [net for net in nets if BOTTOM.match(net)]))
         for net in nets:
             if net in slots:
                 continue
@@ -671,12 +702,30 @@ def build():
     for k, row in enumerate(placed):
         track = {net: row["bus"] + 0.45 + slot * TRACK for net, slot in row["slots"].items()}
         span = {}
+        # Drops from above to the top-plate tracks all reach down to the lowest of them, so that
+        # both banks' drops cross the same tracks and run as far beside their neighbours.
+        reach = dict(track)
+        tops = [net for net in TOP_ORDER if net in track]
+        if len(tops) == len([net for net in TOP_ORDER if net]):
+            for net in tops:
+                reach[net] = min(track[name] for name in tops)
+
+        # Metal3 drops of different nets that pass each other
+        drops = sorted((x, min(y_terminal, reach[net]), max(y_terminal, track[net]), net)
+                       for net, x, y_terminal in row["terminals"])
+        for i, (xa, low_a, high_a, net_a) in enumerate(drops):
+            for xb, low_b, high_b, net_b in drops[i + 1:]:
+                if xb - xa >= 0.42:
+                    break
+                if net_a != net_b and low_b < high_a + 0.5 and low_a < high_b + 0.5:
+                    raise SystemExit(f"row {k}: the drops of {net_a} and {net_b} meet at x {xa:.2f}")
         for net, x, y_terminal in row["terminals"]:
             y_track = track[net]
             if y_terminal < y_track:
                 drawing.rect(METAL3, x - 0.1, y_terminal - 0.145, x + 0.1, y_track + 0.145)
             else:
-                drawing.rect(METAL3, x - 0.1, y_track - 0.145, x + 0.1, max(y_terminal + 0.145, y_track + 0.6))
+                drawing.rect(METAL3, x - 0.1, min(y_track, reach[net]) - 0.145, x + 0.1,
+                             max(y_terminal + 0.145, y_track + 0.6))
             drawing.square(VIA3, x, y_track, 0.19)
             low, high = span.get(net, (x, x))
             span[net] = (min(low, x), max(high, x))
@@ -685,8 +734,8 @@ def build():
                 high = trunks[net]
                 drawing.square(VIA3, high, track[net], 0.19)
             drawing.rect(METAL4, low - 0.3, track[net] - 0.1, max(high + 0.3, low + 0.5), track[net] + 0.1)
-        if row["shields"]:
-            shield(drawing, row, track, span)
+        for levels, covered in row["shields"]:
+            shield(drawing, row, track, span, levels, covered)
         row["track"] = track
     for net, x in trunks.items():
         levels = [placed[k]["track"][net] for k in rows_of[net]]
@@ -711,21 +760,22 @@ def build():
     print(f"apura_core: {x1 - x0:.1f} um x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) * 1e-6:.4f} mm2, {OUT}")
 
 
-def shield(drawing, row, track, span):
-    """vss tracks between the bottom-plate groups, joined to the row's vss track by a Metal3 strap
-    at the first column right of the groups that no terminal of the row uses."""
-    covered = [span[net] for net in span if BOTTOM.match(net)]
-    low = min(a for a, _ in covered) - 0.3
-    x = max(b for _, b in covered) + 0.9
+def shield(drawing, row, track, span, slots, covered):
+    """vss tracks at the given slots along the covered nets' tracks, joined to the row's vss track by
+    a Metal3 strap at the first column right of them that no terminal of the row uses."""
+    spans = [span[net] for net in covered if net in span]
+    low = min(a for a, _ in spans) - 0.3
+    x = max(b for _, b in spans) + 0.9
     while any(abs(x - x_terminal) < 0.7 for _, x_terminal, _ in row["terminals"]):
         x += 0.1
     x = snap(x)
-    levels = [row["bus"] + 0.45 + slot * TRACK for slot in row["shields"]]
+    levels = [row["bus"] + 0.45 + slot * TRACK for slot in slots]
     for level in levels:
         drawing.rect(METAL4, low, level - 0.1, x + 0.3, level + 0.1)
         drawing.square(VIA3, x, level, 0.19)
     drawing.square(VIA3, x, track["vss"], 0.19)
-    drawing.rect(METAL3, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels + [track["vss"]]) + 0.145)
+    levels_vss = levels + [track["vss"]]
+    drawing.rect(METAL3, x - 0.1, min(levels_vss) - 0.145, x + 0.1, max(levels_vss) + 0.145)
     vss_low, vss_high = span.get("vss", (x, x))
     if not vss_low - 0.3 <= x <= vss_high + 0.3:
         drawing.rect(METAL4, min(vss_low, x) - 0.3, track["vss"] - 0.1, max(vss_high, x) + 0.3, track["vss"] + 0.1)
