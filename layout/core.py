@@ -50,6 +50,10 @@ BOTTOM_GROUPS = [("a", "p"), ("b", "p"), ("a", "m"), ("b", "m")]
 # every top-plate track has its own bank's other side on one side and vss on the other.
 TOP_ORDER = [None, "a_topp", "a_topm", None, "b_topm", "b_topp", None]
 
+# The outputs each between two vss shields, so both see the same load and little of each other;
+# not in the row of the top plates, where the gates' tracks lie above them.
+OUTPUT_ORDER = [None, "outp", None, "outm", None]
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -639,7 +643,7 @@ def build():
                 else:
                     levels.append(position)
                 position += 5
-            shields.append((levels, [net for net in TOP_ORDER if net]))
+            shields.append((levels, [net for net in TOP_ORDER if net], "right"))
             position -= 2
         if rising_nets:
             levels = []
@@ -653,7 +657,18 @@ def build():
                     position += 2
             levels.append(position)
             position += 2
-            shields.append((levels, [net for net in nets if BOTTOM.match(net)]))
+            shields.append((levels, [net for net in nets if BOTTOM.match(net)], "right"))
+        if all(net in nets for net in OUTPUT_ORDER if net) and not any(net in nets for net in TOP_ORDER if net):
+            levels = []
+            order = OUTPUT_ORDER[1:] if rising_nets else OUTPUT_ORDER
+            position += 1 if rising_nets else 0
+            for net in order:
+                if net:
+                    slots[net] = position
+                else:
+                    levels.append(position)
+                position += 2
+            shields.append((levels, [net for net in OUTPUT_ORDER if net], "left"))
         for net in nets:
             if net in slots:
                 continue
@@ -729,13 +744,15 @@ def build():
             drawing.square(VIA3, x, y_track, 0.19)
             low, high = span.get(net, (x, x))
             span[net] = (min(low, x), max(high, x))
+        reached = {}
         for net, (low, high) in span.items():
             if net in trunks:
                 high = trunks[net]
                 drawing.square(VIA3, high, track[net], 0.19)
+            reached[net] = (low, high)
             drawing.rect(METAL4, low - 0.3, track[net] - 0.1, max(high + 0.3, low + 0.5), track[net] + 0.1)
-        for levels, covered in row["shields"]:
-            shield(drawing, row, track, span, levels, covered)
+        for levels, covered, side in row["shields"]:
+            shield(drawing, row, track, reached, levels, covered, side)
         row["track"] = track
     for net, x in trunks.items():
         levels = [placed[k]["track"][net] for k in rows_of[net]]
@@ -760,18 +777,20 @@ def build():
     print(f"apura_core: {x1 - x0:.1f} um x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) * 1e-6:.4f} mm2, {OUT}")
 
 
-def shield(drawing, row, track, span, slots, covered):
+def shield(drawing, row, track, span, slots, covered, side):
     """vss tracks at the given slots along the covered nets' tracks, joined to the row's vss track by
-    a Metal3 strap at the first column right of them that no terminal of the row uses."""
+    a Metal3 strap at the first column beyond them, on the given side, that no terminal of the row uses."""
     spans = [span[net] for net in covered if net in span]
     low = min(a for a, _ in spans) - 0.3
-    x = max(b for _, b in spans) + 0.9
+    high = max(b for _, b in spans) + 0.3
+    step = 0.1 if side == "right" else -0.1
+    x = high + 0.6 if side == "right" else low - 0.6
     while any(abs(x - x_terminal) < 0.7 for _, x_terminal, _ in row["terminals"]):
-        x += 0.1
+        x += step
     x = snap(x)
     levels = [row["bus"] + 0.45 + slot * TRACK for slot in slots]
     for level in levels:
-        drawing.rect(METAL4, low, level - 0.1, x + 0.3, level + 0.1)
+        drawing.rect(METAL4, min(low, x - 0.3), level - 0.1, max(high, x + 0.3), level + 0.1)
         drawing.square(VIA3, x, level, 0.19)
     drawing.square(VIA3, x, track["vss"], 0.19)
     levels_vss = levels + [track["vss"]]
