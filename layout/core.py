@@ -391,9 +391,9 @@ class UnitArray(Item):
     def draw(self, drawing, x0, y0, library):
         terminals = []
         # Top plates go down the channel to the right of their column. Bottom plates go up under
-        # their own column through a Via4 under the plate, where the bottom plates above shield
-        # them from every top plate; 5 um in from the plate edge keeps them clear of the output
-        # switches' columns above and farther than Magic's 8 um halo from the top lanes beside them.
+        # their own column from a Via4 under the plate, where the bottom plates above shield them
+        # from every top plate; starting 5 um in from the unit's left edge they miss the output
+        # switches' columns above and stay out of Magic's 8 um halo round the top lanes they pass.
         for r in range(6):
             for c in range(6):
                 x, y = x0 + 0.6 + c * UNIT_PITCH_X, y0 + self.row_y(r)
