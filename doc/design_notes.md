@@ -70,9 +70,11 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **The bench read the stage's curvature as memory.** With every decision at 0, the two-point brackets of `stage_memory` read −0.12 mV in phase 2 and −0.41 mV in phase 3 (probe decks at tt), because a straight line through two points misses the curve's bend, and in phase 3 the brackets held r2 at about −64 and −2 mV against +33 mV for the reference, so the line was extrapolated. Each bracket now has three points, read off the parabola through them, and the phase-3 brackets are centred on the reference residue.
 
-**Unequal coupling between the banks (open).** In the drawn core, the top-plate route of each bank sees the two halves of the other bank's units 2 and 3 unequally: b_topp couples 0.58 to 0.60 fF to a_botp2 and a_botm3 but only 0.12 to 0.22 fF to a_botm2 and a_botp3, and the other routes show the same pattern. The sampling bank's charge is frozen about 0.6 ns after the edge, while the bank that drove still has its bottom plates at the previous decision's ±0.4 V pattern, and those plates move afterwards, so a differential charge that follows the previous decision stays on the held plates. Equal couplings in a probe netlist took phase 2 from −0.45 and −0.97 mV to +0.22 and −0.42 mV. The fix is in the core layout: each top-plate route must see the p and m plates of a unit alike, or be shielded from them. The reference switches also release different charge on the plates of the bank that drove (the PMOS-only vrefp switch against the bootstrapped vrefm switch), worth 0.1 to 0.27 mV through the same 7 fF of route coupling. vcmi held ideal, the fast loop coupled at DC and the references were each ruled out in the same probe decks.
+**Unequal coupling between the banks.** In the drawn core, the top-plate route of each bank saw the two halves of the other bank's units 2 and 3 unequally: b_topp coupled 0.58 to 0.60 fF to a_botp2 and a_botm3 but only 0.12 to 0.22 fF to a_botm2 and a_botp3, and the other routes showed the same pattern. The sampling bank's charge is frozen about 0.6 ns after the edge, while the bank that drove still has its bottom plates at the previous decision's ±0.4 V pattern, and those plates move afterwards, so a differential charge that follows the previous decision stayed on the held plates. The bottom-plate routes went down to the array's bus, round a trunk and back up to the output switches, some 420 µm each on a 0.42 µm pitch beside the other bank's, which also put 0.6 to 0.7 pF per side between the banks. The bottom plates now go up under their own column, shielded from every top plate by the plates above, into the output switches' bus in groups of one bank and side between vss shields; the unit rows are ordered so that a top plate's vertical neighbours are its own bank's other side, the top lanes so that the other bank's p and m lanes lie beside them alike, and the top-plate tracks and outputs lie between vss shields. On the extracted core the coupling between the banks fell from 1.29 pF to 24 fF and the other-bank differential charge per volt from up to 1.3 fF to 0.11 fF; the top plates gained 1 to 4 fF and the gates lost 10 fF. `stage_memory` at tt fell from 0.88 to 0.30 mV (phase 2 +0.30/−0.30, phase 3 +0.29/−0.23 mV), `residue_dc` at tt fitted with 0.15 mV rms instead of 0.3, and the core grew to 236.3 × 290.1 µm. The remainder follows the previous decision's sign and is not carried by these couplings; the reference switches release different charge on the plates of the bank that drove (the PMOS-only vrefp switch against the bootstrapped vrefm switch), worth 0.1 to 0.27 mV in the probe decks before the change, and are the next suspect. vcmi held ideal, the fast loop coupled at DC and the references were each ruled out in those probe decks. `core_gain` now reads bank A 0.03 to 0.05 above bank B and a −5 to −6 mV offset (before −0.01 to +0.02 and −1.5 mV), while `residue_dc` at tt reads the banks equal; the cause was not found.
 
-**Settling misses at ss (open).** Against the settled value, phase 1 at ss settles in 65 ns: the output overshoots by 7.5 mV at 20 ns and is still 6.9 mV off at 35 ns, while phases 2 and 3 settle in 33 to 45 ns (CI rehearsal, extracted core, 250 ns stretch). Probe decks built from the bench's runs at ss found four parts. The pair's source common mode drops about 50 mV when phase 1 closes, the two 192 µm tails couple that into the shared tail-bias node, which falls 5.5 mV and is restored by its 10 µA diode in about 17 ns. The tail current falls 2 to 3 %, and the output common mode rises 24 mV, which at a 0.31 V residue is the −6.9 mV lobe at 30 ns; a 40 µA tail bias removed the lobe in a probe deck, for about 30 µA more supply current. The dominant pole is 5.7 ns at ss against the 3.9 ns budget, because the two banks' bottom plates couple by 0.6 to 0.7 pF per side in the drawn core, which nearly doubles the sampling load; without that coupling it is 4.2 ns and phase 3 settles about 30 ns after closing. The AC-coupled fast common-mode loop rings with a period of about 90 ns and swings the output common mode by 10 to 25 mV, which shows at large residues; with the first two removed, phase 1 still keeps a +0.6 mV hump at 40 ns that decays in about 60 ns. Finally, the 10 GΩ shunts and gmin of the benches bleed the held gates by 0.25 mV per µs differentially, so in a 1000 ns stretch the output still moved 0.07 mV per 100 ns and the bench found no settled value; with gmin at 1e-12 and no shunt the gates held to 1 µV in a probe deck. None of these is fixed yet.
+**Settling misses at ss (open).** Against the settled value, phase 1 at ss settles in 65 ns: the output overshoots by 7.5 mV at 20 ns and is still 6.9 mV off at 35 ns, while phases 2 and 3 settle in 33 to 45 ns (CI rehearsal, extracted core, 250 ns stretch). Probe decks built from the bench's runs at ss found four parts. The pair's source common mode drops about 50 mV when phase 1 closes, the two 192 µm tails couple that into the shared tail-bias node, which falls 5.5 mV and is restored by its 10 µA diode in about 17 ns. The tail current falls 2 to 3 %, and the output common mode rises 24 mV, which at a 0.31 V residue is the −6.9 mV lobe at 30 ns; a 40 µA tail bias removed the lobe in a probe deck, for about 30 µA more supply current. The dominant pole is 5.7 ns at ss against the 3.9 ns budget, because the two banks' bottom plates couple by 0.6 to 0.7 pF per side in the drawn core, which nearly doubles the sampling load; without that coupling it is 4.2 ns and phase 3 settles about 30 ns after closing. The AC-coupled fast common-mode loop rings with a period of about 90 ns and swings the output common mode by 10 to 25 mV, which shows at large residues; with the first two removed, phase 1 still keeps a +0.6 mV hump at 40 ns that decays in about 60 ns. Finally, the 10 GΩ shunts and gmin of the benches bleed the held gates by 0.25 mV per µs differentially, so in a 1000 ns stretch the output still moved 0.07 mV per 100 ns and the bench found no settled value; with gmin at 1e-12 and no shunt the gates held to 1 µV in a probe deck. The first, the second and the last are now changed, the third is not (below).
+
+**Tail bias at 40 µA.** The tail bias of the pair runs at 40 µA through a diode, cascode and mirror four times as wide at the same density, so the tail currents and the gain stay (residue gain at tt 1.836/1.846 against 1.842/1.851), for about 30 µA more supply and 15 µm more core height. The tail-bias node now falls 4.4 mV and recovers in about 4 ns at ss instead of 17 ns, and the −6.9 mV lobe is gone. `residue_step` runs without node shunts and with gmin at 1e-12, so a 500 ns stretch settles at ss (moves under 0.003 mV in its last 100 ns). With that bench fix alone, settling at ss read 61.4 ns; with the tail bias as well 115.3 ns (phase 1 71 and 81 ns, phase 2 88 and 115 ns, phase 3 34 and 36 ns; gear, core before the bank coupling change). The error left is small, about 0.5 mV, and crosses the 0.4 mV band late: the fast common-mode loop's ringing reaches the differential output through one-sided couplings in the drawn core between the loop nets and the pair's sources and outputs (rep to vsr 40 fF, to sp 39 fF, to outm 38 fF and to sm 31 fF; cms to sm 37 fF and about none to sp; sr to sm 36 fF and to sp 31 fF). With every coupling of the loop nets to other signal nets grounded in a probe deck, both inputs settled within 46 ns in all three phases, phase 1 with a +0.4 mV tail over about 50 ns whose cause was not found. Routing the loop nets symmetrically, or away from the pair, is the next layout change.
 
 **Earlier switch closing not kept.** The RC taps of the clock generator close the switches 6.1 ns after the edge at tt and 9.5 ns at ss, not 4 ns, because each tap's inverter switches on the slow ramp of its RC node, 2.3 times slower at ss, −40 °C, 1.08 V. Shorter taps (9, 8, 19 and 14 µm) closed them at 4.4, 7.1 and 3.2 ns at tt, ss and ff (deck of the clock generator, drivers and banks), but `residue_dc` at tt then fitted its curves with 0.92 mV rms instead of 0.62, for a reason not found, and at ff the gate reset closed only 0.58 ns after the top switch opened. The taps were left as they were; `residue_settling` is timed from the closing, so the change would not have moved its figure.
 
