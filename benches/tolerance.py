@@ -16,14 +16,17 @@ Recorded at tt (make tolerance unless marked), residues of phases 1 to 3:
 | whole converter | gear, trtol 1 (ngspice's own with d_cosim) | 0.0, -3.1, -7.1 uV | extracted, 329 MOSFETs |
 | whole converter | gear, xtrtol 7 | -1.0, -18.1, -39.6 uV | extracted, 329 MOSFETs |
 | stage curves | gear, reltol 1e-4, trtol 7, 0.5 ns, probe run | +0.7, -7.3, -16.4 uV | extracted, 245 MOSFETs |
-| stage curves | trap and KLU, reltol 1e-4, trtol 7, 0.5 ns (the benches' own) | +0.4, -2.2, -3.6 uV | extracted, 245 MOSFETs |
-| whole converter | trap and KLU, xtrtol 7 (the benches' own) | -0.2, -8.3, -18.2 uV | extracted, 245 MOSFETs |
+| stage curves | trap and KLU, reltol 1e-4, trtol 7, 0.5 ns | +0.4, -2.2, -3.6 uV | extracted, 245 MOSFETs |
+| whole converter | trap and KLU, xtrtol 7 | -0.2, -8.3, -18.2 uV | extracted, 245 MOSFETs |
+| stage curves | trap with xmu 0.4 and KLU, reltol 1e-4, trtol 7, 0.5 ns (the benches' own) | +0.1, -1.9, +0.1 uV | extracted, 245 MOSFETs |
+| whole converter | trap with xmu 0.4 and KLU, xtrtol 7 (the benches' own) | -5.0, -6.2, -7.9 uV | extracted, 245 MOSFETs |
 | whole converter | trap and KLU, xtrtol 7, 2 ns maximum step, probe run | +3.9, +19.4, +30.6 uV | extracted, 245 MOSFETs |
 | whole converter | gear and KLU, xtrtol 7, 2 ns maximum step, probe run | +11.9, +113.4, +193.3 uV | extracted, 245 MOSFETs |
 
 The make tolerance references run with the deck's own integration method, the probe runs' with
 gear; against that gear reference, trap alone moved the residues by +0.7, -1.3, -1.3 uV (stage
-curves) and -0.9, -19.7, -35.5 uV (whole converter). Both decks hold the 40 uV rule at their own
+curves) and -0.9, -19.7, -35.5 uV (whole converter), and trap with xmu 0.4 the whole converter's
+by -26.1, -15.5, -25.0 uV. Both decks hold the 40 uV rule at their own
 settings. The maximum step stays at 0.5 ns, since at 2 ns the result depended on the method."""
 
 import argparse

@@ -18,8 +18,8 @@ RESET_CYCLES = 13
 # probe runs of this deck).
 STATE_RESET_CYCLES = 2
 # With d_cosim in the deck ngspice runs the whole transient at trtol 1 unless xtrtol says
-# otherwise. At 7 the residues of phases 1 to 3 moved by 0.2, 8.3 and 18.2 uV against reltol 1e-5
-# (make tolerance, tt, trap and KLU); with gear the run took 1.6 times less CPU than at 1.
+# otherwise. At 7 the residues of phases 1 to 3 moved by 5.0, 6.2 and 7.9 uV against reltol 1e-5
+# (make tolerance, tt, the benches' integration); with gear the run took 1.6 times less CPU than at 1.
 TRUNCATION = ".option xtrtol=7"
 # nets outside the converter whose state a run takes over
 STATE_NETS = ["vdd", "vrefp", "vrefm", "inp", "inm", "clk", "rst_n", "smp_en", "pre_en", "ampa_en",

@@ -117,7 +117,10 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        traced the rest to the shared tail-bias node (kicked at the closing, restored in about
        17 ns), 0.6 to 0.7 pF of drawn coupling between the banks' bottom plates, the fast
        common-mode loop's ringing, and the benches' 10 Gohm shunts, which bleed the held gates
-       by 0.25 mV per us; none is fixed yet.
+       by 0.25 mV per us. The tail bias now runs at 40 uA (the node recovers in about 4 ns),
+       the banks' bottom plates run apart in shielded groups (24 fF between the banks), and
+       the settling bench runs without shunts. The loop's ringing still reaches the output
+       through one-sided wire couplings in the core (up to 40 fF), not yet rerouted.
      - ``residue_settling`` on the extracted core, with the stretch and the offset at the
        normal sampling instant printed; on the pending list
    * - DR-12
@@ -126,8 +129,10 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - vcmi at 80 uA; bank A's top-plate switch stays closed while bank A keeps the gates, so
        the input sample no longer depends on edge timing; the drivers hold each decision from
        the role change, so the bank leaving the gates no longer takes the next decision's
-       pattern. Phase 1 moves 0.006 mV and phases 2 and 3 0.85 and 0.88 mV; the rest is the
-       drawn core's unequal coupling between the banks.
+       pattern; the core's bottom-plate routes run under their own columns in shielded groups
+       and the top lanes see both halves of the other bank alike. Phase 1 moves 0.006 mV and
+       phases 2 and 3 about 0.30 mV; the rest follows the previous decision's sign and is not
+       in the core's couplings.
      - ``stage_memory``, the project's own row at 0.2 mV at tt, on the pending list;
        ``sweep_accuracy_typical``
    * - DR-13
@@ -137,11 +142,13 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - Clock generator and drivers with 202 instead of 350 MOSFETs; stage-curve plans sized per
        bench, more samples per test point and one shared settled start per bench; CPU-seconds
        of every bench printed by ``.ci/run``.
-       The whole-converter decks run at ``xtrtol=7`` after the residue check, and the
-       extracted core has 245 instead of 329 MOSFETs.
-     - ``make speed`` (358 CPU-s per us with the sequencer, 332 for the forced-decision
-       transient, extracted core, tt), ``make tolerance``; the budget is not met and
-       conversion and ripple stay out of CI, on the pending list
+       The whole-converter decks run at ``xtrtol=7`` after the residue check, the extracted
+       core has 245 instead of 329 MOSFETs (266 after the tail bias change), every bench
+       integrates with trap and KLU, and conversions start from a settling run of the whole
+       converter with 2 cycles of reset instead of 13.
+     - ``make speed`` (257 CPU-s per us with the sequencer, tt, extracted core),
+       ``make tolerance``; the budget is not met and conversion and ripple stay out of CI,
+       on the pending list
    * - DR-14
      - ``apura_core`` held both complete banks while the switches were to stay outside the
        drawing, so LVS would fail.

@@ -108,7 +108,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Where the time points go.** In the forced-decision transient at tt (gear, `make speed`), about 260 of the 466 accepted points of a cycle fall in the 7.5 ns after the rising edge (clock buffers, comparators, role change, the closing at about 6 ns), about 100 at the falling edge, and the 50 quiet nanoseconds take about 105 at the 0.5 ns maximum step. A quarter of all points are rejected.
 
-**Trapezoidal integration and KLU.** On that transient (1.83 µs, probe runs side by side on a loaded machine) gear took 725 CPU-s, 18,225 points and 66,700 iterations; trapezoidal integration 549 CPU-s, 13,792 points and 53,653 iterations; KLU alone 658 CPU-s with the same points; a 1 or 2 ns maximum step 662 and 657 CPU-s. The benches now run trap with KLU (`harness.INTEGRATION`) at the standing tolerances and 0.5 ns step, which `make tolerance` holds within 3.6 µV (stage curves) and 18.2 µV (whole converter) of reltol 1e-5. `make speed` then gave 257 CPU-s per simulated µs for the whole converter with its sequencer, against 358 with gear. A stalled run is retried with gear, which the kit's models needed at ss before. A 2 ns step was not kept: with gear it moved the whole converter's residues by 193 µV, with trap by 31 µV.
+**Trapezoidal integration and KLU.** On that transient (1.83 µs, probe runs side by side on a loaded machine) gear took 725 CPU-s, 18,225 points and 66,700 iterations; trapezoidal integration 549 CPU-s, 13,792 points and 53,653 iterations; KLU alone 658 CPU-s with the same points; a 1 or 2 ns maximum step 662 and 657 CPU-s. The benches now run trap with KLU (`harness.INTEGRATION`) at the standing tolerances and 0.5 ns step, which `make tolerance` held within 3.6 µV (stage curves) and 18.2 µV (whole converter) of reltol 1e-5. `make speed` then gave 257 CPU-s per simulated µs for the whole converter with its sequencer, against 358 with gear. Plain trap then stopped one of `make example`'s three conversions on "timestep too small" near its end (its retry with gear cost 400 CPU-s more); with xmu 0.4, a little damping, the same deck ran through with the same decisions, and `make tolerance` held the residues within 1.9 µV (stage curves) and 7.9 µV (whole converter), so the benches run trap with xmu 0.4. A stalled run is still retried with gear, which the kit's models needed at ss before. A 2 ns step was not kept: with gear it moved the whole converter's residues by 193 µV, with trap by 31 µV.
 
 ## Crossed corners
 
