@@ -260,20 +260,23 @@ def settled_state(env):
     falls at the same point of the clock and the enables as the start of a run (the clock
     low, the enables just switched to track), so a run that takes over every node voltage
     there carries on where the settling run stopped. Made once per bench and corner."""
-    if env["dir"] in _settled:
-        return _settled[env["dir"]]
-    body, _ = circuit(env, [], None)
-    stop = SETTLE_CYCLES * PERIOD
+    if env["dir"] not in _settled:
+        body, _ = circuit(env, [], None)
+        _settled[env["dir"]] = settling_run(env, "settle", "APURA settling run", body, SETTLE_CYCLES * PERIOD)
+    return _settled[env["dir"]]
+
+
+def settling_run(env, name, title, body, stop, nets=STATE_NETS, skip=FORCED_ONLY):
+    """Run body from a supply ramp to stop and return .ic lines for its last instant."""
     control = f"""tran 0.1n {stop:.6e} {stop - 1e-9:.6e} 0.5n uic
 set wr_vecnames
 set wr_singlescale
 wrdata state.txt all
 """
-    folder = env["dir"] / "settle"
+    folder = env["dir"] / name
     (folder / "state.txt").unlink(missing_ok=True)
-    harness.run(env, [("settle", harness.deck(env, "APURA settling run", body, control))])
-    _settled[env["dir"]] = read_state(folder / "state.txt", stop)
-    return _settled[env["dir"]]
+    harness.run(env, [(name, harness.deck(env, title, body, control))])
+    return read_state(folder / "state.txt", stop, nets, skip)
 
 
 def read_state(path, stop, nets=STATE_NETS, skip=FORCED_ONLY):

@@ -127,17 +127,8 @@ def settled_state(env, vvp):
 
     The settling run's end falls at the same point of the clock as the start of a run, so a run
     that takes over every node there carries on where it stopped. Made once per bench and corner."""
-    if env["dir"] in _settled:
-        return _settled[env["dir"]]
-    body, _ = circuit(env, [0.0], vvp)
-    stop = RESET_CYCLES * PERIOD
-    control = f"""tran 0.1n {stop:.6e} {stop - 1e-9:.6e} 0.5n uic
-set wr_vecnames
-set wr_singlescale
-wrdata state.txt all
-"""
-    folder = env["dir"] / "settle_whole"
-    (folder / "state.txt").unlink(missing_ok=True)
-    harness.run(env, [("settle_whole", harness.deck(env, "APURA whole converter, settling run", body, control))])
-    _settled[env["dir"]] = forced.read_state(folder / "state.txt", stop, STATE_NETS, skip=())
+    if env["dir"] not in _settled:
+        body, _ = circuit(env, [0.0], vvp)
+        _settled[env["dir"]] = forced.settling_run(env, "settle_whole", "APURA whole converter, settling run", body,
+                                                   RESET_CYCLES * PERIOD, STATE_NETS, skip=())
     return _settled[env["dir"]]
