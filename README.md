@@ -26,34 +26,34 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 
 | Row | Limit | tt | ss | ss_hot | ff | Run |
 |---|---|---|---|---|---|---|
-| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.842 / 1.851 | 1.872 / 1.883 | 1.856 / 1.865 | 1.787 / 1.799 | `residue_dc`, CI rehearsal |
-| Core gain, bank A / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.850 / 1.841 | 1.887 / 1.871 | 1.852 / 1.855 | 1.785 / 1.791 | `core_gain`, CI rehearsal |
-| Gain difference between banks | recorded | −0.009 | −0.011 | −0.010 | −0.012 | `residue_dc`, CI rehearsal |
-| Least tail Vds / sink current per side at the sampling instants | recorded | 0.216 V / 96 µA | 0.168 V / 74 µA | 0.214 V / 36 µA | 0.261 V / 100 µA | `residue_dc`, CI rehearsal |
-| Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | no figure, see below | | | `residue_step`, CI rehearsal |
-| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.88 mV | | | | `stage_memory`, CI rehearsal |
-| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 3 LSB (0.73 LSB rms) | | | | `dc_sweep`, CI rehearsal |
-| Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | not run | not run | not run | not run | `conversion`, outside CI |
-| Supply current (`supply_current`) | ≤ 0.8 mA at tt | not run | | | | `conversion`, outside CI |
+| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.843 / 1.842 | 1.876 / 1.875 | 1.859 / 1.857 | 1.787 / 1.786 | `residue_dc`, CI rehearsal |
+| Core gain, bank A / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.885 / 1.841 | 1.918 / 1.872 | 1.895 / 1.858 | 1.868 / 1.789 | `core_gain`, CI rehearsal |
+| Gain difference between banks | recorded | +0.001 | +0.001 | +0.001 | +0.002 | `residue_dc`, CI rehearsal |
+| Least tail Vds / sink current per side at the sampling instants | recorded | 0.216 V / 96 µA | 0.167 V / 75 µA | 0.214 V / 36 µA | 0.261 V / 100 µA | `residue_dc`, CI rehearsal |
+| Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | 81.8 ns (phase 2) | | | `residue_step`, CI rehearsal |
+| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.32 mV | | | | `stage_memory`, CI rehearsal |
+| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 1 LSB (0.53 LSB rms) | | | | `dc_sweep`, CI rehearsal |
+| Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | 1 LSB | 26 LSB | 1 LSB | 5 LSB | `make conversion`, outside CI |
+| Supply current (`supply_current`) | ≤ 0.8 mA at tt | 0.669 mA | 0.585 mA | 0.401 mA | 0.728 mA | `make conversion`, outside CI |
 | Mid-scale shift under supply ripple (`supply_ripple`) | ≤ 2 LSB | not run | not run | not run | not run | `ripple`, outside CI |
 | Comparator threshold error, 3σ about the mean of 30 seeds | ±40 mV | −16.2 to +15.8 (high), −13.3 to +16.3 (low) mV | | | | `comparator_offset`, CI rehearsal |
-| Phase margin, worse of the two loops | ≥ 45° | 57.2° | 55.9° | 85.2° | 79.3° | `replica_loop`, CI rehearsal |
+| Phase margin, worse of the two loops | ≥ 45° | 56.5° | 55.5° | 85.4° | 78.3° | `replica_loop`, CI rehearsal |
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
 | Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
 
-"CI rehearsal" figures come from one run of `.ci/run` on a clean clone, on an otherwise idle machine with 8 cores: 88 minutes and 33,557 CPU-seconds, of which `dc_sweep` took 20,140 (two of its eight conversion transients stalled and were retried), the four `residue_dc` corners 1,530 to 1,760 each and `stage_memory` 2,260. The 12,000 CPU-s budget is not met (pending as `ci_budget`). Only documents, the pending list and the retry options of stalled runs changed after it. The worst input of `dc_sweep` was −0.38188 V, 3 LSB low.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design, with an empty HOME, on a machine with 8 cores that ran `make conversion` beside it for 40 of its minutes: 84 minutes and 24,726 CPU-seconds, of which `dc_sweep` took 15,222 (three of its eight conversion transients stalled under trap and were rerun with gear, about 3,000 CPU-s), the four `residue_dc` corners 1,180 to 1,300 each, `stage_memory` 1,629 and `residue_step` 971. The 12,000 CPU-s budget is not met (pending as `ci_budget`). Only documents, the pending list and comments changed after it. `make conversion` ran on the same design at all four corners on the same machine (19.4 µs of transients and about 5,100 CPU-s per corner): at ss the input at +0.3794 V decoded to 1023 instead of 997 and at ff the inputs at −0.3871 and −0.2763 V 5 and 3 LSB high; every other input at every corner, both ends of full scale included, within 1 LSB. The two banks' gains agree within 0.002 in `residue_dc`, but `core_gain` reads bank A 0.04 to 0.08 above bank B since the bank coupling change, a difference not found yet.
 
-The settling bench found no settled value at ss: in stretches of 500 and 1000 ns the output still moved 0.065 mV in the last 100 ns, over the bench's 0.04 mV, because the 10 GΩ shunts and gmin that keep the benches from stalling bleed the held gates. The causes of the slow settling itself are in the design notes.
+Settling at ss is 69 ns in phase 1, 82 ns in phase 2 and 24 ns in phase 3 against the settled value, which the bench now finds (it runs without node shunts); at the normal sampling instant the output is within 0.38 mV of it. What is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (design notes).
 
-The core (`doc/apura_core.png`) is 244.0 × 272.1 µm (0.066 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger: 245 in the core, 6 of them dummies, down from 329 with narrower fingers. Its drawn routes put about 70 fF on each top plate and 50 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85.
+The core (`doc/apura_core.png`) is 236.3 × 304.6 µm (0.072 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger: 266 in the core. Its drawn routes put about 72 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes).
 
 At the crossed corners (`make crossed`, block benches only, extracted core before its finger change, design notes), bias start-up and the comparator thresholds held everywhere, but the residue gain ran from 1.69 (ss, bcs, 1.08 V, 125 °C) to 2.02 (ff, wcs, 1.32 V, −40 °C), outside its row at three crossings, and the fast common-mode loop had 43.7° at ff, wcs, 1.32 V, −40 °C. The short conversion was not run at any crossing.
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 
-Stage memory: in phase 1 the residue no longer depends on the previous test point (0.006 mV), after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers now hold each decision from the role change, so the bank that leaves the gates no longer sees the next decision; that took phases 2 and 3 from about 2.3 mV to 0.85 and 0.88 mV (`stage_memory`, `signoff sim` at tt, extracted core). The rest comes from unequal coupling between the banks in the drawn core (design notes).
+Stage memory: in phase 1 the residue no longer depends on the previous test point (0.014 mV), after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 and 0.29 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign and is not in the core's couplings.
 
-Simulation speed at tt (`make speed`, extracted core with 245 MOSFETs, on a machine shared with other runs): 358 CPU-seconds per simulated µs for the whole converter with its sequencer and 332 for the forced-decision transient, against the architecture's 60. The whole-converter decks now run at `xtrtol=7` (1.6 times less CPU, residues moved by at most 37 µV against reltol 1e-5, `make tolerance`); before, they ran at about 690 CPU-s per µs in the CI rehearsal. The conversion and ripple benches still do not fit the 12,000 CPU-s budget of CI and run outside it (`make conversion`, `make ripple`).
+Simulation speed at tt (`make speed`, extracted core with 266 MOSFETs, on a machine shared with other runs): 277 CPU-seconds per simulated µs for the whole converter with its sequencer (481 time points per cycle, 115 of them rejected) and 239 for the forced-decision transient, against 358 and 332 with gear on the 245-MOSFET core and the architecture's 60. The benches integrate with trap (xmu 0.4) and KLU, which moved the residues of phases 1 to 3 by at most 1.9 µV (stage curves) and 7.9 µV (whole converter) against reltol 1e-5 (`make tolerance`), and conversions start from a settling run of the whole converter with 2 cycles of reset instead of 13. Trap stalled three of `dc_sweep`'s eight conversions in the CI rehearsal, which were rerun with gear. The conversion and ripple benches still do not fit the 12,000 CPU-s budget of CI and run outside it (`make conversion`, `make ripple`).
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints with the CPU-seconds of every bench.
 
@@ -99,11 +99,11 @@ Stage curves are measured on transistors by forcing the decisions through the re
 
 The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
 
-Convert three inputs at typical and print their decisions and codes (14.1 µs of transients, 4,900 CPU-s; on 8 free cores about 15 minutes, estimated from its transients, which run side by side, and each prints a line in the bench's `command.log` as it finishes):
+Convert three inputs at typical and print their decisions and codes (12.9 µs of transients, 3,500 CPU-s, of which 400 went to a stalled conversion retried with gear before trap got its damping; about 19 minutes on a machine shared with other runs, where each transient prints a line in the bench's `command.log` as it finishes):
 
     make example
 
-Pass the tests (decoder tests, the core's layout, then `signoff run` on every configuration in `signoff/`; about an hour on 8 cores):
+Pass the tests (decoder tests, the core's layout, then `signoff run` on every configuration in `signoff/`; 84 minutes and 24,700 CPU-s on 8 cores in the CI rehearsal):
 
     make test
 

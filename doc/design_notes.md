@@ -74,7 +74,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Settling misses at ss (open).** Against the settled value, phase 1 at ss settles in 65 ns: the output overshoots by 7.5 mV at 20 ns and is still 6.9 mV off at 35 ns, while phases 2 and 3 settle in 33 to 45 ns (CI rehearsal, extracted core, 250 ns stretch). Probe decks built from the bench's runs at ss found four parts. The pair's source common mode drops about 50 mV when phase 1 closes, the two 192 µm tails couple that into the shared tail-bias node, which falls 5.5 mV and is restored by its 10 µA diode in about 17 ns. The tail current falls 2 to 3 %, and the output common mode rises 24 mV, which at a 0.31 V residue is the −6.9 mV lobe at 30 ns; a 40 µA tail bias removed the lobe in a probe deck, for about 30 µA more supply current. The dominant pole is 5.7 ns at ss against the 3.9 ns budget, because the two banks' bottom plates couple by 0.6 to 0.7 pF per side in the drawn core, which nearly doubles the sampling load; without that coupling it is 4.2 ns and phase 3 settles about 30 ns after closing. The AC-coupled fast common-mode loop rings with a period of about 90 ns and swings the output common mode by 10 to 25 mV, which shows at large residues; with the first two removed, phase 1 still keeps a +0.6 mV hump at 40 ns that decays in about 60 ns. Finally, the 10 GΩ shunts and gmin of the benches bleed the held gates by 0.25 mV per µs differentially, so in a 1000 ns stretch the output still moved 0.07 mV per 100 ns and the bench found no settled value; with gmin at 1e-12 and no shunt the gates held to 1 µV in a probe deck. The first, the second and the last are now changed, the third is not (below).
 
-**Tail bias at 40 µA.** The tail bias of the pair runs at 40 µA through a diode, cascode and mirror four times as wide at the same density, so the tail currents and the gain stay (residue gain at tt 1.836/1.846 against 1.842/1.851), for about 30 µA more supply and 15 µm more core height. The tail-bias node now falls 4.4 mV and recovers in about 4 ns at ss instead of 17 ns, and the −6.9 mV lobe is gone. `residue_step` runs without node shunts and with gmin at 1e-12, so a 500 ns stretch settles at ss (moves under 0.003 mV in its last 100 ns). With that bench fix alone, settling at ss read 61.4 ns; with the tail bias as well 115.3 ns (phase 1 71 and 81 ns, phase 2 88 and 115 ns, phase 3 34 and 36 ns; gear, core before the bank coupling change). The error left is small, about 0.5 mV, and crosses the 0.4 mV band late: the fast common-mode loop's ringing reaches the differential output through one-sided couplings in the drawn core between the loop nets and the pair's sources and outputs (rep to vsr 40 fF, to sp 39 fF, to outm 38 fF and to sm 31 fF; cms to sm 37 fF and about none to sp; sr to sm 36 fF and to sp 31 fF). With every coupling of the loop nets to other signal nets grounded in a probe deck, both inputs settled within 46 ns in all three phases, phase 1 with a +0.4 mV tail over about 50 ns whose cause was not found. Routing the loop nets symmetrically, or away from the pair, is the next layout change.
+**Tail bias at 40 µA.** The tail bias of the pair runs at 40 µA through a diode, cascode and mirror four times as wide at the same density, so the tail currents and the gain stay (residue gain at tt 1.836/1.846 against 1.842/1.851), for about 30 µA more supply and 15 µm more core height. The tail-bias node now falls 4.4 mV and recovers in about 4 ns at ss instead of 17 ns, and the −6.9 mV lobe is gone. `residue_step` runs without node shunts and with gmin at 1e-12, so a 500 ns stretch settles at ss (moves under 0.003 mV in its last 100 ns). With that bench fix alone, settling at ss read 61.4 ns; with the tail bias as well 115.3 ns (phase 1 71 and 81 ns, phase 2 88 and 115 ns, phase 3 34 and 36 ns; gear, core before the bank coupling change). With the banks' bottom plates routed apart as well, the CI rehearsal read 81.8 ns (phase 1 69 ns, phase 2 82 ns, phase 3 24 ns, against 34 to 36 ns for phase 3 before), and the output at the normal sampling instant was within 0.38 mV of the settled value. The error left is small, about 0.5 mV, and crosses the 0.4 mV band late: the fast common-mode loop's ringing reaches the differential output through one-sided couplings in the drawn core between the loop nets and the pair's sources and outputs (rep to vsr 40 fF, to sp 39 fF, to outm 38 fF and to sm 31 fF; cms to sm 37 fF and about none to sp; sr to sm 36 fF and to sp 31 fF). With every coupling of the loop nets to other signal nets grounded in a probe deck, both inputs settled within 46 ns in all three phases, phase 1 with a +0.4 mV tail over about 50 ns whose cause was not found. Routing the loop nets symmetrically, or away from the pair, is the next layout change.
 
 **Earlier switch closing not kept.** The RC taps of the clock generator close the switches 6.1 ns after the edge at tt and 9.5 ns at ss, not 4 ns, because each tap's inverter switches on the slow ramp of its RC node, 2.3 times slower at ss, −40 °C, 1.08 V. Shorter taps (9, 8, 19 and 14 µm) closed them at 4.4, 7.1 and 3.2 ns at tt, ss and ff (deck of the clock generator, drivers and banks), but `residue_dc` at tt then fitted its curves with 0.92 mV rms instead of 0.62, for a reason not found, and at ff the gate reset closed only 0.58 ns after the top switch opened. The taps were left as they were; `residue_settling` is timed from the closing, so the change would not have moved its figure.
 
@@ -109,6 +109,12 @@ Failures met while building the converter, each with its cause and fix. Figures 
 **Where the time points go.** In the forced-decision transient at tt (gear, `make speed`), about 260 of the 466 accepted points of a cycle fall in the 7.5 ns after the rising edge (clock buffers, comparators, role change, the closing at about 6 ns), about 100 at the falling edge, and the 50 quiet nanoseconds take about 105 at the 0.5 ns maximum step. A quarter of all points are rejected.
 
 **Trapezoidal integration and KLU.** On that transient (1.83 µs, probe runs side by side on a loaded machine) gear took 725 CPU-s, 18,225 points and 66,700 iterations; trapezoidal integration 549 CPU-s, 13,792 points and 53,653 iterations; KLU alone 658 CPU-s with the same points; a 1 or 2 ns maximum step 662 and 657 CPU-s. The benches now run trap with KLU (`harness.INTEGRATION`) at the standing tolerances and 0.5 ns step, which `make tolerance` held within 3.6 µV (stage curves) and 18.2 µV (whole converter) of reltol 1e-5. `make speed` then gave 257 CPU-s per simulated µs for the whole converter with its sequencer, against 358 with gear. Plain trap then stopped one of `make example`'s three conversions on "timestep too small" near its end (its retry with gear cost 400 CPU-s more); with xmu 0.4, a little damping, the same deck ran through with the same decisions, and `make tolerance` held the residues within 1.9 µV (stage curves) and 7.9 µV (whole converter), so the benches run trap with xmu 0.4. A stalled run is still retried with gear, which the kit's models needed at ss before. A 2 ns step was not kept: with gear it moved the whole converter's residues by 193 µV, with trap by 31 µV.
+
+**Stalls under trapezoidal integration (open).** In the CI rehearsal at trap with xmu 0.4, three of `dc_sweep`'s eight conversion transients stopped on "timestep too small" (at 1.99, 2.74 and 3.74 µs, each 0.1 ns into a falling clock edge, where the sequencer changes the enables; one named node vrefp) and were rerun with gear, and plain trap stopped one of `make example`'s three; `make conversion` at tt ran its two through, and no stage-curve transient stalled. Each stall costs the CPU of the transient up to that instant and puts its rerun on the critical path, so trap gains nothing on the whole converter as it stands. The benches drive vrefp and vrefm through 50 Ω onto 40 fF of wire, a 2 ps pole that trap does not damp and gear does; a decoupled reference pin in the bench, or gear on the whole-converter decks, is the next step.
+
+**Benches queue behind each other.** The transients of all benches share one pool of eight cores. `dc_sweep`'s conversions start after its whole-converter settling run, by which time the stage curves of `residue_dc` at four corners hold most of the pool, so in the CI rehearsal two of its eight conversions started at once, four about 20 minutes later and two about 50 minutes later, and `stage_memory` started only after them.
+
+**Conversion at the four corners (open).** `make conversion` (the eight inputs and both ends of full scale, extracted core, trap, outside CI) decoded every input within 1 LSB at tt and ss_hot, but at ss the input at +0.3794 V decoded to 1023 instead of 997, and at ff the inputs at −0.3871 and −0.2763 V came out 5 and 3 LSB high. At ss the decisions of that input were +1 +1 +1 0 0 −1 +1 …, and the decoded value ran past full scale and clipped; a stage curve that does not hold on that path is one suspect, not checked. The cause was not found; make example on the design before the tail bias and bank coupling changes had also read +4 LSB at +0.3794 V at tt, where it now reads +1.
 
 ## Crossed corners
 
