@@ -146,7 +146,7 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        core has 245 instead of 329 MOSFETs (266 after the tail bias change), every bench
        integrates with trap and KLU, and conversions start from a settling run of the whole
        converter with 2 cycles of reset instead of 13.
-     - ``make speed`` (257 CPU-s per us with the sequencer, tt, extracted core),
+     - ``make speed`` (277 CPU-s per us with the sequencer, tt, extracted core),
        ``make tolerance``; the budget is not met and conversion and ripple stay out of CI,
        on the pending list
    * - DR-14
