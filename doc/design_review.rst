@@ -169,7 +169,8 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        pre-decision output).
      - minor
      - None needed. The conversion bench takes the first and last code centres too.
-     - ``conversion_accuracy`` (kept out of CI, on the pending list)
+     - ``conversion_accuracy`` (kept out of CI, on the pending list); ``make conversion`` at
+       every corner decoded both ends within 1 LSB
    * - DR-17
      - ``model/converter.py`` carried the 3 LSB limit and judged it.
      - minor
