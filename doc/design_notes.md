@@ -114,7 +114,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Benches queue behind each other.** The transients of all benches share one pool of eight cores. `dc_sweep`'s conversions start after its whole-converter settling run, by which time the stage curves of `residue_dc` at four corners hold most of the pool, so in the CI rehearsal two of its eight conversions started at once, four about 20 minutes later and two about 50 minutes later, and `stage_memory` started only after them.
 
-**Conversion at the four corners (open).** `make conversion` (the eight inputs and both ends of full scale, extracted core, trap, outside CI) decoded every input within 1 LSB at tt and ss_hot, but at ss the input at +0.3794 V decoded to 1023 instead of 997, and at ff the inputs at −0.3871 and −0.2763 V came out 5 and 3 LSB high. At ss the decisions of that input were +1 +1 +1 0 0 −1 +1 …, and the decoded value ran past full scale and clipped; a stage curve that does not hold on that path is one suspect, not checked. The cause was not found; make example on the design before the tail bias and bank coupling changes had also read +4 LSB at +0.3794 V at tt, where it now reads +1.
+**Conversion at the four corners (open).** `make conversion` (the eight inputs and both ends of full scale, extracted core, trap, outside CI) decoded every input within 1 LSB at tt and ss_hot, but at ss the input at +0.3794 V decoded to 1023 instead of 997, and at ff the inputs at −0.3871 and −0.2763 V came out 5 and 3 LSB high. At ss the decisions of that input were +1 +1 +1 0 0 −1 +1 …, and the decoded value ran past full scale and clipped. Decoding it again with that run's curves, phase 1 is where it goes wrong: the residue of phase 1 decoded back from the later phases, 0.302 V, lies above everything the fitted input-stage curve for d = +1 reaches, so its inverse clamps at the end of its extended range (u = −0.415 V against a fitted range of −0.21 to +0.20 V). Either the cubic falls short at the end of its range at ss, or the later curves carry the error; not settled yet; make example on the design before the tail bias and bank coupling changes had also read +4 LSB at +0.3794 V at tt, where it now reads +1.
 
 ## Crossed corners
 
