@@ -132,6 +132,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 The comparator thresholds stayed within −22.4 to +21.2 mV (3σ of two samples at every crossing), inside the ±40 mV row.
 
+The short conversion (`conversion_few`, three inputs with their own curves, extracted core of the final design, trap) ran at three crossings: ss, bcs, 1.08 V at −40 °C and at 125 °C decoded all three inputs within 1 LSB (3,748 and 2,911 CPU-s), the measured curves absorbing the 1.69 gain of the hot one. At ff, wcs, 1.32 V, −40 °C the bench stopped: its stage-curve plan left 5 samples of bank A's d = 0 curve where the fit needs 6, at the crossing whose gain is about 2.0. The other four crossings were not run.
+
 **Residue gain follows the resistor corner (open).** The gain moves from 1.69 (ss, bcs, hot) to 2.02 (ff, wcs, cold), outside the 1.75 to 1.95 row at four crossings, and past 2 at one, where the stage loses its redundancy. The pair's gain is gm·RL/(1 + gm·Rdeg) with gm·Rdeg near 1 since the degeneration was cut to 380 Ω, so it leans on gm·RL. The bias makes gm follow 1/rsil only in part (the beta multiplier's share), and the locked corners pair slow devices with high resistors, where the two effects cancel. With the resistor corner crossed they add. The fix is a gain that rests on the ratio of RL to Rdeg (more degeneration at a higher gm), or a bias whose gm follows 1/rsil fully, which the beta multiplier alone did not do at ss, −40 °C. Not done yet.
 
 **Replica loop out of range at 1.08 V and 125 °C on ff (open).** The output common mode sits 29 to 50 mV under vcmo, because the error amplifier cannot pull the sink gates below 0.43 to 0.46 V: its input devices are left with 0.12 to 0.16 V across them, and the replica loop keeps only 4 to 6 dB of gain (operating point at the crossing). The locked corners tie 1.08 V to ss, where the sinks need a higher gate voltage. Sinks at l = 4 µm instead of 2 µm brought that crossing to 18 mV under vcmo in the same operating-point trial, but pushed the sink gates to 0.96 V at ff, 1.32 V and 125 °C, near the top of the amplifier's range, so they were not changed. The fast loop's gain stays under unity at every frequency there, so the bench finds no crossing to take a margin from, and at ff, wcs, 1.32 V, −40 °C its margin is 43.7°, under the 45° row.
