@@ -185,4 +185,5 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        1.75 to 1.95 at three crossings (1.69 to 2.02) and the fast common-mode loop at 43.7°
        or under unity gain; both are open and listed. Bias start-up and the comparators held.
      - ``make crossed`` block benches (design notes, Crossed corners); the short conversion
-       not run
+       within 1 LSB at the two ss crossings, stopped at ff, wcs, 1.32 V, −40 °C, not run at
+       the other four
