@@ -41,7 +41,7 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
 | Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
 
-"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design, with an empty HOME, on a machine with 8 cores that ran `make conversion` beside it for 40 of its minutes: 84 minutes and 24,726 CPU-seconds, of which `dc_sweep` took 15,222 (three of its eight conversion transients stalled under trap and were rerun with gear, about 3,000 CPU-s), the four `residue_dc` corners 1,180 to 1,300 each, `stage_memory` 1,629 and `residue_step` 971. The 12,000 CPU-s budget is not met (pending as `ci_budget`). Only documents, the pending list and comments changed after it. `make conversion` ran on the same design at all four corners on the same machine (19.4 µs of transients and about 5,100 CPU-s per corner): at ss the input at +0.3794 V decoded to 1023 instead of 997 and at ff the inputs at −0.3871 and −0.2763 V 5 and 3 LSB high; every other input at every corner, both ends of full scale included, within 1 LSB. The two banks' gains agree within 0.002 in `residue_dc`, but `core_gain` reads bank A 0.04 to 0.08 above bank B since the bank coupling change, a difference not found yet.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design, with an empty HOME, on a machine with 8 cores that ran `make conversion` beside it for 40 of its minutes: 84 minutes and 24,726 CPU-seconds, of which `dc_sweep` took 15,222 (three of its eight conversion transients stalled under trap and were rerun with gear, about 3,000 CPU-s), the four `residue_dc` corners 1,180 to 1,300 each, `stage_memory` 1,629 and `residue_step` 971. The 12,000 CPU-s budget is not met (pending as `ci_budget`). After it only documents, the pending list, comments and one refactor of the settling run changed (its decks compared byte for byte with the rehearsed ones). `make conversion` ran on the same design at all four corners on the same machine (19.4 µs of transients and about 5,100 CPU-s per corner): at ss the input at +0.3794 V decoded to 1023 instead of 997 and at ff the inputs at −0.3871 and −0.2763 V 5 and 3 LSB high; every other input at every corner, both ends of full scale included, within 1 LSB. The two banks' gains agree within 0.002 in `residue_dc`, but `core_gain` reads bank A 0.04 to 0.08 above bank B since the bank coupling change, a difference not found yet.
 
 Settling at ss is 69 ns in phase 1, 82 ns in phase 2 and 24 ns in phase 3 against the settled value, which the bench now finds (it runs without node shunts); at the normal sampling instant the output is within 0.38 mV of it. What is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (design notes).
 
