@@ -448,6 +448,20 @@ def interleave(a, b, middle=()):
     return order[:half] + list(middle) + order[half:]
 
 
+def ordered_slots(order, slots, position, step):
+    """Tracks in the given order from position on, step apart; an empty name is a vss shield.
+
+    Returns the shields' tracks and the next free position."""
+    levels = []
+    for net in order:
+        if net:
+            slots[net] = position
+        else:
+            levels.append(position)
+        position += step
+    return levels, position
+
+
 def plan(found):
     """Rows of items, bottom first. Matched groups are named here; every other device of the
     core is placed by kind, so a device added to the pair lands in a row of its kind."""
@@ -636,13 +650,7 @@ def build():
         nets.sort(key=lambda n: not SENSITIVE.match(n))
         slots, shields, position = {}, [], 0
         if all(net in nets for net in TOP_ORDER if net):
-            levels = []
-            for net in TOP_ORDER:
-                if net:
-                    slots[net] = position
-                else:
-                    levels.append(position)
-                position += 5
+            levels, position = ordered_slots(TOP_ORDER, slots, position, 5)
             shields.append((levels, [net for net in TOP_ORDER if net], "right"))
             position -= 2
         if rising_nets:
@@ -659,15 +667,9 @@ def build():
             position += 2
             shields.append((levels, [net for net in nets if BOTTOM.match(net)], "right"))
         if all(net in nets for net in OUTPUT_ORDER if net) and not any(net in nets for net in TOP_ORDER if net):
-            levels = []
             order = OUTPUT_ORDER[1:] if rising_nets else OUTPUT_ORDER
             position += 1 if rising_nets else 0
-            for net in order:
-                if net:
-                    slots[net] = position
-                else:
-                    levels.append(position)
-                position += 2
+            levels, position = ordered_slots(order, slots, position, 2)
             shields.append((levels, [net for net in OUTPUT_ORDER if net], "left"))
         for net in nets:
             if net in slots:
