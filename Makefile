@@ -1,10 +1,21 @@
 # APURA build and checks
-PYTHON ?= python3
 BUILD := build
+# the project's Python packages live in a venv of their own, made from requirements.txt
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+# signoff starts the command benches as python3, which must find the venv first
+RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: all rtl tables layout test signoff example conversion ripple ripple-phase crossed speed tolerance clean
+.PHONY: all python rtl tables layout test signoff example conversion ripple ripple-phase crossed speed tolerance clean
 
 all: rtl tables layout
+
+python: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(BUILD)/rtl/apura_seq.vvp
 
@@ -12,60 +23,61 @@ $(BUILD)/rtl/apura_seq.vvp: rtl/apura_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-tables:
-	$(PYTHON) model/sizing.py --out $(BUILD)/tables
+tables: python
+	$(RUN) $(PYTHON) model/sizing.py --out $(BUILD)/tables
 
 # drawn core, from the kit's PCells
-layout:
-	$(PYTHON) layout/core.py
+layout: python
+	$(RUN) $(PYTHON) layout/core.py
 
 # decoder tests and sign-off of every configuration
 test: rtl layout
-	$(PYTHON) -m pytest -q tests
+	$(RUN) $(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  $(RUN) signoff run $$config || exit 1; \
 	done
 
 signoff:
-	signoff run signoff/apura.toml
+	$(RUN) signoff run signoff/apura.toml
 
 # three inputs converted at typical, with their decisions and codes, in eight transients
 example: rtl layout
-	signoff sim sweeps/crossed.toml conversion_few --corner tt
+	$(RUN) signoff sim sweeps/crossed.toml conversion_few --corner tt
+	@grep -h -e '^input' -e '^max_error' -e '^extrapolated' $(BUILD)/signoff/apura_crossed.sim.conversion_few/spec/conversion_few/tt/command.log
 
 # whole-converter benches too long for CI; CORNERS=tt,ss,ss_hot,ff for all of them
 CORNERS ?= tt
 conversion: rtl layout
-	signoff sim sweeps/long.toml conversion --corner $(CORNERS)
+	$(RUN) signoff sim sweeps/long.toml conversion --corner $(CORNERS)
 
 # supply ripple on the two seeds of the row
 ripple: rtl layout
-	signoff sim sweeps/long.toml ripple --corner $(CORNERS)
+	$(RUN) signoff sim sweeps/long.toml ripple --corner $(CORNERS)
 
 ripple-phase: rtl layout
-	signoff sim sweeps/long.toml ripple_phase --corner tt
+	$(RUN) signoff sim sweeps/long.toml ripple_phase --corner tt
 
 # each block's shortest bench and a short conversion at the crossed corners, outside CI
 CROSSED := x_ss_bcs_108_cold,x_ss_bcs_108_hot,x_ff_wcs_108_hot,x_ff_bcs_108_hot,x_ff_wcs_132_cold,x_tt_wcs_120,x_tt_bcs_120
 crossed: rtl layout
-	signoff sim sweeps/crossed.toml bias_startup --corner $(CROSSED)
-	signoff sim sweeps/crossed.toml replica_loop --corner $(CROSSED)
-	signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 2
-	signoff sim sweeps/crossed.toml residue_dc --corner $(CROSSED)
-	signoff sim sweeps/crossed.toml conversion_few --corner $(CROSSED)
+	$(RUN) signoff sim sweeps/crossed.toml bias_startup --corner $(CROSSED)
+	$(RUN) signoff sim sweeps/crossed.toml replica_loop --corner $(CROSSED)
+	$(RUN) signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 2
+	$(RUN) signoff sim sweeps/crossed.toml residue_dc --corner $(CROSSED)
+	$(RUN) signoff sim sweeps/crossed.toml conversion_few --corner $(CROSSED)
 
 # CPU-seconds per simulated us at typical: the whole converter with its sequencer, then the
 # forced-decision transient of the stage curves
 speed: rtl layout
-	signoff sim sweeps/speed.toml speed --corner tt
-	signoff sim sweeps/speed.toml speed_forced --corner tt
+	$(RUN) signoff sim sweeps/speed.toml speed --corner tt
+	$(RUN) signoff sim sweeps/speed.toml speed_forced --corner tt
 
 # residues of one test point at the benches' tolerances against a reltol 1e-5 run, on the
 # stage-curve deck and on the whole converter
 tolerance: rtl layout
-	signoff sim sweeps/speed.toml tolerance --corner tt
-	signoff sim sweeps/speed.toml tolerance_whole --corner tt
+	$(RUN) signoff sim sweeps/speed.toml tolerance --corner tt
+	$(RUN) signoff sim sweeps/speed.toml tolerance_whole --corner tt
 
 clean:
 	rm -rf $(BUILD)
