@@ -133,16 +133,18 @@ wrdata outputs.txt v(outp) v(outm)
 
 
 def gains(folder, points, samples):
-    """Bank A: output over the input; bank B: its output over bank A's."""
+    """Input stage (bank A holding the tracked input): output over the input; bank B holding a
+    sampled pair output: its output over the input stage's. The two are unlike stages, since the
+    input reaches bank A through the sampler and bank B's residue through the output switches."""
     time, v = harness.read_table(folder / "outputs.txt", None)
     out = v["outp"] - v["outm"]
     first = harness.at(time, out, [s[0] for s in samples])
     second = harness.at(time, out, [s[1] for s in samples])
     if abs(points[0] - points[1]) < 1e-6 or abs(first[0] - first[1]) < 1e-6:
         raise harness.BenchError("the two points give no input difference")
-    gain_a = (first[0] - first[1]) / (points[0] - points[1])
+    gain_input = (first[0] - first[1]) / (points[0] - points[1])
     gain_b = (second[0] - second[1]) / (first[0] - first[1])
-    return gain_a, gain_b, first, second
+    return gain_input, gain_b, first, second
 
 
 def main():
@@ -150,12 +152,11 @@ def main():
     points = [DELTA, -DELTA]
     text, samples = deck(env, points)
     folder, = harness.run(env, [("core_gain", text)])
-    gain_a, gain_b, first, second = gains(folder, points, samples)
-    for value in (gain_a, gain_b):
+    gain_input, gain_b, first, second = gains(folder, points, samples)
+    for value in (gain_input, gain_b):
         harness.report("gain", value)
-    harness.report("gain_bank_a", gain_a)
+    harness.report("gain_input_stage", gain_input)
     harness.report("gain_bank_b", gain_b)
-    harness.report("gain_difference", gain_a - gain_b)
     harness.report("offset_mv", 1e3 * (second[0] + second[1]) / 2)
 
 
