@@ -46,10 +46,11 @@ def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
 
     decided, currents = {}, []
     for folder, group in zip(folders[curve_runs:], groups):
-        results, time, isupply = whole.decisions(folder, len(group), env["vdd"], state["ic"])
+        results, time, sources = whole.decisions(folder, len(group), env["vdd"], state["ic"])
         decided.update(zip(group, results))
         if len(group) > 2:
-            currents.append(whole.supply_current(time, isupply, 1, len(group), state["ic"]))
+            currents.append({name: whole.supply_current(time, current, 1, len(group), state["ic"])
+                             for name, current in sources.items()})
     return curves, [decided[x] for x in inputs], currents
 
 
@@ -79,7 +80,11 @@ def main():
         return
     if not currents:
         raise harness.BenchError("no run long enough to average the supply current")
-    harness.report("idd_ma", max(currents))
+    # the run with the most current; the references' currents are those of the same run
+    worst = max(currents, key=lambda c: c["vdd"])
+    harness.report("idd_ma", worst["vdd"])
+    harness.report("iref_p_ua", 1e3 * worst["vrefp"])
+    harness.report("iref_m_ua", 1e3 * worst["vrefm"])
 
 
 if __name__ == "__main__":

@@ -12,10 +12,9 @@ ROOT = harness.ROOT
 # Cycles held in reset (in track) after the supply ramp, as forced.SETTLE_CYCLES, in a run that
 # starts from zero.
 RESET_CYCLES = 13
-# Cycles in reset of a run that starts from the settled state (settled_state). Against a run from
-# zero with 13 reset cycles, the first conversion's residues moved by 10.7, 3.1 and 13.3 uV in
-# phases 1 to 3 and the second's by under 1.1 uV, with the same 30 decisions (two inputs at tt,
-# probe runs of this deck).
+# Cycles in reset of a run that starts from the settled state (settled_state). At ff, -0.3871 V
+# converted twice from that state gave phase-1 to phase-3 residues 0.09, 0.26 and 0.49 mV apart,
+# where after 15 cycles of reset they were 6.6, 9.2 and 16.4 mV apart (probe runs of this deck).
 STATE_RESET_CYCLES = 2
 # With d_cosim in the deck ngspice runs the whole transient at trtol 1 unless xtrtol says
 # otherwise. At 7 the residues of phases 1 to 3 moved by 5.0, 6.2 and 7.9 uV against reltol 1e-5
@@ -46,18 +45,25 @@ def track_cycle(n, state=None):
     return reset_cycles(state) + n * CYCLES
 
 
-def circuit(env, inputs, vvp, ripple="", state=None):
-    """Deck body and stop time: the converter and its sequencer, reset, then one conversion per input."""
+def circuit(env, inputs, vvp, ripple="", state=None, rearm=False):
+    """Deck body and stop time: the converter and its sequencer, reset, then one conversion per input.
+
+    With rearm the reset is asserted again as the last conversion ends, where the sequencer's
+    counter has just wrapped to track, so the run ends in the state that a run starts from."""
     vdd = env["vdd"]
     steps = [(0.0, inputs[0])]
     for n, x in enumerate(inputs[1:], start=1):
         steps.append((edge(track_cycle(n, state) - 1) + PERIOD / 2, x))
     stop = edge(track_cycle(len(inputs), state) + 1) + 2e-9
     release = edge(reset_cycles(state)) + 10e-9
+    reset = f"0 0 {release:.4e} 0 {release + 1e-9:.4e} {vdd}"
+    if rearm:
+        again = edge(track_cycle(len(inputs), state) - 1) + PERIOD / 2 + 2e-9
+        reset += f" {again:.4e} {vdd} {again + 1e-9:.4e} 0"
     body = harness.supply_and_references(env, ripple, ramp=not state) + harness.input_source(env, steps) + f"""
 {TRUNCATION}
 * reset released just after the rising edge that starts the first track cycle
-vreset rst_src 0 pwl(0 0 {release:.4e} 0 {release + 1e-9:.4e} {vdd})
+vreset rst_src 0 pwl({reset})
 rreset rst_src rst_n 100
 
 xconverter vdd 0 inp inm vrefp vrefm clk smp_en pre_en ampa_en ampb_en hi lo apura_adc
@@ -89,16 +95,17 @@ def deck(env, inputs, name, vvp, ripple="", extra_save="", state=None):
     With state (from settled_state) the run starts where the settling run ended, without uic,
     as forced.deck does, and holds reset for STATE_RESET_CYCLES only."""
     body, stop = circuit(env, inputs, vvp, ripple, state)
-    control = f"""save v(dout1) v(dout0) v(frame) i(vsupply) v(inp) v(inm) {extra_save}
+    control = f"""save v(dout1) v(dout0) v(frame) i(vsupply) i(vrefp_source) i(vrefm_source) v(inp) v(inm) {extra_save}
 tran 0.1n {stop:.4e} 0 0.5n{"" if state else " uic"}
-wrdata decisions.txt v(dout1) v(dout0) v(frame) i(vsupply)
+wrdata decisions.txt v(dout1) v(dout0) v(frame) i(vsupply) i(vrefp_source) i(vrefm_source)
 """
     return name, harness.deck(env, f"APURA whole converter, {name}", body, control)
 
 
 def decisions(folder, count, vdd, state=None):
-    """The 15 decisions of each of `count` conversions, read from dout and frame."""
-    time, v = harness.read_table(folder / "decisions.txt", ["dout1", "dout0", "frame", "isupply"])
+    """The 15 decisions of each of `count` conversions, read from dout and frame, and the currents
+    of the supply and both reference sources (into each source's positive pin)."""
+    time, v = harness.read_table(folder / "decisions.txt", ["dout1", "dout0", "frame", "vdd", "vrefp", "vrefm"])
     results = []
     for n in range(count):
         # the sequencer updates dout on the falling edge; read it 10 ns later
@@ -110,11 +117,11 @@ def decisions(folder, count, vdd, state=None):
         if not frame[0] or frame[1:].any():
             raise harness.BenchError(f"{folder}: frame marker not where conversion {n} starts")
         results.append([int(h) + int(l) - 1 for h, l in zip(hi, lo)])
-    return results, time, v["isupply"]
+    return results, time, {name: v[name] for name in ("vdd", "vrefp", "vrefm")}
 
 
 def supply_current(time, current, first, last, state=None):
-    """Average supply current in mA over conversions first..last-1."""
+    """Average current in mA that a source delivers over conversions first..last-1."""
     t0, t1 = edge(track_cycle(first, state)), edge(track_cycle(last, state))
     window = (time >= t0) & (time <= t1)
     if window.sum() < 10:
@@ -123,12 +130,17 @@ def supply_current(time, current, first, last, state=None):
 
 
 def settled_state(env, vvp):
-    """.ic lines for every node of the converter after RESET_CYCLES in reset from a supply ramp.
+    """.ic lines for every node of the converter after RESET_CYCLES in reset from a supply ramp and
+    one wake-up conversion of mid-scale, with the reset asserted again as it ends.
+
+    The first conversion after a long reset is not a settled one: the fast common-mode loop's
+    coupling (0.6 pF and about 0.8 Mohm) holds the output common mode of the reset pattern, and
+    at ff, 125 C its phase-1 residue came out 6.6 mV off the next conversions' (probe run).
 
     The settling run's end falls at the same point of the clock as the start of a run, so a run
     that takes over every node there carries on where it stopped. Made once per bench and corner."""
     if env["dir"] not in _settled:
-        body, _ = circuit(env, [0.0], vvp)
+        body, _ = circuit(env, [0.0], vvp, rearm=True)
         _settled[env["dir"]] = forced.settling_run(env, "settle_whole", "APURA whole converter, settling run", body,
-                                                   RESET_CYCLES * PERIOD, STATE_NETS, skip=())
+                                                   (RESET_CYCLES + CYCLES) * PERIOD, STATE_NETS, skip=())
     return _settled[env["dir"]]
