@@ -40,9 +40,11 @@ def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
         env, convert_jobs, lambda: forced.jobs(env, points, curve_runs))
     folders = curve_folders + convert_folders
 
-    rows = forced.read(folders[:curve_runs], points, curve_runs, forced.CONVERSION.fits)
+    spec = forced.CONVERSION
+    rows = forced.read(folders[:curve_runs], points, curve_runs, spec.fits)
     stage.write_sweep(env["dir"] / "sweep.csv", rows)
-    curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv"))
+    rows = stage.read_sweep(env["dir"] / "sweep.csv", degrees=spec.degrees)
+    curves = stage.fit_curves(rows, degrees=spec.degrees)
 
     decided, currents = {}, []
     for folder, group in zip(folders[curve_runs:], groups):
@@ -54,7 +56,7 @@ def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
 
 
 def errors(inputs, decided, curves):
-    """Code error in LSB of each input, decoded with the fitted curves."""
+    """Code error in LSB of each input, decoded once with the fitted curves."""
     return [stage.code(stage.decode(d, curves)) - stage.code(x) for x, d in zip(inputs, decided)]
 
 
@@ -73,8 +75,10 @@ def main():
     error = errors(inputs, decided, curves)
     for x, d, e in zip(inputs, decided, error):
         print(f"input {x:+.5f} V: decisions {' '.join(f'{v:+d}' for v in d)}, "
-              f"code {stage.code(stage.decode(d, curves))}, ideal {stage.code(x)}, error {e:+d} LSB")
+              f"code {stage.code(x) + e}, ideal {stage.code(x)}, error {e:+d} LSB")
     harness.report("max_error_lsb", max(abs(e) for e in error))
+    # decode steps that left a curve's searched span (stage.Curve.inverse), a count only
+    harness.report("extrapolated_decodes", stage.extrapolated(curves))
     if args.few:
         return
     if not currents:

@@ -24,6 +24,8 @@ def main():
         print(f"input {x:+.5f} V: error {e:+d} LSB")
     harness.report("max_error_lsb", max(abs(e) for e in error))
     harness.report("rms_error_lsb", float(np.sqrt(np.mean(np.square(error)))))
+    # decode steps that left a curve's searched span (stage.Curve.inverse), a count only
+    harness.report("extrapolated_decodes", stage.extrapolated(curves))
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ then of bank B and bank A in turn. The clock generator, drivers, sampler, banks 
 the converter's own.
 """
 
+import functools
 import itertools
 import re
 from pathlib import Path
@@ -14,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 import harness
+import stage
 from harness import PERIOD, edge
 
 ROOT = harness.ROOT
@@ -23,35 +25,50 @@ SETTLE_CYCLES = 13
 MARGIN = 0.03
 
 # Residues at which each decision occurs in a conversion, with room for comparator offsets.
-# Every curve is fitted over its own range only.
-RANGE = {0: (-0.17, 0.17), 1: (0.03, 0.46), -1: (-0.46, -0.03)}
-INPUT_RANGE = {0: (-0.10, 0.10), 1: (0.0, 0.42), -1: (-0.42, 0.0)}
-FULL = {(bank, d): (INPUT_RANGE if bank == "input" else RANGE)[d]
+# Every curve is fitted over its own range only. Bank B holds the residue of phase 1, up to
+# about 0.35 V at full scale; bank A holds those of phases 2, 4, ..., up to about 0.28 V.
+RANGE = {"A": {0: (-0.17, 0.17), 1: (0.03, 0.32), -1: (-0.32, -0.03)},
+         "B": {0: (-0.17, 0.17), 1: (0.03, 0.46), -1: (-0.46, -0.03)}}
+INPUT_RANGE = {0: (-0.10, 0.10), 1: (0.0, 0.43), -1: (-0.43, 0.0)}
+FULL = {(bank, d): (INPUT_RANGE if bank == "input" else RANGE[bank])[d]
         for bank in ("input", "A", "B") for d in (-1, 0, 1)}
+# test inputs of every plan, 5 mV apart
+INPUTS = np.round(np.linspace(-0.43, 0.43, 173), 5)
 
 
 class Plan:
-    """What a bench decodes: the curves it fits, over which ranges, and how densely.
+    """What a bench decodes: the curves it fits, over which ranges, how densely and with which degree.
 
     targets maps (bank, d) to (low, high, bins, samples per bin); fits maps (bank, d) to the
-    range whose samples enter the fit. starts are decision prefixes (x, d1, ...) placed first."""
+    range whose samples enter the fit; degrees maps the curves fitted with other than
+    stage.DEGREE to theirs. Input-stage targets in dense_ends get bins that narrow towards
+    the ends of their range. With corner_ends every corner stage must reach the first and last
+    bin of each target. starts are decision prefixes (x, d1, ...) placed first."""
 
-    def __init__(self, phases, targets, fits, starts=()):
+    def __init__(self, phases, targets, fits, starts=(), degrees=None, dense_ends=(), corner_ends=True):
         self.phases = phases
         self.targets = targets
         self.fits = fits
         self.starts = list(starts)
+        self.degrees = dict(degrees or {})
+        self.dense_ends = set(dense_ends)
+        self.corner_ends = corner_ends
 
 
-# every curve over its whole range, for benches that decode inputs across full scale
+# Every curve over its whole range, for benches that decode inputs across full scale. The d = +1
+# and -1 curves of the input stage and of bank B (which holds phase 1's full-scale residues) span
+# up to 0.43 V and are quintics: on a tanh-shaped stage at the ss slope ratio, sampled by this plan,
+# cubics throughout decoded full scale within 1.9 LSB, a quintic input stage within 1.2 LSB, and
+# these four quintics within 0.26 LSB (model, on the stage of the decoder tests).
+QUINTICS = {(bank, d): 5 for bank in ("input", "B") for d in (-1, 1)}
 CONVERSION = Plan(
     phases=3,
-    targets={key: (low, high, 7 if key[0] == "input" else 6, 1) for key, (low, high) in FULL.items()},
+    targets={key: (low, high, 8 if key in QUINTICS else 6, 1) for key, (low, high) in FULL.items()},
     fits=FULL,
-    # the ends of the ranges first: full scale on the input stage, the d = 0 limits of both
-    # banks, and the largest residues that bank A and bank B hold with d = +1 or -1
-    starts=[(0.41, 1, 1, 1), (0.09, 0, 0, 1), (0.05, 0, 0, 0), (0.22, 0, 0, 1), (0.29, 0, 1, 1),
-            (-0.41, -1, -1, -1), (-0.09, 0, 0, -1), (-0.05, 0, 0, 0), (-0.22, 0, 0, -1), (-0.29, 0, -1, -1)])
+    degrees=QUINTICS,
+    # full scale and 30 mV past it, at the ends of the input stage's quintics
+    dense_ends=[("input", -1), ("input", 1)],
+    starts=[(0.43, 1), (-0.43, -1)])
 
 # d = 0 near zero on both banks and the input for the gain; the full-scale points first, since
 # they set the least tail Vds and sink current of the operating point
@@ -60,7 +77,9 @@ GAIN = Plan(
     phases=7,
     targets={("input", 0): (-0.10, 0.10, 6, 1), ("A", 0): (-0.12, 0.12, 6, 2), ("B", 0): (-0.12, 0.12, 6, 2)},
     fits=GAIN_RANGE,
-    starts=[(0.41, 1, 1, 1), (-0.41, -1, -1, -1)])
+    starts=[(0.41, 1, 1, 1), (-0.41, -1, -1, -1)],
+    # the gain is the slope at zero: every corner needs the samples, not the ends of the ranges
+    corner_ends=False)
 
 # Mid-scale and +0.15 V: the d = 0 curves over their ranges, the others coarsely. The shift is
 # a difference of two codes decoded with the same curves, so small curve errors cancel in it.
@@ -78,61 +97,106 @@ RIPPLE_PHASES = Plan(
     fits={key: value for key, value in RIPPLE.fits.items() if key[0] != "input" or key[1] == 0})
 
 
-def stage(r, d):
+def nominal_stage(r, d):
     """Nominal stage for planning: gain 1.85 with the compression seen at tt, flat past its peak."""
     v = np.clip(r - 0.2 * d, -0.365, 0.365)
     return 1.85 * v - 4.6 * v**3
+
+
+# Corners for planning: stage gain and slope ratio of the pair at 0.13 V pair input, from ff to ss.
+CORNERS = [(1.79, 0.74), (1.79, 0.90), (1.88, 0.74), (1.88, 0.90)]
+ATTENUATION = 0.9          # of the bank in front of the pair
+
+
+def corner_stage(gain, ratio):
+    """Stage of a tanh-shaped pair behind the bank: gain at zero, and `ratio` of that slope at 0.13 V
+    on the pair's input, that is at u = 0.13 V / ATTENUATION."""
+    scale = 0.13 / np.arccosh(1 / np.sqrt(ratio))
+    def function(r, d):
+        return gain * scale / ATTENUATION * np.tanh(ATTENUATION * (r - 0.2 * d) / scale)
+    return function
 
 
 def bank_of_phase(k):
     return "input" if k == 1 else ("A" if k % 2 else "B")
 
 
+def edges(low, high, count, dense_ends=False):
+    """Bin edges of a target: equal bins, or with dense_ends bins that narrow towards the ends
+    (Chebyshev spacing), where a polynomial is least held. Only the input stage's samples sit at
+    exact inputs, so only its bins can be narrow; a bank's residues move with the corner."""
+    share = np.arange(count + 1) / count
+    if dense_ends:
+        share = (1 - np.cos(np.pi * share)) / 2
+    return low + (high - low) * share
+
+
 def plan(spec):
     """Test points (x, d1, ..., dM) that give every target bin its samples, picked greedily.
 
-    A decision may be forced outside its own range to push the next residue to the end of
-    the next curve's range; such samples are left out of the fits."""
+    The nominal stage must fill every bin. Each corner stage must give every fitted curve the
+    samples its fit needs inside its range, and with spec.corner_ends a sample in the first and
+    last bin of each target, so the plan holds from ff to ss. A decision may be forced outside
+    its own range to push the next residue to the end of the next curve's range; such samples
+    are left out of the fits."""
+    return list(planned(spec))
+
+
+# The greedy pick is tried with the corners' needs weighted as the nominal bins and at a tenth;
+# the cheaper plan is kept (each weight wins on some plans).
+CORNER_WEIGHTS = (1.0, 0.1)
+
+
+@functools.cache
+def planned(spec):
+    """The plan of spec, made once per process."""
     phases = spec.phases
-    inputs = np.round(np.linspace(-0.42, 0.42, 169), 5)
     decisions = np.array(list(itertools.product((-1, 0, 1), repeat=phases)))
-    x = np.repeat(inputs, len(decisions))
-    d = np.tile(decisions, (len(inputs), 1))
-    held = np.empty(d.shape)
-    r = x.copy()
-    for k in range(phases):
-        held[:, k] = r
-        r = stage(r, d[:, k])
+    x = np.repeat(INPUTS, len(decisions))
+    d = np.tile(decisions, (len(INPUTS), 1))
+    residues = [held(nominal_stage, x, d)] + [held(corner_stage(*corner), x, d) for corner in CORNERS]
+    tries = [greedy(spec, x, d, layers(spec, x, d, residues), weight) for weight in CORNER_WEIGHTS]
+    return tuple(min(tries, key=cycles))
 
-    # bin number of every sample, -1 where it meets no target
-    bins = np.full(d.shape, -1)
-    need, offset = [], 0
-    for (bank, decision), (low, high, count, per_bin) in spec.targets.items():
-        for k in range(phases):
-            if bank_of_phase(k + 1) != bank:
-                continue
-            inside = (d[:, k] == decision) & (held[:, k] >= low) & (held[:, k] <= high)
-            index = np.minimum(count - 1, ((held[:, k] - low) / (high - low) * count).astype(int))
-            bins[:, k] = np.where(inside, offset + index, bins[:, k])
-        need += [per_bin] * count
-        offset += count
-    need = np.array(need + [0])          # the last entry stands for "no target"
 
-    # A point may stop after any phase: each is scored by its new samples per cycle, and
-    # keeps the phases up to its best ratio.
+def layers(spec, x, d, residues):
+    """Needs in layers, the nominal stage's first: each layer gives every sample one bin number
+    (-1 where it meets no need) and every bin the samples it needs. A sample counts in every layer."""
+    result = [bin_layer(spec, x, d, residues[0], every_bin=True)]
+    for corner in residues[1:]:
+        if spec.corner_ends:
+            result.append(bin_layer(spec, x, d, corner, every_bin=False))
+        result.append(count_layer(spec, d, corner))
+    return result
+
+
+def greedy(spec, x, d, layers, weight):
+    """Points picked one by one for their new samples per cycle, the corner layers' samples
+    counted with weight, then pruned.
+
+    A point may stop after any phase, and keeps the phases up to its best ratio."""
+    asked = [need.copy() for _, need in layers]
+    scale = [1.0] + [weight] * (len(layers) - 1)
     free = np.ones(len(x), bool)
-    points = []
-    cost = 3 + np.arange(phases)
+    points, rows = [], []
+    cost = 3 + np.arange(spec.phases)
 
     def take(i, length):
         points.append((float(x[i]), *(int(v) for v in d[i, :length])))
+        rows.append(i)
         free[i] = False
-        for b in bins[i, :length]:
-            if b >= 0:
-                need[b] = max(0, need[b] - 1)
+        for bins, need in layers:
+            for b in bins[i, :length]:
+                if b >= 0:
+                    need[b] = max(0, need[b] - 1)
+        # a later point that starts alike repeats these samples and gains nothing by them
+        repeat = np.cumprod(d[:, :length] == d[i, :length], axis=1).astype(bool)
+        repeat &= ((x == x[i]) & free)[:, None]
+        for bins, _ in layers:
+            bins[:, :length][repeat] = -1
 
     def best_lengths():
-        gained = np.cumsum(need[bins] > 0, axis=1)
+        gained = sum(s * np.cumsum(need[bins] > 0, axis=1) for s, (bins, need) in zip(scale, layers))
         ratio = gained / cost
         length = np.argmax(ratio, axis=1)
         return np.where(free, ratio[np.arange(len(x)), length], -1.0), length + 1
@@ -146,13 +210,88 @@ def plan(spec):
         ratio, length = best_lengths()
         i = int(np.argmax(np.where(match, ratio, -2.0)))
         take(i, max(len(start) - 1, int(length[i])))
-    while need[:-1].any():
+    while any(need[:-1].any() for _, need in layers):
         ratio, length = best_lengths()
         best = int(np.argmax(ratio))
         if ratio[best] <= 0:
             raise harness.BenchError("plan cannot reach every target bin")
         take(best, int(length[best]))
-    return points
+    return pruned(points, rows, len(spec.starts), [bins for bins, _ in layers], asked)
+
+
+def pruned(points, rows, fixed, layers, asked):
+    """The greedy pick leaves points that later ones made redundant: drop or shorten each point
+    after the first `fixed`, longest first, while every bin of every layer keeps what it asked.
+    rows are the points' candidate numbers in the layers' bin arrays."""
+    lengths = [len(p) - 1 for p in points]
+    totals = [np.zeros(len(need), int) for need in asked]
+    for i, length in zip(rows, lengths):
+        for bins, total in zip(layers, totals):
+            np.add.at(total, bins[i, :length], 1)
+
+    def spare(i, length, shorter):
+        """True if phases shorter+1 .. length of candidate i can go."""
+        for bins, total, need in zip(layers, totals, asked):
+            counts = np.zeros(len(need), int)
+            np.add.at(counts, bins[i, shorter:length], 1)
+            if np.any((total - counts)[:-1] < need[:-1]):
+                return False
+        return True
+
+    for j in sorted(range(fixed, len(points)), key=lambda j: -lengths[j]):
+        i = rows[j]
+        for shorter in range(lengths[j]):
+            if spare(i, lengths[j], shorter):
+                for bins, total in zip(layers, totals):
+                    np.subtract.at(total, bins[i, shorter:lengths[j]], 1)
+                lengths[j] = shorter
+                break
+    return [p[:1 + length] for p, length in zip(points, lengths) if length]
+
+
+def held(function, x, d):
+    """Residue held at the start of each phase of every candidate, through a stage function."""
+    residues = np.empty(d.shape)
+    r = x.copy()
+    for k in range(d.shape[1]):
+        residues[:, k] = r
+        r = function(r, d[:, k])
+    return residues
+
+
+def bin_layer(spec, x, d, residues, every_bin):
+    """Bin of each sample in the targets, and the samples each bin needs: all bins, or only
+    the first and last of each target (one sample each)."""
+    bins = np.full(d.shape, -1, dtype=np.int32)
+    need = []
+    for (bank, decision), (low, high, count, per_bin) in spec.targets.items():
+        limits = edges(low, high, count, (bank, decision) in spec.dense_ends)
+        for k in range(d.shape[1]):
+            if bank_of_phase(k + 1) != bank:
+                continue
+            r = residues[:, k]
+            inside = (d[:, k] == decision) & (r >= low) & (r <= high)
+            index = np.clip(np.searchsorted(limits, r, side="right") - 1, 0, count - 1)
+            if not every_bin:
+                inside &= (index == 0) | (index == count - 1)
+                index = np.where(index == 0, 0, 1)
+            bins[:, k] = np.where(inside, len(need) + index, bins[:, k])
+        need += [per_bin] * count if every_bin else [1, 1]
+    return bins, np.array(need + [0])          # the last entry stands for "no need"
+
+
+def count_layer(spec, d, residues):
+    """Curve of each sample inside a fitted range, and the samples each fit needs."""
+    bins = np.full(d.shape, -1, dtype=np.int32)
+    need = []
+    for (bank, decision), (low, high) in spec.fits.items():
+        for k in range(d.shape[1]):
+            if bank_of_phase(k + 1) == bank:
+                r = residues[:, k]
+                inside = (d[:, k] == decision) & (r >= low) & (r <= high)
+                bins[:, k] = np.where(inside, len(need), bins[:, k])
+        need.append(stage.min_points((bank, decision), spec.degrees))
+    return bins, np.array(need + [0])
 
 
 def cycles(points):
@@ -385,7 +524,6 @@ def operating_point(folders, points, runs):
 
 def read(folders, points, runs, fits=None):
     """Sweep rows from the finished transients of jobs(), inside each fitted curve's range."""
-    fits = FULL if fits is None else fits
     rows = []
     for folder, group in zip(folders, groups(points, runs)):
         table = folder / "outputs.txt"
@@ -394,18 +532,30 @@ def read(folders, points, runs, fits=None):
         time, v = harness.read_table(table, None)
         out = v["outp"] - v["outm"]
         sampled = harness.at(time, out, [t for _, _, t in instants(group)])
-        residues = {}
-        for (p, k, _), r in zip(instants(group), sampled):
-            residues[(p, k)] = r
-        for p, (x, *chain) in enumerate(group):
-            for k, d in enumerate(chain, start=1):
-                bank = bank_of_phase(k)
-                r_in = x if k == 1 else residues[(p, k - 1)]
-                if (bank, d) not in fits:
-                    continue
-                low, high = fits[(bank, d)]
-                if low - MARGIN <= r_in <= high + MARGIN:
-                    rows.append((bank, d, r_in, residues[(p, k)]))
+        residues = [[] for _ in group]
+        for (p, _, _), r in zip(instants(group), sampled):
+            residues[p].append(r)
+        rows += samples(group, residues, fits)
+    return rows
+
+
+def samples(points, residues, fits=None):
+    """Sweep rows of test points whose amplify phases gave residues[p] = [r_1, r_2, ...]:
+    every phase whose held residue lies inside its curve's fitted range, widened by MARGIN."""
+    fits = FULL if fits is None else fits
+    rows = []
+    for (x, *chain), outputs in zip(points, residues, strict=True):
+        if len(outputs) != len(chain):
+            raise harness.BenchError(f"test point {x:+.3f} V has {len(chain)} phases "
+                                     f"but {len(outputs)} residues")
+        for k, d in enumerate(chain, start=1):
+            bank = bank_of_phase(k)
+            r_in = x if k == 1 else outputs[k - 2]
+            if (bank, d) not in fits:
+                continue
+            low, high = fits[(bank, d)]
+            if low - MARGIN <= r_in <= high + MARGIN:
+                rows.append((bank, d, r_in, outputs[k - 1]))
     return rows
 
 

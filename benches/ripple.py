@@ -72,7 +72,8 @@ def main():
 
     rows = forced.read(folders[:CURVE_RUNS], points, CURVE_RUNS, spec.fits)
     stage.write_sweep(env["dir"] / "sweep.csv", rows)
-    curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv", list(spec.fits)), list(spec.fits))
+    curves = stage.fit_curves(stage.read_sweep(env["dir"] / "sweep.csv", list(spec.fits), spec.degrees),
+                              list(spec.fits), spec.degrees)
 
     codes = {}
     for folder, (label, _, _, inputs) in zip(folders[CURVE_RUNS:], runs):
@@ -94,6 +95,8 @@ def main():
     if not args.phases:
         harness.report("code_shift_plus_lsb",
                        max(abs(codes[(label, PLUS)] - codes[("none", PLUS)]) for label, *_ in runs))
+    # decode steps that left a curve's searched span (stage.Curve.inverse), a count only
+    harness.report("extrapolated_decodes", stage.extrapolated(curves))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ are the banks holding a sampled pair output (A in phases 3, 5, ..., 13, B in 2, 
 """
 
 import csv
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -23,8 +23,11 @@ LSB = FULL_SCALE / 2**BITS
 PHASES = 14
 BANKS = ("input", "A", "B")
 DECISIONS = (-1, 0, 1)
-DEGREE = 3
+DEGREE = 3                 # of a curve unless its plan names another
 MIN_POINTS = DEGREE + 3
+# The inverse searches a curve's fitted range widened by this much on each side, where the fit is
+# checked to fall; beyond it the inverse follows the end slope.
+SEARCH = 0.010
 SWEEP_HEADER = ["bank", "decision", "r_in", "r_out"]
 
 
@@ -57,10 +60,16 @@ def write_sweep(path, rows):
 ALL_CURVES = [(bank, d) for bank in BANKS for d in DECISIONS]
 
 
-def read_sweep(path, needed=None):
+def min_points(key, degrees=None):
+    """Fewest samples that a curve of this (bank, decision) may be fitted from."""
+    return (degrees or {}).get(key, DEGREE) + 3
+
+
+def read_sweep(path, needed=None, degrees=None):
     """Read a sweep file and check every line; a damaged file raises SweepError.
 
-    needed lists the (bank, decision) curves that must have their points, by default all."""
+    needed lists the (bank, decision) curves that must have their points, by default all;
+    degrees maps the curves fitted with other than DEGREE to theirs."""
     path = Path(path)
     if not path.exists():
         raise SweepError(f"{path}: sweep file missing")
@@ -98,9 +107,9 @@ def read_sweep(path, needed=None):
         rows.append((bank, d, r_in, r_out))
     for bank, d in ALL_CURVES if needed is None else needed:
         count = sum(1 for b, dd, _, _ in rows if b == bank and dd == d)
-        if count < MIN_POINTS:
+        if count < min_points((bank, d), degrees):
             raise SweepError(f"{path}:{len(lines)}: file ends with {count} points of curve "
-                             f"{bank} d={d}, need {MIN_POINTS}")
+                             f"{bank} d={d}, need {min_points((bank, d), degrees)}")
     return rows
 
 
@@ -108,13 +117,16 @@ def read_sweep(path, needed=None):
 
 @dataclass
 class Curve:
-    """r_out = polynomial(u), u = d*STEP - r_in, fitted over [u_low, u_high]."""
+    """r_out = polynomial(u), u = d*STEP - r_in, fitted over [u_low, u_high].
+
+    extrapolated counts the inversions that fell outside the searched span."""
     bank: str
     decision: int
     coefficients: np.ndarray
     u_low: float
     u_high: float
     rms_error: float
+    extrapolated: int = field(default=0, compare=False)
 
     def __call__(self, u):
         return np.polyval(self.coefficients, u)
@@ -122,40 +134,67 @@ class Curve:
     def slope(self, u):
         return np.polyval(np.polyder(self.coefficients), u)
 
+    def span(self):
+        """Range of u that the inverse searches: the fitted range and SEARCH on each side."""
+        return self.u_low - SEARCH, self.u_high + SEARCH
+
     def inverse(self, r_out):
-        """u with F(u) = r_out, by bisection on the fitted, falling curve (extended 50 %)."""
-        span = self.u_high - self.u_low
-        low, high = self.u_low - 0.5 * span, self.u_high + 0.5 * span
-        f_low, f_high = self(low) - r_out, self(high) - r_out
-        if f_low < 0 or f_high > 0:
-            # outside the extended range: clamp, the redundancy of later stages absorbs it
-            return low if f_low < 0 else high
+        """u with F(u) = r_out: bisection over the span, where F falls; beyond it, a straight
+        line along the end slope. A fitted polynomial can turn over past its samples, so it is
+        never searched there."""
+        low, high = self.span()
+        f_low, f_high = self(low), self(high)
+        if r_out > f_low or r_out < f_high:
+            self.extrapolated += 1
+            end, f_end = (low, f_low) if r_out > f_low else (high, f_high)
+            return end + (r_out - f_end) / self.slope(end)
+        coefficients = [float(c) for c in self.coefficients]
         for _ in range(60):
             middle = 0.5 * (low + high)
-            if self(middle) - r_out > 0:
+            value = 0.0
+            for c in coefficients:              # Horner on floats, 40 times faster than np.polyval here
+                value = value * middle + c
+            if value - r_out > 0:
                 low = middle
             else:
                 high = middle
         return 0.5 * (low + high)
 
 
-def fit_curves(rows, needed=None):
-    """One falling cubic for each needed bank and decision (by default all); every one must be
-    present and monotonic."""
+def falling(curve):
+    """True if the curve falls over every part of its span (also False for a fit that is not finite)."""
+    low, high = curve.span()
+    if not np.all(curve.slope(np.linspace(low, high, 101)) < 0):
+        return False
+    # a turn between the grid points is a real root of the slope inside the span
+    roots = np.roots(np.polyder(curve.coefficients))
+    turns = roots[(abs(roots.imag) < 1e-9) & (roots.real >= low) & (roots.real <= high)]
+    return len(turns) == 0
+
+
+def fit_curves(rows, needed=None, degrees=None):
+    """One falling polynomial for each needed bank and decision (by default all), of degree
+    DEGREE or as degrees gives it; every one must be present and fall over the span that its
+    inverse searches."""
     curves = {}
     for bank, d in ALL_CURVES if needed is None else needed:
+        degree = (degrees or {}).get((bank, d), DEGREE)
         points = [(d * STEP - r_in, r_out) for b, dd, r_in, r_out in rows if b == bank and dd == d]
-        if len(points) < MIN_POINTS:
-            raise SweepError(f"curve {bank} d={d}: {len(points)} points, need {MIN_POINTS}")
+        if len(points) < min_points((bank, d), degrees):
+            raise SweepError(f"curve {bank} d={d}: {len(points)} points, need {min_points((bank, d), degrees)}")
         u, r_out = np.array(points).T
-        coefficients = np.polyfit(u, r_out, DEGREE)
+        coefficients = np.polyfit(u, r_out, degree)
         curve = Curve(bank, d, coefficients, u.min(), u.max(),
                       float(np.sqrt(np.mean((np.polyval(coefficients, u) - r_out) ** 2))))
-        grid = np.linspace(curve.u_low, curve.u_high, 101)
-        if not np.all(curve.slope(grid) < 0):          # also refuses a fit that is not finite
-            raise SweepError(f"curve {bank} d={d} is not falling over its range")
+        if not falling(curve):
+            raise SweepError(f"curve {bank} d={d} is not falling over its searched span")
         curves[(bank, d)] = curve
     return curves
+
+
+def extrapolated(curves):
+    """Inversions of all curves that fell outside their searched span."""
+    return sum(curve.extrapolated for curve in curves.values())
 
 
 def small_signal_gain(curve):
@@ -166,8 +205,9 @@ def small_signal_gain(curve):
 # decoder
 
 def last_residue(d_last):
-    """Middle of the residue range that the last decision points at."""
-    return 0.26 * d_last
+    """Middle of the residue range that the last decision points at: phase 14 amplifies a
+    residue within about +-0.1 V, so d = +1 follows 0.1 V to about 0.19 V (and -1 the mirror)."""
+    return 0.14 * d_last
 
 
 def decode(decisions, curves):

@@ -43,32 +43,61 @@ def nominal_residues(points, gain):
     for x, *chain in points:
         r = x
         for d in chain:
-            r = gain / 1.85 * forced.stage(r, d)
+            r = gain / 1.85 * forced.nominal_stage(r, d)
             residues.append(r)
     return residues
 
 
+STAGES = {"nominal": forced.nominal_stage,
+          **{f"gain {g}, ratio {r}": forced.corner_stage(g, r) for g, r in forced.CORNERS}}
+
+
+@pytest.mark.parametrize("stage_name", sorted(STAGES))
 @pytest.mark.parametrize("name", sorted(PLANS))
-def test_plan_fills_every_curve_it_fits(name):
+def test_plan_fills_every_curve_it_fits(name, stage_name):
+    """Every fitted curve gets the samples its fit needs on the nominal stage and at every
+    corner (at a crossed corner the conversion plan once left 5 of 6), and with corner_ends
+    a sample in the first and last bin of each target."""
     plan = PLANS[name]
+    function = STAGES[stage_name]
     points = forced.plan(plan)
-    counts = Counter()
+    counts, ends = Counter(), Counter()
     for x, *chain in points:
         r = x
         for k, d in enumerate(chain, start=1):
             key = (forced.bank_of_phase(k), d)
             if key in plan.fits and plan.fits[key][0] <= r <= plan.fits[key][1]:
                 counts[key] += 1
-            r = forced.stage(r, d)
+            if key in plan.targets:
+                low, high, count, _ = plan.targets[key]
+                limits = forced.edges(low, high, count, key in plan.dense_ends)
+                ends[key, "first"] += int(limits[0] <= r <= limits[1])
+                ends[key, "last"] += int(limits[-2] <= r <= limits[-1])
+            r = function(r, d)
     for key in plan.fits:
-        assert counts[key] >= stage.MIN_POINTS, f"{name}: curve {key} gets {counts[key]} samples"
+        need = stage.min_points(key, plan.degrees)
+        assert counts[key] >= need, f"{name}, {stage_name}: curve {key} gets {counts[key]} of {need} samples"
+    if plan.corner_ends or stage_name == "nominal":
+        for key in plan.targets:
+            for end in ("first", "last"):
+                assert ends[key, end] > 0, f"{name}, {stage_name}: no sample in the {end} bin of {key}"
     for start in plan.starts:
         assert any(p[:len(start)] == start for p in points), f"{name}: start {start} missing"
 
 
-def test_conversion_plan_reaches_both_ends_of_full_scale():
+@pytest.mark.parametrize("name", sorted(PLANS))
+def test_plan_repeats_no_sample(name):
+    """No test point starts as another does: it would repeat that one's samples."""
+    points = forced.plan(PLANS[name])
+    for i, p in enumerate(points):
+        for q in points[i + 1:]:
+            shorter = min(len(p), len(q))
+            assert p[:shorter] != q[:shorter], f"{name}: {p} and {q}"
+
+
+def test_conversion_plan_reaches_both_ends_of_the_input_range():
     inputs = [p[0] for p in forced.plan(forced.CONVERSION)]
-    assert max(inputs) >= 0.41 and min(inputs) <= -0.41
+    assert max(inputs) == 0.43 and min(inputs) == -0.43
 
 
 @pytest.mark.parametrize("gain", [1.85, 2.0])

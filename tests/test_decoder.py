@@ -1,6 +1,7 @@
 """Decoder tests of the specification: a synthetic residue curve whose inverse is known, a gain
-swapped between 1.85 and 2.0, and damaged sweep files. Conversions are made by the behavioural
-model through known stage functions; the decoder gets curves fitted from a sweep file of them.
+swapped between 1.85 and 2.0, damaged sweep files, and a compressive pair sampled as the
+conversion bench samples it. Conversions are made by the behavioural model through known stage
+functions; the decoder gets curves fitted from samples of them.
 """
 
 import sys
@@ -11,6 +12,10 @@ import pytest
 
 import converter
 import stage
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import forced  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 LSB = stage.LSB
@@ -225,3 +230,111 @@ def test_partial_sweep_fits_needed_curves(tmp_path):
     assert stage.small_signal_gain(curves[("A", 0)]) == pytest.approx(1.85, abs=1e-4)
     with pytest.raises(stage.SweepError, match="no measured curve for .*input d=1"):
         stage.decode(converter.convert(0.3, stages), curves)
+
+
+# d. a compressive pair, sampled as the conversion bench samples it (DR-18)
+
+ATTENUATION = 0.9           # of the bank in front of the pair
+GAIN = 1.88                 # stage gain at ss
+
+
+def pair_stage(gain, ratio):
+    """Stage of a tanh-shaped pair behind the bank, with stage gain `gain` at zero. The pair's
+    slope at 0.13 V on its own input, that is at u = 0.13 V / 0.9 of the stage, is `ratio` of
+    its slope at zero."""
+    scale = 0.13 / np.arccosh(1 / np.sqrt(ratio))
+
+    def function(r_in, d):
+        return gain * scale / ATTENUATION * np.tanh(ATTENUATION * (r_in - stage.STEP * d) / scale)
+    return function
+
+
+def plan_residues(points, function):
+    """Residues r_1, r_2, ... of each test point of a plan, through the stage function."""
+    residues = []
+    for x, *chain in points:
+        r, outputs = x, []
+        for d in chain:
+            r = function(r, d)
+            outputs.append(float(r))
+        residues.append(outputs)
+    return residues
+
+
+@pytest.mark.parametrize("ratio", [0.74, 0.90])
+def test_pair_stage_has_its_slope_ratio(ratio):
+    function = pair_stage(GAIN, ratio)
+    h = 1e-6
+    slope = lambda u: (function(u + h, 0) - function(u - h, 0)) / (2 * h)
+    assert slope(0.0) == pytest.approx(GAIN, rel=1e-6)
+    assert slope(0.13 / ATTENUATION) / slope(0.0) == pytest.approx(ratio, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [0.74, 0.90])
+def test_compressive_stage_decodes_within_half_lsb(ratio):
+    """The conversion plan's test points through a tanh-shaped stage at the ss slope ratio (0.74)
+    and a milder one (0.90), fitted as the bench fits them, decode a dense grid across full
+    scale, both ends included, within 0.5 LSB and with no inversion outside a fitted range."""
+    function = pair_stage(GAIN, ratio)
+    stages = {bank: function for bank in stage.BANKS}
+    spec = forced.CONVERSION
+    points = forced.plan(spec)
+    rows = forced.samples(points, plan_residues(points, function), spec.fits)
+    curves = stage.fit_curves(rows, degrees=spec.degrees)
+    inputs = [float(x) for x in np.linspace(-FULL, FULL, 2049)]
+    decoded, errors = decode_errors(inputs, stages, curves)
+    print(f"slope ratio {ratio}: largest error {worst(inputs, errors)}, "
+          f"{stage.extrapolated(curves)} inversions extrapolated")
+    assert np.max(np.abs(errors)) < 0.5, worst(inputs, errors)
+    assert stage.extrapolated(curves) == 0
+    assert converter.max_error_lsb(inputs, decoded) <= 1
+
+
+def test_turning_cubic_does_not_clamp():
+    """The failing case of DR-18: the same samples of the ss stage fitted with cubics alone. The
+    input stage's d = +1 cubic turns over within half its fitted span past its end; the inverse
+    must not search there, so inputs near the top of full scale decode within a few LSB (a
+    cubic's error at ss, which the quintics remove) instead of clamping at code 1023."""
+    function = pair_stage(GAIN, 0.74)
+    stages = {bank: function for bank in stage.BANKS}
+    points = forced.plan(forced.CONVERSION)
+    rows = forced.samples(points, plan_residues(points, function), forced.CONVERSION.fits)
+    curves = stage.fit_curves(rows)
+    top = curves[("input", 1)]
+    grid = np.linspace(top.u_low - 0.5 * (top.u_high - top.u_low), top.u_low, 400)
+    assert np.any(top.slope(grid) > 0), "the cubic does not turn over: the case is lost"
+    inputs = [float(x) for x in np.linspace(0.30, FULL, 257)]
+    decoded, errors = decode_errors(inputs, stages, curves)
+    print(f"cubics at slope ratio 0.74: largest error {worst(inputs, errors)}")
+    assert np.max(np.abs(errors)) < 3, worst(inputs, errors)
+    assert all(stage.code(y) < 1023 for x, y in zip(inputs, decoded) if x < FULL - 2 * LSB)
+
+
+def test_inverse_stays_inside_the_fitted_range():
+    """A cubic fitted over u = -0.21 to +0.20 V that turns over at u = -0.30 V (the ss case of
+    DR-18): residues inside the fitted values invert exactly; beyond the searched span the
+    inverse follows the end slope and counts the event."""
+    coefficients = np.array([7.0, 0.0, -1.88, 0.0])           # F(u) = 7 u^3 - 1.88 u
+    curve = stage.Curve("input", 1, coefficients, -0.21, 0.20, 0.0)
+    for u in np.linspace(-0.21, 0.20, 9):
+        assert curve.inverse(curve(u)) == pytest.approx(u, abs=1e-9)
+    assert curve.extrapolated == 0
+    low = -0.21 - stage.SEARCH
+    beyond = curve(low) + 0.01
+    assert curve.inverse(beyond) == pytest.approx(low + 0.01 / curve.slope(low), abs=1e-12)
+    high = 0.20 + stage.SEARCH
+    assert curve.inverse(curve(high) - 0.02) == pytest.approx(high - 0.02 / curve.slope(high), abs=1e-12)
+    assert curve.extrapolated == 2
+    assert stage.extrapolated({("input", 1): curve}) == 2
+
+
+def test_fit_refused_where_it_turns_inside_the_searched_span():
+    """Samples of a cubic that turns over 5 mV past the last sample: the fit is falling over
+    the samples but not over the span that the inverse searches."""
+    turn = 0.205
+    a = 1.88 / (3 * turn**2)
+    rows = [("A", 0, -u, a * u**3 - 1.88 * u) for u in np.linspace(-0.15, 0.20, 8)]
+    with pytest.raises(stage.SweepError, match="not falling"):
+        stage.fit_curves(rows, needed=[("A", 0)])
+    rows = [("A", 0, -u, a * u**3 - 1.88 * u) for u in np.linspace(-0.15, 0.18, 8)]
+    assert stage.fit_curves(rows, needed=[("A", 0)])[("A", 0)].u_high == pytest.approx(0.18)

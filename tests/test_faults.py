@@ -1,5 +1,5 @@
 """Each deliberate bug in tests/faults must be caught: the tests named on its "Caught by:" lines
-pass on a clean copy of model/ and tests/ and fail on a copy with the patch applied."""
+pass on a clean copy of model/, benches/ and tests/ and fail on a copy with the patch applied."""
 
 import os
 import re
@@ -19,8 +19,9 @@ def guarded_tests(patch):
 
 
 def copy_project(folder):
+    # benches/ for the stage-curve plan that the decoder tests sample through
     ignore = shutil.ignore_patterns("__pycache__", ".pytest_cache")
-    for name in ("model", "tests"):
+    for name in ("model", "benches", "tests"):
         shutil.copytree(ROOT / name, folder / name, ignore=ignore)
 
 
