@@ -15,7 +15,7 @@ import stage
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import forced  # noqa: E402
+import forced
 
 CASES = Path(__file__).resolve().parent / "cases"
 LSB = stage.LSB

@@ -116,6 +116,24 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Conversion at the four corners (open).** `make conversion` (the eight inputs and both ends of full scale, extracted core, trap, outside CI) decoded every input within 1 LSB at tt and ss_hot, but at ss the input at +0.3794 V decoded to 1023 instead of 997, and at ff the inputs at −0.3871 and −0.2763 V came out 5 and 3 LSB high. At ss the decisions of that input were +1 +1 +1 0 0 −1 +1 …, and the decoded value ran past full scale and clipped. Decoding it again with that run's curves, phase 1 is where it goes wrong: the residue of phase 1 decoded back from the later phases, 0.302 V, lies above everything the fitted input-stage curve for d = +1 reaches, so its inverse clamps at the end of its extended range (u = −0.415 V against a fitted range of −0.21 to +0.20 V). Either the cubic falls short at the end of its range at ss, or the later curves carry the error; not settled yet; make example on the design before the tail bias and bank coupling changes had also read +4 LSB at +0.3794 V at tt, where it now reads +1.
 
+**The inverse clamped on a cubic that had turned over (ss part of the item above).** `Curve.inverse` searched each curve's fitted range widened by 50 %, while `fit_curves` checked the slope only over the fitted range. At ss the pair compresses more (its slope at 0.13 V of pair input is 0.74 of the small-signal slope), and a cubic fitted to such a stage turns over inside that widening, at u = −0.30 V on the input stage's d = +1 curve (the design review, DR-18). Its value at the widened end then lies below the residue of phase 1, the end test fails, and inputs from about +0.37 V decode to 1023. A cubic also cannot follow that stage over the 0.43 V that the d = ±1 curves of the input stage and of bank B span. The decoder and the plans now work as follows:
+
+- The inverse searches the fitted range and 10 mV on each side, where the fit is checked to fall (on a grid and by the real roots of its slope), and beyond that follows the end slope. Each such step is counted, and `conversion`, `dc_sweep` and `ripple` print the count as `extrapolated_decodes`.
+- The conversion plan fits those four curves as quintics from 8 samples; the other curves stay cubics from 6.
+- Every plan is made on the nominal planning stage and must also give each fitted curve its samples on four corner stages (a tanh-shaped pair behind the bank's 0.9 attenuation, stage gain 1.79 and 1.88, slope ratio 0.74 and 0.90). Every plan but the gain plan must also reach the first and last bin of every range there. On the corner stages with ratio 0.90 the old conversion and ripple plans left 3 to 5 samples of some bank curves whose fits need 6 (model). The conversion plan's inputs reach ±0.43 V, and bank A's d = ±1 ranges end at 0.32 V instead of 0.46 V, since bank A holds at most about 0.28 V.
+- The decoder starts from a last residue of ±0.14 V instead of ±0.26 V, which lay above what phase 14 reaches at ss and was itself extrapolated.
+
+The plans' lengths in clock cycles (`forced.cycles`; a cycle of stage curves costs about 20 CPU-s on transistors):
+
+| Plan (bench) | Cycles before | Cycles after |
+|---|---|---|
+| conversion (`conversion`, `dc_sweep`) | 115 | 133 |
+| gain (`residue_dc`) | 63 | 61 |
+| ripple (`ripple`) | 88 | 92 |
+| ripple phases (`ripple --phases`) | 81 | 87 |
+
+The new decoder test feeds the conversion plan's test points through a tanh-shaped stage of gain 1.88, keeps the samples as the bench does, fits them with the plan's degrees and decodes 2049 inputs from −0.4 to +0.4 V (model, `test_compressive_stage_decodes_within_half_lsb`). The largest error is 0.260 LSB at slope ratio 0.74 and 0.044 LSB at 0.90, and no step extrapolates. With cubics alone the same samples decode the top of full scale within 1.93 LSB (`test_turning_cubic_does_not_clamp`), and the old widened inverse puts them 387 LSB off (the planted fault `tests/faults/decoder_widened_inverse.patch`). Quintics follow noise more than cubics. With 0.3 mV rms of random error added to the samples (model, 20 seeds, 257 inputs), the quintics' largest error had a median of 0.74 LSB at gain 1.88 and ratio 0.74, against 1.97 LSB for cubics, and 0.57 LSB at gain 1.79 and ratio 0.90, against 0.50 LSB. No ngspice run was made for this change: the conversion at ss and ff has not been repeated with the new decoder and plans. The first-conversion offset at ff (the design review, DR-18) is not addressed by it.
+
 ## Crossed corners
 
 `make crossed` ran each block's shortest bench once at the crossings of process, resistors and capacitors, supply and temperature below, on the extracted core before its finger change, on a machine shared with other runs. The short conversion of three inputs was not run at any crossing, because its stage curves cost about 8,000 CPU-s each.
