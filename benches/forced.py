@@ -160,16 +160,26 @@ def cycles(points):
     return sum(1 + len(p) for p in points)
 
 
-def assembly():
-    """apura_adc with the comparator outputs cut from the drivers (bench ports force_hi, force_lo)."""
-    text = (ROOT / "cells/apura_adc.spice").read_text()
-    body = re.search(r"^\.subckt apura_adc (.*?)^\.ends", text, re.S | re.M).group(1)
-    body = body.replace("cmp_strobe hi hi_b vbn", "cmp_strobe compare_hi hi_b vbn")
-    body = body.replace("cmp_strobe lo lo_b vbn", "cmp_strobe compare_lo lo_b vbn")
-    if body.count("compare_hi") != 1 or body.count("compare_lo") != 1:
-        raise harness.BenchError("comparator instances of apura_adc not found")
-    first, rest = body.split("\n", 1)
-    return f".subckt apura_forced {first.strip()}\n{rest}.ends apura_forced\n"
+def assembly(text=None):
+    """apura_adc with the comparators cut from the drivers.
+
+    The drivers' decision inputs become the bench ports force_hi and force_lo in place of the
+    held decisions hi and lo, which stay inside on their wire estimate; the comparators keep
+    their own outputs and loads. text is the netlist of apura_adc (by default the cell's)."""
+    if text is None:
+        text = (ROOT / "cells/apura_adc.spice").read_text()
+    found = re.search(r"^\.subckt apura_adc (.*?)^\.ends", text, re.S | re.M)
+    if not found:
+        raise harness.BenchError("apura_adc not found")
+    first, rest = found.group(1).split("\n", 1)
+    ports = first.split()
+    if ports[-2:] != ["hi", "lo"]:
+        raise harness.BenchError("apura_adc does not end its ports with hi lo")
+    cut, count = re.subn(r"(greset) compare_hi compare_lo(\s)", r"\1 force_hi force_lo\2", rest)
+    if count != 1 or len(re.findall(r"\scompare_hi\s", cut)) != 1 or len(re.findall(r"\scompare_lo\s", cut)) != 1:
+        raise harness.BenchError("decision inputs of the drivers in apura_adc not found")
+    ports = " ".join(ports[:-2] + ["force_hi", "force_lo"])
+    return f".subckt apura_forced {ports}\n{cut}.ends apura_forced\n"
 
 
 def enables(roles, vdd):
@@ -248,8 +258,9 @@ cforce_lo force_lo 0 5f
 
 # bench nets whose state a run takes over; every node inside the converter is taken too
 STATE_NETS = ["vdd", "vrefp", "vrefm", "inp", "inm"]
-# nets of the forced assembly that the whole converter names otherwise
-FORCED_ONLY = ["xconverter.compare_hi", "xconverter.compare_lo"]
+# nets of the forced assembly that the whole converter names otherwise (there the held decisions
+# are the converter's ports)
+FORCED_ONLY = ["xconverter.hi", "xconverter.lo"]
 
 
 def settled_state(env):

@@ -26,15 +26,15 @@ xbank_b vdd vss outp outm vrefp vrefm vcmi b_topp b_topm b_botp1 b_botp2 b_botp3
 + b_top b_top_b b_reset b_reset_b b_sample b_sample_b b_fixed b_fixed_b
 + b_raise2 b_raise2_b b_lower2 b_lower2_b b_raise3 b_raise3_b b_lower3 b_lower3_b apura_bank
 
-* quarter-scale comparators
-xcomp_hi vdd vss outp outm t75 t65 cmp_strobe hi hi_b vbn apura_comparator
-xcomp_lo vdd vss outp outm t65 t75 cmp_strobe lo lo_b vbn apura_comparator
+* quarter-scale comparators; the drivers hold their decisions and give them out as hi and lo
+xcomp_hi vdd vss outp outm t75 t65 cmp_strobe compare_hi compare_hi_b vbn apura_comparator
+xcomp_lo vdd vss outp outm t65 t75 cmp_strobe compare_lo compare_lo_b vbn apura_comparator
 
 xclock vdd vss clk smp_en pre_en ampa_en ampb_en strobe track atop bsel adrive apre areset breset greset
 + w34 w34_b apura_clockgen
 
-xdrive vdd vss strobe track atop bsel adrive apre areset breset greset hi lo w34 w34_b
-+ cmp_strobe trk trk_b rst rst_b
+xdrive vdd vss strobe track atop bsel adrive apre areset breset greset compare_hi compare_lo
++ w34 w34_b hi lo cmp_strobe trk trk_b rst rst_b
 + a_top a_top_b a_reset a_reset_b a_sample a_sample_b a_fixed a_fixed_b
 + a_raise2 a_raise2_b a_lower2 a_lower2_b a_raise3 a_raise3_b a_lower3 a_lower3_b
 + b_top b_top_b b_reset b_reset_b b_sample b_sample_b b_fixed b_fixed_b
@@ -45,6 +45,9 @@ cwire_vrefp vrefp vss 40f
 cwire_vrefm vrefm vss 40f
 cwire_vcmi vcmi vss 40f
 cwire_strobe cmp_strobe vss 15f
+* held decisions: the route to the sequencer
+cwire_hi hi vss 20f
+cwire_lo lo vss 20f
 cwire_trk trk vss 20f
 cwire_trk_b trk_b vss 20f
 cwire_rst rst vss 10f

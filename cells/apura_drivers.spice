@@ -1,5 +1,6 @@
 * apura_drivers: decision gating and switch drivers
-.subckt apura_drivers vdd vss strobe track atop bsel adrive apre areset breset greset hi lo w34 w34_b
+.subckt apura_drivers vdd vss strobe track atop bsel adrive apre areset breset greset compare_hi compare_lo
++ w34 w34_b hi lo
 + cmp_strobe trk trk_b rst rst_b a_top a_top_b a_reset a_reset_b a_sample a_sample_b a_fixed a_fixed_b
 + a_raise2 a_raise2_b a_lower2 a_lower2_b a_raise3 a_raise3_b a_lower3 a_lower3_b b_top b_top_b b_reset b_reset_b
 + b_sample b_sample_b b_fixed b_fixed_b b_raise2 b_raise2_b b_lower2 b_lower2_b b_raise3 b_raise3_b b_lower3 b_lower3_b
@@ -11,12 +12,18 @@ xst cmp_strobe strobe vdd vss sg13g2_buf_4
 * The comparators decide about 1 ns after the edge, while the bank that leaves the gates is still
 * gated on until about 2 ns. Fed straight through, the next decision reached that bank's bottom
 * plates for about 0.9 ns and its floating top plates carried the step into the next phase.
-xhold_hi vdd vss hi w34 w34_b hi_held hi_held_b apura_flop
-xhold_lo vdd vss lo w34 w34_b lo_held lo_held_b apura_flop
+xhold_hi vdd vss compare_hi w34 w34_b hi_held hi_held_b apura_flop
+xhold_lo vdd vss compare_lo w34 w34_b lo_held lo_held_b apura_flop
 xhi_b hi_b hi_held vdd vss sg13g2_inv_1
 xhi hi_d hi_b vdd vss sg13g2_inv_1
 xlo_b lo_b lo_held vdd vss sg13g2_inv_1
 xlo lo_d lo_b vdd vss sg13g2_inv_1
+
+* held decisions to the sequencer
+* Buffers of their own, so the route to the sequencer does not slow the gating above. The
+* sequencer reads these, so the output word holds the decisions that the banks used.
+xhi_out hi hi_b vdd vss sg13g2_inv_1
+xlo_out lo lo_b vdd vss sg13g2_inv_1
 
 * pre-decision in both senses
 xapre_b apre_b apre vdd vss sg13g2_inv_1

@@ -2,8 +2,10 @@
 // conversion: track, pre-decision, then amplify phases 1 to 14 with the banks
 // alternating (A on odd phases, B on even). Phase enables change on the falling clock
 // edge, half a cycle before the clock generator registers them. The comparators latch
-// on the rising edge, so each decision is captured on the falling edge after it and
-// shifted straight out on dout, with frame marking the first decision of a conversion.
+// on the rising edge and the drivers hold each decision from the role change a few ns
+// later; hi and lo are those held decisions, the ones the banks used. Each is captured
+// on the falling edge after it and shifted straight out on dout, with frame marking
+// the first decision of a conversion.
 `timescale 1ns / 1ps
 
 module apura_seq (

@@ -84,6 +84,35 @@ def test_read_recovers_a_known_gain(tmp_path, gain):
         assert stage.small_signal_gain(curve) == pytest.approx(gain, abs=2e-3), key
 
 
+def test_forced_assembly_drives_the_drivers_from_the_bench():
+    text = forced.assembly()
+    header = text.splitlines()[0].split()
+    assert header[:2] == [".subckt", "apura_forced"]
+    assert header[-2:] == ["force_hi", "force_lo"]
+    drivers = [line for line in text.split("\nx") if line.startswith("drive ")]
+    assert len(drivers) == 1
+    words = drivers[0].split()
+    # the drivers take the bench's decisions and still hold them on the internal hi and lo
+    assert words[words.index("greset") + 1:words.index("greset") + 3] == ["force_hi", "force_lo"]
+    assert words[words.index("w34_b") + 1:words.index("w34_b") + 3] == ["hi", "lo"]
+    comparators = [line.split() for line in text.splitlines() if line.startswith("xcomp_")]
+    assert [words[8] for words in comparators] == ["compare_hi", "compare_lo"]
+    assert "compare_hi" not in drivers[0] and "compare_lo" not in drivers[0]
+
+
+@pytest.mark.parametrize("damage", ["no subckt", "ports", "drivers"])
+def test_forced_assembly_fails_on_a_changed_converter(damage):
+    text = (harness.ROOT / "cells/apura_adc.spice").read_text()
+    if damage == "no subckt":
+        text = text.replace(".subckt apura_adc", ".subckt apura_other")
+    if damage == "ports":
+        text = text.replace("ampb_en hi lo\n", "ampb_en hi lo dout\n", 1)
+    if damage == "drivers":
+        text = text.replace("greset compare_hi compare_lo", "greset hi lo")
+    with pytest.raises(harness.BenchError):
+        forced.assembly(text)
+
+
 def test_groups_keep_every_point_once():
     points = forced.plan(forced.CONVERSION)
     groups = forced.groups(points, 3)
@@ -101,7 +130,7 @@ def state_file(path, names, rows):
 
 
 def test_state_takes_converter_nodes_only(tmp_path):
-    names = ["time", "vdd", "clk", "xconverter.vcmi", "xconverter.compare_hi",
+    names = ["time", "vdd", "clk", "xconverter.vcmi", "xconverter.hi",
              "n.xconverter.xbias.xm1.nsg13_lv_nmos#GP", "time", "vsupply#branch"]
     path = state_file(tmp_path / "state.txt", names, [[STOP - 1e-9, 1.2, 0, 0.7, 1.2, 0.3, STOP - 1e-9, 1e-4],
                                                        [STOP, 1.2, 0, 0.75, 1.2, 0.3, STOP, 1e-4]])
