@@ -8,9 +8,8 @@ rrefp vrefp_in vrefp 50
 rrefm vrefm_in vrefm 50
 xladder vrefp vrefm t65 t70 t75 0 apura_ladder
 
-* vbn: the bias block provides this in the converter
-ibias vdd vbn 10u
-xmbias vbn vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* comparator tails from the converter's own bias block
+xbias vdd 0 vbn vbp vcmi apura_bias
 
 * strobe: 16 MHz clock, 1 ns edges, first rising edge at 100 ns
 vstrobe strobe_in 0 pulse(0 {vdd} 99.5n 1n 1n 30.25n 62.5n)
