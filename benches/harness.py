@@ -175,6 +175,30 @@ def simulated_time(text):
     return float(match.group(1))
 
 
+def stall(log):
+    """(simulated time in s, culprit) of a transient that stopped, from its ngspice log; None if it ran.
+
+    The time is None where ngspice aborted without a time-step failure. A time-step failure
+    whose time cannot be read means that the log's form changed, and fails."""
+    text = log.lower()
+    if "timestep too small" not in text and "simulation(s) aborted" not in text:
+        return None
+    if "timestep too small" not in text:
+        return None, "aborted without a time-step failure"
+    found = re.search(r"timestep too small; time = ([-+0-9.e]+),", text)
+    if not found:
+        raise BenchError("ngspice reports a time-step failure but no time")
+    culprit = re.search(r"trouble with\s+([^\n;]+)", text)
+    return float(found.group(1)), culprit.group(1).strip() if culprit else "no culprit named"
+
+
+def describe_stall(stalled, stop):
+    time, culprit = stalled
+    if time is None:
+        return f"stopped ({culprit})"
+    return f"stalled at {1e6 * time:.4f} us of {1e6 * stop:.3f} ({culprit})"
+
+
 TOTALS = {"simulated_us": 0.0, "transients": 0}
 _totals_lock = threading.Lock()
 
@@ -194,32 +218,35 @@ def run(env, jobs, workers=None):
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
         logtext = (folder / "run.log").read_text(errors="replace").lower()
-        stalled = "timestep too small" in logtext or "simulation(s) aborted" in logtext
         if "ic on non-existent node" in logtext:
             raise BenchError(f"{folder}: an initial condition names a node that the converter lacks")
         # without uic a failed operating point silently becomes a transient one
         if "transient op started" in logtext:
             raise BenchError(f"{folder}: no operating point at the initial conditions")
-        return process.returncode, stalled, usage.ru_utime + usage.ru_stime
+        return process.returncode, stall(logtext), usage.ru_utime + usage.ru_stime
 
     def one(job):
         name, text = job
         folder = env["dir"] / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit())
+        stop = simulated_time(text)
         code, stalled, cpu = simulate(folder, text)
         for attempt, options in enumerate(RETRY_OPTIONS, start=1):
             if not stalled:
                 break
+            print(f"{name}: {describe_stall(stalled, stop)} after {cpu:.0f} CPU-s in all; retry {attempt} with "
+                  f"{options.removeprefix('.option ')}", flush=True)
             (folder / "run.log").rename(folder / f"run_stalled{attempt}.log")
             retry = re.sub(r"^\.option xtrtol=\S+\n", "", text, flags=re.M)
             if retry.count(INTEGRATION) != 1:
                 raise BenchError(f"{folder}: integration options not found once in the deck")
             code, stalled, more = simulate(folder, retry.replace(INTEGRATION, options))
             cpu += more
+        if stalled:
+            print(f"{name}: {describe_stall(stalled, stop)} on its last retry", flush=True)
         if code != 0 or stalled:
             raise BenchError(f"ngspice failed in {folder} (exit {code})")
-        stop = simulated_time(text)
         with _totals_lock:
             TOTALS["simulated_us"] += 1e6 * stop
             TOTALS["transients"] += 1

@@ -40,6 +40,15 @@ xdrive vdd vss strobe track atop bsel adrive apre areset breset greset compare_h
 + b_top b_top_b b_reset b_reset_b b_sample b_sample_b b_fixed b_fixed_b
 + b_raise2 b_raise2_b b_lower2 b_lower2_b b_raise3 b_raise3_b b_lower3 b_lower3_b apura_drivers
 
+* reference decoupling, 20 pF on vrefp and 18 pF on vrefm
+* The driving bank's reference switches take up to 0.33 pC from vrefp and 0.21 pC from vrefm
+* in a cycle. On these capacitors the references moved at most 11 and 9.5 mV, and were back
+* within 0.1 mV 12 ns after the edge and within 10 uV at 36 ns (two conversions at tt, extracted
+* core). NMOS capacitors: 8 times as dense as cap_cmim here and still inverted at 0.5 V at ss,
+* -40 C; 1600 um2 of gate and about 2500 um2 drawn each. 2 um fingers keep the channel's RC short.
+xdecouple_vrefp vss vrefp vss vss sg13_lv_nmos w=10u l=2u ng=1 m=80 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdecouple_vrefm vss vrefm vss vss sg13_lv_nmos w=10u l=2u ng=1 m=80 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
 * wire estimates: references and vcmi run the length of the core, controls about 100 um each
 cwire_vrefp vrefp vss 40f
 cwire_vrefm vrefm vss 40f

@@ -113,6 +113,33 @@ def test_forced_assembly_fails_on_a_changed_converter(damage):
         forced.assembly(text)
 
 
+STALLED_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+doAnalyses: TRAN:  Timestep too small; time = 1.99083e-06, timestep = 1.25e-19: trouble with node "vrefp"
+tran simulation(s) aborted
+"""
+
+
+def test_stall_time_and_node_from_the_log():
+    time, culprit = harness.stall(STALLED_LOG)
+    assert time == pytest.approx(1.99083e-6, rel=1e-9)
+    assert culprit == 'node "vrefp"'
+    assert harness.describe_stall((time, culprit), 4.2e-6) == 'stalled at 1.9908 us of 4.200 (node "vrefp")'
+
+
+def test_a_run_without_stall_has_none():
+    assert harness.stall("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 9000\n") is None
+
+
+def test_abort_without_time_step_failure_has_no_time():
+    time, culprit = harness.stall("tran simulation(s) aborted\n")
+    assert time is None and "without" in culprit
+
+
+def test_stall_without_a_time_fails():
+    with pytest.raises(harness.BenchError):
+        harness.stall(STALLED_LOG.replace("time = 1.99083e-06,", "time = ?"))
+
+
 def test_groups_keep_every_point_once():
     points = forced.plan(forced.CONVERSION)
     groups = forced.groups(points, 3)

@@ -36,6 +36,17 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Tail ratio scaling the threshold.** With the threshold pair at ±0.1 V the preamplifier gain there is only about 1.3, and the ratio of the two tail currents scales the threshold. The tails are 12 µm² each. A shared tail would remove the ratio error but couple the threshold to the input common mode.
 
+**Each decision was read at two instants.** The drivers take hi and lo through latches that close a few ns after the edge, while the sequencer read the comparators themselves at the falling edge, 31 ns after it, so a decision that resolved after the latches closed would have left the banks on the previous decision and the output word on the new one (the design review, DR-21). The drivers now give their held decisions out through inverters of their own, and those are the `hi` and `lo` outputs of `apura_adc` that the sequencer shifts out; the comparators' outputs are internal nets. With the speed bench's two conversions at tt (extracted core, trap, with the reference decoupling below as well) the 30 decisions came out as before the change. `benches/decision_time.sp` (schematic: the high comparator on the bias block, the clock generator and drivers, 1 mV below and above the comparator's own threshold) prints, after the strobe edge at the comparator:
+
+| Corner | Threshold found | Decision | Latches close | Held decision at the drivers' output |
+|---|---|---|---|---|
+| tt | 99.33 mV | 0.40 ns | 5.35 ns | 4.64 ns |
+| ss | 99.26 mV | 0.77 ns | 8.39 ns | 7.54 ns |
+
+The threshold is where the preamplifier's outputs balance in a DC sweep before the transient. Its first form stepped at 0.05 ns for six strobes and took 113 CPU-s per corner; at the benches' 0.5 ns and four strobes it takes about 38, and the decision time moved by under 1 ps and the closing by 20 ps.
+
+**Comparator tails at 80 % of their current.** `comparator_offset` fed vbn from an ideal 10 µA into a 2/1 µm diode, 0.419 V at tt. The bias block gives its own vbn diode 7.8 µA (4.3 and 3.5 µA from its two mirrors, against the 5.7 and 4.3 µA of its comments), so vbn sits at 0.396 V and each comparator tail carries 15.8 µA instead of 19.5 µA (operating points at tt, schematic). A copy of the vbn device with its drain at vdd, as `bias_startup` reads the current, carries about 9.8 µA there. The bench now takes vbn from the bias block (the design review, DR-24), and at tt over the 30 seeds of the row the thresholds spread wider, 3σ about the mean from −24.0 to +27.4 mV for the high comparator (σ 8.6 mV) and from −30.4 to +27.4 mV for the low one (σ 9.6 mV), against −16.2 to +15.8 and −13.3 to +16.3 mV with the ideal source (last CI). The row's ±40 mV holds; the architecture's 10 mV σ budget is nearly used. In DC sweeps of the same 30 seeds (probe decks), the preamplifier's balance point spread by 5.3 mV with the bias block and 5.0 mV with the ideal source, and the decided threshold lay 7.3 mV rms from it, so the wider spread comes from the latch, which the preamplifier's gain of 1.1 to 1.6, lower at the lower current, divides. The bias currents were not changed. The bench now takes about 89 CPU-s per seed (2,661 CPU-s for the 30).
+
 ## Clock generator and simulation time
 
 **Whole-converter transients ten times slower than planned.** The first clock generator was built from the kit's delay and flip-flop cells: about 500 transistors whose many internal edges set the time step. The forced-decision run took about 500 s of CPU per simulated µs at tt, and the clock generator and drivers alone needed 112 s for 300 ns. The delays are now RC stages (`apura_delay`, rppd over cmim) and the registers a 16-transistor flip-flop (`apura_flop`); the sampler and bank output switches share one gate drive per four units. That halved the time, to about 300 s per µs; the whole converter with its sequencer runs at about 430. Looser tolerances (reltol 3e-4, trtol 20, KLU) saved another 20 to 40 % in single trials but stalled in longer runs, so they are not used. Even so the conversion and ripple benches do not fit in CI and are run by hand (`make conversion`, `make ripple`).
@@ -110,7 +121,11 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Trapezoidal integration and KLU.** On that transient (1.83 µs, probe runs side by side on a loaded machine) gear took 725 CPU-s, 18,225 points and 66,700 iterations; trapezoidal integration 549 CPU-s, 13,792 points and 53,653 iterations; KLU alone 658 CPU-s with the same points; a 1 or 2 ns maximum step 662 and 657 CPU-s. The benches now run trap with KLU (`harness.INTEGRATION`) at the standing tolerances and 0.5 ns step, which `make tolerance` held within 3.6 µV (stage curves) and 18.2 µV (whole converter) of reltol 1e-5. `make speed` then gave 257 CPU-s per simulated µs for the whole converter with its sequencer, against 358 with gear. Plain trap then stopped one of `make example`'s three conversions on "timestep too small" near its end (its retry with gear cost 400 CPU-s more); with xmu 0.4, a little damping, the same deck ran through with the same decisions, and `make tolerance` held the residues within 1.9 µV (stage curves) and 7.9 µV (whole converter), so the benches run trap with xmu 0.4. A stalled run is still retried with gear, which the kit's models needed at ss before. A 2 ns step was not kept: with gear it moved the whole converter's residues by 193 µV, with trap by 31 µV.
 
-**Stalls under trapezoidal integration (open).** In the CI rehearsal at trap with xmu 0.4, three of `dc_sweep`'s eight conversion transients stopped on "timestep too small" (at 1.99, 2.74 and 3.74 µs, each 0.1 ns into a falling clock edge, where the sequencer changes the enables; one named node vrefp) and were rerun with gear, and plain trap stopped one of `make example`'s three; `make conversion` at tt ran its two through, and no stage-curve transient stalled. Each stall costs the CPU of the transient up to that instant and puts its rerun on the critical path, so trap gains nothing on the whole converter as it stands. The benches drive vrefp and vrefm through 50 Ω onto 40 fF of wire, a 2 ps pole that trap does not damp and gear does; a decoupled reference pin in the bench, or gear on the whole-converter decks, is the next step.
+**Stalls under trapezoidal integration (open).** In the CI rehearsal at trap with xmu 0.4, three of `dc_sweep`'s eight conversion transients stopped on "timestep too small" (at 1.99, 2.74 and 3.74 µs, each 0.1 ns into a falling clock edge, where the sequencer changes the enables; one named node vrefp) and were rerun with gear, and plain trap stopped one of `make example`'s three; `make conversion` at tt ran its two through, and no stage-curve transient stalled. Each stall costs the CPU of the transient up to that instant and puts its rerun on the critical path, so trap gains nothing on the whole converter as it stands. The benches drive vrefp and vrefm through 50 Ω onto 40 fF of wire, a 2 ps pole that trap does not damp and gear does; the converter now decouples its references (next note).
+
+**Reference decoupling.** A real reference pin has decoupling on the chip, so `apura_adc` now holds it: an NMOS capacitor on each reference, 80 fingers of 10 × 2 µm with source, drain and body on vss. In an AC probe of the device it gives 19.5 to 20.4 pF at 0.9 V and 17.6 to 18.9 pF at 0.5 V over tt, ss (−40 °C) and ff (125 °C): about 11 fF/µm² of gate even at vrefm at ss, −40 °C, 8 times the 1.5 fF/µm² of cap_cmim, which would need about 13,000 µm² per reference, three devices at the kit's largest MIM area (5,625 µm²). Each has 1,600 µm² of gate and about 2,500 µm² drawn with contacts and ties (estimate; not drawn), 0.005 mm² for both, which with the 0.072 mm² core leaves about 0.023 mm² of the whole converter's 0.1 mm² for the blocks that are not drawn yet. Their gate leakage takes 140 nA from vrefp at tt and 1.0 µA at ff, 125 °C (51 µV across the benches' 50 Ω), and about 17 times less from vrefm. In the speed bench's two conversions at tt (extracted core, references saved; the same deck as `make speed`), the reference switches took at most 0.33 pC from vrefp and 0.21 pC from vrefm in a cycle, the references moved at most 11.0 and 9.5 mV, and were back within 0.1 mV of their value at the cycle's end 12 ns after the edge and within 10 µV at 36 ns. The 2 µm fingers keep each channel's RC, which the models' quasi-static channel leaves out, near 0.1 ns at 0.5 V (estimate). The benches' reference node now has a 1 ns pole (50 Ω and 20 pF) in place of 2 ps. That run went through under trap without a stall in 2.897 µs (949 CPU-s, 327 CPU-s per µs, 22,444 time points) against 973 CPU-s and 22,288 time points before the change on the same deck, with the same 30 decisions (both on a machine shared with other runs). The long conversions that stalled (four inputs, 4.2 µs, `dc_sweep`) were not run again.
+
+**Stalls recorded.** A transient that stops is now recorded before its retry: `harness.run` prints the simulated time and the node that ngspice names, read from the log, and the CPU it has cost so far, so every stall that remains in a bench's output can be traced. A log that reports a time-step failure but no time fails the bench.
 
 **Benches queue behind each other.** The transients of all benches share one pool of eight cores. `dc_sweep`'s conversions start after its whole-converter settling run, by which time the stage curves of `residue_dc` at four corners hold most of the pool, so in the CI rehearsal two of its eight conversions started at once, four about 20 minutes later and two about 50 minutes later, and `stage_memory` started only after them.
 
