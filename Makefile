@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl tables layout test signoff example conversion ripple ripple-phase crossed speed tolerance clean
+.PHONY: all rtl tables layout merged test signoff example conversion ripple ripple-phase crossed speed tolerance clean
 
 all: rtl tables layout
 
@@ -19,36 +19,42 @@ tables:
 layout:
 	$(PYTHON) layout/core.py
 
+# Magic's extraction of the drawn core with its parallel fingers merged, one instance of m fingers
+# each (layout/merge_fingers.py): the core's netlist in every configuration
+merged: layout
+	signoff extract signoff/apura_core.toml apura_core -D core_netlist= --to $(BUILD)/magic
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/magic/apura_core.spice $(BUILD)/extracted/apura_core_merged.spice
+
 # decoder tests and sign-off of every configuration
-test: rtl layout
+test: rtl merged
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-signoff:
+signoff: merged
 	signoff run signoff/apura.toml
 
 # three inputs converted at typical, with their decisions and codes, in eight transients
-example: rtl layout
+example: rtl merged
 	signoff sim sweeps/crossed.toml conversion_few --corner tt
 
 # whole-converter benches too long for CI; CORNERS=tt,ss,ss_hot,ff for all of them
 CORNERS ?= tt
-conversion: rtl layout
+conversion: rtl merged
 	signoff sim sweeps/long.toml conversion --corner $(CORNERS)
 
 # supply ripple on the two seeds of the row
-ripple: rtl layout
+ripple: rtl merged
 	signoff sim sweeps/long.toml ripple --corner $(CORNERS)
 
-ripple-phase: rtl layout
+ripple-phase: rtl merged
 	signoff sim sweeps/long.toml ripple_phase --corner tt
 
 # each block's shortest bench and a short conversion at the crossed corners, outside CI
 CROSSED := x_ss_bcs_108_cold,x_ss_bcs_108_hot,x_ff_wcs_108_hot,x_ff_bcs_108_hot,x_ff_wcs_132_cold,x_tt_wcs_120,x_tt_bcs_120
-crossed: rtl layout
+crossed: rtl merged
 	signoff sim sweeps/crossed.toml bias_startup --corner $(CROSSED)
 	signoff sim sweeps/crossed.toml replica_loop --corner $(CROSSED)
 	signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 2
@@ -57,13 +63,13 @@ crossed: rtl layout
 
 # CPU-seconds per simulated us at typical: the whole converter with its sequencer, then the
 # forced-decision transient of the stage curves
-speed: rtl layout
+speed: rtl merged
 	signoff sim sweeps/speed.toml speed --corner tt
 	signoff sim sweeps/speed.toml speed_forced --corner tt
 
 # residues of one test point at the benches' tolerances against a reltol 1e-5 run, on the
 # stage-curve deck and on the whole converter
-tolerance: rtl layout
+tolerance: rtl merged
 	signoff sim sweeps/speed.toml tolerance --corner tt
 	signoff sim sweeps/speed.toml tolerance_whole --corner tt
 
