@@ -149,6 +149,8 @@ The plans' lengths in clock cycles (`forced.cycles`; a cycle of stage curves cos
 
 The new decoder test feeds the conversion plan's test points through a tanh-shaped stage of gain 1.88, keeps the samples as the bench does, fits them with the plan's degrees and decodes 2049 inputs from −0.4 to +0.4 V (model, `test_compressive_stage_decodes_within_half_lsb`). The largest error is 0.260 LSB at slope ratio 0.74 and 0.044 LSB at 0.90, and no step extrapolates. With cubics alone the same samples decode the top of full scale within 1.93 LSB (`test_turning_cubic_does_not_clamp`), and the old widened inverse puts them 387 LSB off (the planted fault `tests/faults/decoder_widened_inverse.patch`). Quintics follow noise more than cubics. With 0.3 mV rms of random error added to the samples (model, 20 seeds, 257 inputs), the quintics' largest error had a median of 0.74 LSB at gain 1.88 and ratio 0.74, against 1.97 LSB for cubics, and 0.57 LSB at gain 1.79 and ratio 0.90, against 0.50 LSB. No ngspice run was made for this change: the conversion at ss and ff has not been repeated with the new decoder and plans. The first-conversion offset at ff (the design review, DR-18) is not addressed by it.
 
+**A wake-up conversion after reset (ff part of the item above).** At ff the two inputs that missed were each the first conversion of their transient, and every later conversion of the same transients decoded within 1 LSB (the design review, DR-18). The cause is the converter, not the saved start. Converting −0.3871 V three times in one whole-converter transient at ff (probe runs, extracted core), the first conversion's residues of phases 1 to 3 were 6.6, 9.2 and 16.4 mV off the next two, which agreed within 0.5 mV, after the saved state's 15 cycles of reset; after 45 cycles of reset from a supply ramp they were 9.1, 14.1 and 25.2 mV off. In reset the sequencer holds track, so the pair's outputs sit at zero difference every cycle. The fast common-mode loop is AC coupled (0.6 pF and about 0.8 MΩ), so for about a microsecond after the reset it holds the common mode of that pattern: its sink gate `vsf` sat 4.8 mV under its value in the second conversion and the output common mode 2.9 mV over it. How that common-mode offset reaches the difference at ff was not traced. The first conversion after a long reset is therefore a wake-up conversion whose word a user must discard, and the benches respect that: the whole converter's settling run now ends with one conversion of mid-scale and the reset asserted again as the counter wraps to track, and every transient starts from there with 2 cycles of reset. From that state −0.3871 V converted twice gave residues 0.09, 0.26 and 0.49 mV apart in phases 1 to 3 (probe run, ff). The settling run grew from 0.81 to 1.81 µs, about 310 CPU-s more per bench and corner. A DC-coupled common-mode loop, which the settling work of DR-22 asks for anyway, would make the wake-up conversion unnecessary.
+
 ## Crossed corners
 
 `make crossed` ran each block's shortest bench once at the crossings of process, resistors and capacitors, supply and temperature below, on the extracted core before its finger change, on a machine shared with other runs. The short conversion of three inputs was not run at any crossing, because its stage curves cost about 8,000 CPU-s each.
