@@ -121,7 +121,13 @@ INTEGRATION = ".option method=trap klu xmu=0.4"
 # xtrtol goes with trtol: with d_cosim in the deck, xtrtol overrides trtol for the whole run, and a
 # retry at trtol 5 alone repeated the stall of a conversion at xtrtol 7 at the same instant.
 RETRY_OPTIONS = [".option method=gear klu trtol=5 xtrtol=5", ".option method=gear klu trtol=3 xtrtol=3 reltol=5e-5"]
-SOLVER_OPTIONS = ".option gmin=1e-10 rshunt=1e10"
+# rshunt puts its resistor on every node, the models' internal nodes included, so at 10 Gohm a
+# floating plate leaked once per finger that touches it (the design review, DR-20); at 10 Tohm the
+# leak is a thousand times less. With no shunt at all, KLU has no matrix entry for the .ic of a node
+# that joins two kit rsil resistors alone (the ladder's taps between its resistors), and a run from
+# a settled state stopped on "out of memory" before its operating point. make tolerance records the
+# residues with the former 10 Gohm shunts beside these settings.
+SOLVER_OPTIONS = ".option gmin=1e-10 rshunt=1e13"
 
 
 def deck(env, title, body, control):

@@ -20,9 +20,10 @@ import numpy as np
 import forced
 import harness
 
-# The benches' 10 Gohm shunts and gmin of 1e-10 bleed the held gates by about 0.25 mV per us
-# differentially, so at ss a stretched cycle still moved 0.065 mV per 100 ns and never counted as
-# settled. This bench runs without the shunt and with gmin at 1e-12.
+# The 10 Gohm node shunts that the benches carried before and their gmin of 1e-10 bled the held
+# gates by about 0.25 mV per us differentially, so at ss a stretched cycle still moved 0.065 mV per
+# 100 ns and never counted as settled. This bench runs with no shunt and gmin at 1e-12; it starts
+# under uic, so it has no .ic operating point that KLU would need a shunt for.
 harness.SOLVER_OPTIONS = ".option gmin=1e-12"
 
 PERIOD = harness.PERIOD

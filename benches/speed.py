@@ -1,6 +1,8 @@
 """Simulation speed of the whole converter at one corner: CPU-seconds per simulated us.
 
-A benchmark: it prints figures and judges nothing."""
+Device evaluations per clock cycle are the MOSFET instances of the deck that ngspice expanded
+times its Newton iterations per cycle; an instance with m counts once, since ngspice evaluates it
+once. A benchmark: it prints figures and judges nothing."""
 
 import argparse
 import re
@@ -20,16 +22,57 @@ from harness import PERIOD
 INPUTS = [0.1579, -0.2763]
 # three test points after the settling cycles
 POINTS = [(0.41, 1, 1, 1), (0.05, 0, 0, 0), (-0.22, 0, 0, -1)]
+# the kit's MOSFETs are OSDI devices of these model types
+MOSFET_MODELS = {"psp103va", "pspnqs103va"}
+LISTING = "expanded.txt"
 COUNTERS = {"points": "transient timepoints", "accepted": "accepted timepoints",
             "rejected": "rejected timepoints", "iterations": "transient iterations"}
 
 
 def with_accounting(job):
-    """The job's deck with ngspice's own counters printed after the transient."""
+    """The job's deck with ngspice's own counters and its expanded netlist written after the transient."""
     name, text = job
     if text.count("\n.endc") != 1:
         raise harness.BenchError(f"{name}: no single control section")
-    return name, text.replace("\n.endc", "\nrusage all\n.endc")
+    return name, text.replace("\n.endc", f"\nrusage all\nlisting e > {LISTING}\n.endc")
+
+
+def mosfets(path):
+    """MOSFET instances in ngspice's expanded listing of a deck.
+
+    A device line names its model after its nets; the model's type comes from the .model lines
+    that the expansion writes for each instance of the kit's subcircuits."""
+    path = Path(path)
+    if not path.exists():
+        raise harness.BenchError(f"{path} missing")
+    types, devices = {}, []
+    with path.open(errors="replace") as listing:
+        for line in listing:
+            match = re.match(r"^\s*\d+\s*:\s*(\S+)\s+(.*)", line)
+            if not match:
+                continue
+            first, rest = match.group(1).lower(), match.group(2).lower().split()
+            if first == ".model":
+                if len(rest) < 2:
+                    raise harness.BenchError(f"{path}: cannot read '{line.strip()[:80]}'")
+                types[rest[0]] = rest[1]
+            elif first[0] in "mn":
+                names = []
+                for word in rest:
+                    if "=" in word:
+                        break
+                    names.append(word)
+                if len(names) < 2:
+                    raise harness.BenchError(f"{path}: no nets and model in '{line.strip()[:80]}'")
+                devices.append((first, names[-1]))
+    count = 0
+    for name, model in devices:
+        if model not in types:
+            raise harness.BenchError(f"{path}: model {model} of {name} not in the listing")
+        count += name[0] == "m" or types[model] in MOSFET_MODELS
+    if count == 0:
+        raise harness.BenchError(f"{path}: no MOSFET in the listing")
+    return count
 
 
 def counters(folder):
@@ -75,6 +118,9 @@ def main():
             print(f"input {x:+.4f} V: decisions {' '.join(f'{v:+d}' for v in d)}")
 
     count = counters(folder)
+    devices = mosfets(folder / LISTING)
+    # the listing holds every model card once per instance: tens of MB
+    (folder / LISTING).unlink()
     cycles = simulated / PERIOD
     harness.report("simulated_us", simulated * 1e6)
     harness.report("cpu_s", cpu)
@@ -82,6 +128,9 @@ def main():
     harness.report("points_per_cycle", count["points"] / cycles)
     harness.report("rejected_per_cycle", count["rejected"] / cycles)
     harness.report("iterations_per_point", count["iterations"] / count["points"])
+    harness.report("iterations_per_cycle", count["iterations"] / cycles)
+    harness.report("mosfets", devices)
+    harness.report("evaluations_per_cycle", devices * count["iterations"] / cycles)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,9 @@ The candidate is a deck exactly as the benches run it: the forced-decision trans
 stage curves, or with --whole one conversion on the whole converter with its sequencer. The
 reference is the same deck at reltol 1e-5 with a 0.5 ns maximum step, and for the whole converter
 at ngspice's own trtol of 1. A change of tolerance or time step is kept only if no residue of the
-first three phases moves by more than 40 uV.
+first three phases moves by more than 40 uV. Beside them the candidate runs once more with the
+10 Gohm node shunts that the benches carried before, whose leak the reference shared and the rule
+could not see, and the bench prints what they moved.
 
 Recorded at tt (make tolerance unless marked), residues of phases 1 to 3:
 
@@ -22,12 +24,23 @@ Recorded at tt (make tolerance unless marked), residues of phases 1 to 3:
 | whole converter | trap with xmu 0.4 and KLU, xtrtol 7 (the benches' own) | -5.0, -6.2, -7.9 uV | extracted, 245 MOSFETs |
 | whole converter | trap and KLU, xtrtol 7, 2 ns maximum step, probe run | +3.9, +19.4, +30.6 uV | extracted, 245 MOSFETs |
 | whole converter | gear and KLU, xtrtol 7, 2 ns maximum step, probe run | +11.9, +113.4, +193.3 uV | extracted, 245 MOSFETs |
+| stage curves | trap with xmu 0.4 and KLU, reltol 1e-4, trtol 7, 0.5 ns, rshunt 1e13 (the benches' own) | -2.3, -3.7, -4.5 uV | extracted and merged, 86 MOSFETs (266 fingers) |
+| stage curves | the same with rshunt 1e10, against the benches' own | -72.5, -133.7, -249.2 uV | extracted and merged, 86 MOSFETs |
+| whole converter | trap with xmu 0.4 and KLU, xtrtol 7, rshunt 1e13 (the benches' own) | -4.5, +24.2, +46.0 uV | extracted and merged, 86 MOSFETs |
+| whole converter | the same with rshunt 1e10, against the benches' own | -72.9, -125.9, -232.8 uV | extracted and merged, 86 MOSFETs |
+| whole converter | the benches' own with xtrtol 4, probe run against the same reference | -3.3, +19.2, +35.2 uV | extracted and merged, 86 MOSFETs |
 
 The make tolerance references run with the deck's own integration method, the probe runs' with
 gear; against that gear reference, trap alone moved the residues by +0.7, -1.3, -1.3 uV (stage
 curves) and -0.9, -19.7, -35.5 uV (whole converter), and trap with xmu 0.4 the whole converter's
-by -26.1, -15.5, -25.0 uV. Both decks hold the 40 uV rule at their own
-settings. The maximum step stays at 0.5 ns, since at 2 ns the result depended on the method."""
+by -26.1, -15.5, -25.0 uV. The maximum step stays at 0.5 ns, since at 2 ns the result depended on
+the method.
+
+The rows above the merged core's ran with 10 Gohm node shunts in the reference and the candidate
+alike. With the shunts at 10 Tohm the stage-curve deck holds the 40 uV rule at its own settings,
+and the whole converter misses it in phase 3 by 6 uV; xtrtol 4 brought it to 35.2 uV for about
+8 % more CPU in one probe run, and is not taken yet. The old shunts' leak moved the residues of
+both decks by 70 to 250 uV."""
 
 import argparse
 import re
@@ -46,6 +59,9 @@ from harness import edge
 POINT = (0.41, 1, 1, 1)
 REFERENCE = ".option reltol=1e-5"
 REFERENCE_STEP = "0.5n"
+# the solver options with the 10 Gohm node shunts that the benches carried before (the design
+# review, DR-20), run beside the candidate
+OLD_SOLVER_OPTIONS = ".option gmin=1e-10 rshunt=1e10"
 
 
 def with_max_step(text, step):
@@ -59,6 +75,12 @@ def with_options(text, options):
     if text.count(harness.SOLVER_OPTIONS) != 1:
         raise harness.BenchError("solver options not found once in the deck")
     return text.replace(harness.SOLVER_OPTIONS, harness.SOLVER_OPTIONS + "\n" + options)
+
+
+def with_old_shunts(text):
+    if text.count(harness.SOLVER_OPTIONS) != 1:
+        raise harness.BenchError("solver options not found once in the deck")
+    return text.replace(harness.SOLVER_OPTIONS, OLD_SOLVER_OPTIONS)
 
 
 def residues(folder, first):
@@ -103,19 +125,30 @@ def main():
     else:
         reference_text = text
     reference = with_max_step(with_options(reference_text, REFERENCE), REFERENCE_STEP)
-    jobs = [("reference", reference), ("candidate", text)]
+    jobs = [("reference", reference), ("candidate", text), ("old_shunt", with_old_shunts(text))]
     if args.options or args.max_step:
         trial = with_options(text, args.options) if args.options else text
         jobs.append(("trial", with_max_step(trial, args.max_step) if args.max_step else trial))
-    folders = harness.run(env, jobs)
+    folders = dict(zip([name for name, _ in jobs], harness.run(env, jobs)))
 
-    settled = residues(folders[0], first)
-    for label, folder in zip(["candidate", "trial"], folders[1:]):
-        shift = residues(folder, first) - settled
+    settled = residues(folders["reference"], first)
+    candidate = residues(folders["candidate"], first)
+    for label in ("candidate", "trial"):
+        if label not in folders:
+            continue
+        shift = residues(folders[label], first) - settled
         for k, (value, moved) in enumerate(zip(settled, shift), start=1):
             print(f"{label} phase {k}: reference {1e3 * value:+.4f} mV, moved {1e6 * moved:+.1f} uV")
             harness.report(f"{label}_shift_phase{k}_uv", 1e6 * moved)
         harness.report(f"{label}_max_shift_uv", 1e6 * max(abs(shift)))
+    # the same deck with the old shunts: what their leak moved
+    shunted = residues(folders["old_shunt"], first)
+    for k, (new, old) in enumerate(zip(candidate, shunted), start=1):
+        print(f"phase {k}: {1e3 * new:+.4f} mV at the benches' settings, {1e3 * old:+.4f} mV with rshunt 1e10, "
+              f"moved {1e6 * (old - new):+.1f} uV by the old shunts")
+        harness.report(f"candidate_phase{k}_mv", 1e3 * new)
+        harness.report(f"old_shunt_phase{k}_mv", 1e3 * old)
+        harness.report(f"old_shunt_shift_phase{k}_uv", 1e6 * (old - new))
 
 
 if __name__ == "__main__":

@@ -163,3 +163,30 @@ def test_interpolation_needs_three_distinct_points():
         stage_memory.interpolated(0.1, [0.1, 0.2], [1.0, 2.0])
     with pytest.raises(harness.BenchError):
         stage_memory.interpolated(0.1, [0.1, 0.1, 0.2], [1.0, 1.0, 2.0])
+
+
+LISTING = Path(__file__).resolve().parent / "cases" / "listing.txt"
+
+
+def test_mosfets_counts_the_psp_instances_of_a_listing():
+    """Three kit MOSFETs (one of them with m = 48 counts once); the rsil resistor, also an OSDI
+    device, and the capacitor and source do not count."""
+    import speed
+    assert speed.mosfets(LISTING) == 3
+
+
+def test_mosfets_fails_on_a_missing_or_unreadable_listing(tmp_path):
+    import speed
+    with pytest.raises(harness.BenchError, match="missing"):
+        speed.mosfets(tmp_path / "none.txt")
+    lines = LISTING.read_text().splitlines()
+    # a device whose model card is not in the listing
+    unknown = tmp_path / "unknown.txt"
+    unknown.write_text("\n".join(l for l in lines if ".model xcore.x2:" not in l) + "\n")
+    with pytest.raises(harness.BenchError, match="not in the listing"):
+        speed.mosfets(unknown)
+    # no MOSFET at all
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n".join(l for l in lines if "nsg13_" not in l) + "\n")
+    with pytest.raises(harness.BenchError, match="no MOSFET"):
+        speed.mosfets(empty)

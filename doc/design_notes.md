@@ -92,6 +92,10 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **One extracted MOSFET per finger.** Magic extracts every finger as a device of its own, so the extracted core had 329 MOSFETs against 83 instances in its schematic, 28 of them dummies, and each costs one device evaluation per time point. The bank pass devices are now one finger, the cascodes, loop-amplifier devices and gate reset use wider fingers, and every dummy is one finger, which leaves 245 (`signoff run signoff/apura_core.toml`, gain within 0.4 % of before). The pair tails and every other device mirrored from `vtail` stay in 4 µm fingers (119 devices). The kit's models give about 18 % more current per µm in 8 µm fingers than in 4 µm ones at l = 1 µm, so tails in 8 µm fingers with a 10 µm-finger reference dropped the extracted gain by about 6 %, under 1.78 at every corner. Moving them all to 8 µm fingers needs the reference device at 24 µm and its branch scaled with it; that has not been tried.
 
+**Fingers merged with m.** The benches now simulate the extracted core with each device's parallel fingers as one instance: one finger's w and ng, m the finger count and the fingers' mean junction areas (`layout/merge_fingers.py`, `make merged`), which leaves 86 MOSFET instances of the 266 fingers. Merged with ng equal to the finger count instead, the kit's card would put the outer fringe once per instance, which changes the circuit (the design review, DR-20). On the merged core, `signoff run signoff/apura_core.toml` passed with `core_gain` banks A/B at 1.8855/1.8420 (tt), 1.9179/1.8723 (ss), 1.8949/1.8585 (ss_hot) and 1.8682/1.7889 (ff), with the benches' shunts still at 10 GΩ, each within 0.001 of the per-finger core's figure in the last CI.
+
+**The extraction copies the netlist it is told to use.** With `extracted` set on the core, `signoff extract` refuses to run while the named file is missing, and once it exists writes a copy of it as `build/extracted/apura_core.spice` instead of Magic's netlist, so the merged netlist could not be made from it. The core's configuration now takes that path from a `[vars]` entry, which `make merged` sets empty to extract Magic's netlist into `build/magic/`. The planted layout fault (a unit on the wrong side of its bank) then stopped the fault's build, because the extraction refuses a layout that does not match its schematic, and signoff counts a failed build as no catch. The fault now runs `make merged` as its command, which must fail with "the layout does not match the schematic".
+
 **Bias devices beside the outputs.** Filling the outputs' row with the leftover bias devices added 20 fF to each output and took bank A's gain at ff to 1.765 against 1.787 for bank B. They now fill the tails' and resistors' rows only.
 
 **Gate reset in three 8 µm fingers.** The output offset went from −1.5 to −2.5 mV at tt and the gain fell 0.4 %, so the reset keeps four 6 µm fingers.
@@ -113,6 +117,14 @@ Failures met while building the converter, each with its cause and fix. Figures 
 **Stalls under trapezoidal integration (open).** In the CI rehearsal at trap with xmu 0.4, three of `dc_sweep`'s eight conversion transients stopped on "timestep too small" (at 1.99, 2.74 and 3.74 µs, each 0.1 ns into a falling clock edge, where the sequencer changes the enables; one named node vrefp) and were rerun with gear, and plain trap stopped one of `make example`'s three; `make conversion` at tt ran its two through, and no stage-curve transient stalled. Each stall costs the CPU of the transient up to that instant and puts its rerun on the critical path, so trap gains nothing on the whole converter as it stands. The benches drive vrefp and vrefm through 50 Ω onto 40 fF of wire, a 2 ps pole that trap does not damp and gear does; a decoupled reference pin in the bench, or gear on the whole-converter decks, is the next step.
 
 **Benches queue behind each other.** The transients of all benches share one pool of eight cores. `dc_sweep`'s conversions start after its whole-converter settling run, by which time the stage curves of `residue_dc` at four corners hold most of the pool, so in the CI rehearsal two of its eight conversions started at once, four about 20 minutes later and two about 50 minutes later, and `stage_memory` started only after them.
+
+**Node shunts at 10 TΩ, not none.** The benches' 10 GΩ on every node (`rshunt`) leaked each floating plate once per finger that touches it (the design review, DR-20). With no shunt at all, a stage-curve run from the settled state stopped before its operating point, in its first run and both retries: KLU reported that it cannot create a matrix element for an `.ic`, then "doAnalyses: out of memory". Bisecting the 588 `.ic` lines found the ladder's four taps that join two rsil resistors and nothing else (`n55`, `n60`, `n80`, `n85`): the kit's resistor model leaves no diagonal entry there, and KLU cannot add one after setup. The shunt stays, at 1e13. A stage-curve run and a whole-converter run from their settled states then found their operating points and ran (probe runs at tt, 0.40 and 0.58 µs, extracted and merged core). `signoff run signoff/apura_core.toml` passed at 1e13 with `core_gain` banks A/B at 1.8847/1.8412 (tt), 1.9178/1.8723 (ss), 1.8944/1.8579 (ss_hot) and 1.8635/1.7875 (ff). In `make tolerance` (tt, merged core) the old shunts moved the residues of phases 1 to 3 by −72, −134 and −249 µV on the stage-curve deck and by −73, −126 and −233 µV on the whole converter. The 10 GΩ shunt had come in against stalls at ss ("Time step collapsing on vdd" above); at 1e13 no whole-converter or stage-curve run at ss has been made yet, only `core_gain`.
+
+**The whole converter misses the 40 µV rule (open).** Against reltol 1e-5 with the shunts at 1e13, `make tolerance` moved the stage-curve deck's residues by −2.3, −3.7 and −4.5 µV, and the whole converter's by −4.5, +24.2 and +46.0 µV, over the rule in phase 3. With the 10 GΩ shunts in both runs the same deck had moved −5.0, −6.2 and −7.9 µV (per-finger core). In one probe run against the same reference, xtrtol 4 instead of 7 gave −3.3, +19.2 and +35.2 µV for 330 against 304 CPU-s. The whole-converter decks still run at xtrtol 7; a setting for them needs its own `make tolerance` record and the stall retries rechecked.
+
+**A path with `.probe` in it.** A trial bench named `probe_op` ran its whole-converter deck in a folder whose path held `.sim.probe_op`. ngspice took the `.probe` inside the `d_cosim` argument for its own statement and cut the path to `…sim.save`, Icarus found no file, and the transient ran on with a dead sequencer ("mismatched XSPICE/co-simulator input counts: 4/0"). The benches' own names hold no `.probe`, and `whole.decisions` fails on a missing frame marker.
+
+**Device evaluations per cycle.** `make speed` now counts the MOSFET instances in ngspice's expanded listing of the deck it ran (an instance with m counts once) and multiplies them by the Newton iterations per cycle. On the merged core at tt (one loaded machine): the whole converter with its sequencer 247 CPU-s per simulated µs, 483 time points and 1,898 iterations per cycle, 662 MOSFETs, 1.26 million evaluations per cycle; the forced-decision transient 239 CPU-s per µs, 468 points and 1,801 iterations per cycle, 662 MOSFETs, 1.19 million evaluations. For the per-finger core the architecture's Verification cost gives about 1.57 million; it was not run again here. The listing writes every model card once per instance, about 10 MB for 424 MOSFETs, so the bench deletes it after counting.
 
 **Conversion at the four corners (open).** `make conversion` (the eight inputs and both ends of full scale, extracted core, trap, outside CI) decoded every input within 1 LSB at tt and ss_hot, but at ss the input at +0.3794 V decoded to 1023 instead of 997, and at ff the inputs at −0.3871 and −0.2763 V came out 5 and 3 LSB high. At ss the decisions of that input were +1 +1 +1 0 0 −1 +1 …, and the decoded value ran past full scale and clipped. Decoding it again with that run's curves, phase 1 is where it goes wrong: the residue of phase 1 decoded back from the later phases, 0.302 V, lies above everything the fitted input-stage curve for d = +1 reaches, so its inverse clamps at the end of its extended range (u = −0.415 V against a fitted range of −0.21 to +0.20 V). Either the cubic falls short at the end of its range at ss, or the later curves carry the error; not settled yet; make example on the design before the tail bias and bank coupling changes had also read +4 LSB at +0.3794 V at tt, where it now reads +1.
 
