@@ -1,14 +1,12 @@
 """Merge the parallel fingers of an extracted netlist into one instance each, with m.
 
 Magic extracts one MOSFET per finger. Fingers with the same model, gate, bulk, drain-source pair
-(either orientation), w, l, ng and other parameters become one instance with one finger's w and
-ng and m equal to the finger count, which ngspice evaluates once. ng stays that of one finger:
-the kit's PSP card puts the outer fringe capacitance per instance, so ng equal to the finger
-count is not the same circuit. Junction areas and perimeters (as ad ps pd) differ between inner
-and outer fingers; the merged instance takes their mean, so that m times it is the drawn total.
-Every other line is kept as it is. A line this script cannot read stops it.
+(either orientation) and sizes become one instance with one finger's w and ng and m the finger
+count, since the kit's PSP card puts the outer fringe per instance and ng equal to the count is
+another circuit. The junctions (as ad ps pd) take the fingers' mean, so that m times them is the
+drawn total; every other line is kept, and a line that cannot be read stops the script.
 
-    python3 layout/merge_fingers.py build/extracted/apura_core.spice build/extracted/apura_core_merged.spice
+    python3 layout/merge_fingers.py build/magic/apura_core.spice build/extracted/apura_core_merged.spice
 """
 
 import argparse
@@ -20,7 +18,7 @@ MOSFETS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 # kit devices that are kept as they are
 OTHERS = {"cap_cmim", "cap_rfcmim", "rsil", "rhigh", "rppd"}
 JUNCTIONS = ("as", "ad", "ps", "pd")
-# the drain side of each junction parameter and its source-side partner
+# each junction parameter and its partner across the channel
 SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 REQUIRED = ("w", "l") + JUNCTIONS
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
