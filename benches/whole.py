@@ -17,9 +17,10 @@ RESET_CYCLES = 13
 # where after 15 cycles of reset they were 6.6, 9.2 and 16.4 mV apart (probe runs of this deck).
 STATE_RESET_CYCLES = 2
 # With d_cosim in the deck ngspice runs the whole transient at trtol 1 unless xtrtol says
-# otherwise. At 7 the residues of phases 1 to 3 moved by 5.0, 6.2 and 7.9 uV against reltol 1e-5
-# (make tolerance, tt, the benches' integration); with gear the run took 1.6 times less CPU than at 1.
-TRUNCATION = ".option xtrtol=7"
+# otherwise. At 7, with the node shunts at 10 Tohm, phase 3 moved 46.0 uV against reltol 1e-5, over
+# the 40 uV rule (make tolerance, tt, merged core); at 4 it moved 35.2 uV in a probe run, for about
+# 8 % more CPU. make tolerance records it.
+TRUNCATION = ".option xtrtol=4"
 # nets outside the converter whose state a run takes over
 STATE_NETS = ["vdd", "vrefp", "vrefm", "inp", "inm", "clk", "rst_n", "smp_en", "pre_en", "ampa_en",
               "ampb_en", "hi", "lo"]

@@ -176,6 +176,69 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - minor
      - The model prints figures and sign-off judges them.
      - none needed
+   * - DR-18
+     - At ss +0.3794 V decoded to 1023 instead of 997: the inverse searched each curve's fitted
+       range widened by 50 %, where a cubic fitted to the compressive ss stage had turned over.
+       At ff the first conversion of each transient came out 5 and 3 LSB high.
+     - serious
+     - The inverse searches the fitted range and 10 mV, where the fit is checked to fall, and
+       extrapolates along the end slope beyond it, counted as ``extrapolated_decodes``. The
+       input stage's and bank B's d = +1 and -1 curves are quintics; every plan reaches
+       +-0.43 V on the input stage and is checked on four corner stages. The first conversion
+       after a long reset is a wake-up conversion (the fast loop's AC coupling holds the reset
+       pattern's common mode), so whole-converter runs start after one.
+     - ``test_compressive_stage_decodes_within_half_lsb`` (tanh stage at slope ratios 0.74 and
+       0.90, 0.26 LSB at most), ``test_turning_cubic_does_not_clamp`` and the planted
+       ``decoder_widened_inverse`` patch; ``make conversion`` at four corners (README);
+       ``conversion_accuracy`` is not yet judged in CI and stays on the pending list
+   * - DR-19
+     - The simulator has no fourfold lever: the plan's 60 CPU-s per simulated us needs a
+       converter with fewer switching devices and edges.
+     - serious
+     - The benches simulate the extracted core merged finger by finger with ``m``, without
+       10 Gohm shunts, and ``make speed`` prints device evaluations per clock cycle. The
+       12,000 CPU-s goal stays open as ``ci_budget``.
+     - ``make speed``, the CPU table that ``.ci/run`` prints
+   * - DR-20
+     - ``rshunt=1e10`` leaked the floating plates once per finger (405 uV at phase 3), and a
+       merge with ng equal to the finger count moved residues by millivolts.
+     - serious
+     - ``layout/merge_fingers.py`` merges Magic's fingers with one finger's w and ng and m the
+       finger count; the shunts are 10 Tohm, since without any the solver found no operating
+       point at a saved state.
+     - ``tests/test_merge_fingers.py``, LVS and the capacitance check of the merged netlist in
+       ``signoff/apura_core.toml``, ``make tolerance``
+   * - DR-21
+     - The drivers latched each decision in the 3 to 4 ns window while the sequencer read the
+       comparators at the falling edge, so a late decision would be recorded differently from
+       what the banks used.
+     - serious
+     - The sequencer shifts out the decisions that the drivers held; the comparators' outputs
+       are internal nets of ``apura_adc``.
+     - ``decision_time`` (1 mV from threshold: 0.40 ns at tt and 0.77 ns at ss against the
+       latch closing at 5.35 and 8.39 ns), every whole-converter bench
+   * - DR-22
+     - The output common mode rings with the fast loop after the closing (period about
+       80 ns), which sets the ss settling and the remaining stage memory.
+     - serious
+     - Not fixed yet: a damped or DC-coupled common-mode loop and equalised couplings are the
+       settling and memory work that follows.
+     - ``residue_settling`` and ``stage_memory``, both on the pending list
+   * - DR-23
+     - The gain follows the resistor corner: 1.69 to 2.02 at the crossed corners.
+     - serious
+     - Not fixed yet: a gain resting on a ratio, or a bias whose gm follows 1/rsil at the
+       pair's own density.
+     - ``make crossed`` (design notes, Crossed corners), ``crossed_corners`` on the pending list
+   * - DR-24
+     - ``comparator_offset`` was biased by an ideal source, ``supply_current`` left out the
+       references' current, and ``core_gain`` called the input stage bank A.
+     - minor
+     - The comparator bench takes vbn from ``apura_bias``; ``conversion`` prints the current of
+       each reference beside ``idd_ma``; ``core_gain`` prints ``gain_input_stage`` and
+       ``gain_bank_b``.
+     - ``comparator_threshold_high`` and ``_low``, ``conversion``'s ``iref_p_ua`` and
+       ``iref_m_ua``, ``core_residue_gain``
    * - X-1
      - Crossed corners (ss with bcs at 1.08 V cold and hot, ff with wcs or bcs at 1.08 V hot,
        ff with wcs at 1.32 V cold, tt with wcs and bcs) were never simulated.
