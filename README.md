@@ -75,7 +75,7 @@ Open rows and parts not built yet are listed in `signoff/pending`, which CI prin
 | `apura_flop`, `apura_delay` | role latch and RC delay stage of the clock generator |
 | `apura_drivers` | decision latches, decision gating and complementary drivers for every switch |
 | `apura_core` | pair, the 16 units of both banks and the pass devices on their plates, drawn by `layout/core.py` |
-| `apura_adc` | the whole analog converter |
+| `apura_adc` | the whole analog converter, with the references' decoupling (an NMOS capacitor of about 19 pF on each, about 0.005 mm² for both, estimated, not drawn) |
 | `rtl/apura_seq.sv` | sequencer: phase enables, decision capture, serial output |
 
 Ports of the converter (`apura_adc`) and the sequencer:
@@ -87,19 +87,21 @@ Ports of the converter (`apura_adc`) and the sequencer:
 | `vrefp`, `vrefm` | input | 0.90 V and 0.50 V references |
 | `clk` | input | 16 MHz, 50 % duty |
 | `smp_en`, `pre_en`, `ampa_en`, `ampb_en` | input | phase enables from the sequencer, changed on the falling edge |
-| `hi`, `lo` | output | comparator decisions, d = hi + lo − 1 |
+| `hi`, `lo` | output | the decisions that the drivers held and the banks used, d = hi + lo − 1 |
 | `rst_n` | sequencer input | active-low reset |
 | `dout[1:0]`, `frame` | sequencer output | one decision {hi, lo} per cycle, `frame` with d1 |
 
 ## Decoding
 
-Stage curves are measured on transistors by forcing the decisions through the real clock generator and drivers (`benches/forced.py`): each test point holds a DC input on bank A and runs up to seven amplify phases, which give samples of the input-stage curve and then of bank B and bank A in turn. Each bench plans only the curves it decodes, and its transients start from the node voltages of one shared settling run. `model/stage.py` fits one falling cubic per bank and decision and decodes backwards from the last decision with r(k−1) = d(k)·0.2 V − F⁻¹(r(k)).
+Stage curves are measured on transistors by forcing the decisions through the real clock generator and drivers (`benches/forced.py`): each test point holds a DC input on bank A and runs up to seven amplify phases, which give samples of the input-stage curve and then of bank B and bank A in turn. Each bench plans only the curves it decodes, every plan is checked on corner-like stages as well as the nominal one, and its transients start from the node voltages of one shared settling run. `model/stage.py` fits one falling polynomial per bank and decision (quintics for the input stage's and bank B's d = ±1 curves, which span up to 0.43 V and compress most, cubics for the rest) and decodes backwards from the last decision with r(k−1) = d(k)·0.2 V − F⁻¹(r(k)). An inverse is searched only over its curve's fitted range and 10 mV beyond, where the fit is checked to fall, and is extrapolated along the end slope past that; the benches print how many decode steps needed that (`extrapolated_decodes`).
+
+The first conversion after a long reset is a wake-up conversion and its word must be discarded. In reset the sequencer holds track, and the fast common-mode loop, which is AC coupled with a time constant of about 0.5 µs, keeps the output common mode of that pattern for about a microsecond: at ff, 125 °C the first conversion's phase-1 residue was 6.6 to 9.1 mV off the next conversions' after 15 to 45 cycles of reset, and within 0.1 mV of them after a 2-cycle reset that followed a conversion (probe runs of the whole-converter deck, design notes). Every whole-converter bench starts from a settling run that ends with one such wake-up conversion.
 
 ## Using it
 
 The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
 
-Convert three inputs at typical and print their decisions and codes (12.9 µs of transients, 3,500 CPU-s, of which 400 went to a stalled conversion retried with gear before trap got its damping; about 19 minutes on a machine shared with other runs, where each transient prints a line in the bench's `command.log` as it finishes):
+Both commands below first make `build/venv` from the pinned `requirements.txt`, so a Python with none of the project's packages is enough, and then build the layout and its merged extraction. Convert three inputs at typical and print their decisions and codes on the terminal (each transient prints a line in the bench's `command.log` as it finishes):
 
     make example
 
@@ -110,9 +112,10 @@ Pass the tests (decoder tests, the core's layout, then `signoff run` on every co
 | Target | What it runs |
 |---|---|
 | `make layout` | draws the core into `build/gds/apura_core.gds` |
+| `make merged` | extracts the core and merges its parallel fingers into `build/extracted/apura_core_merged.spice`, the core's netlist in every configuration |
 | `make conversion CORNERS=tt,ss,ss_hot,ff` | eight inputs and both ends of full scale, decoded, and the supply current (outside CI) |
 | `make ripple`, `make ripple-phase` | supply ripple on two seeds, and the ripple edge before the sensitive instants (outside CI) |
 | `make crossed` | each block's shortest bench and a short conversion at the crossed corners |
-| `make speed` | CPU-seconds per simulated µs at tt, a benchmark that judges nothing |
+| `make speed` | CPU-seconds per simulated µs and device evaluations per clock cycle at tt, a benchmark that judges nothing |
 | `make tolerance` | residues of one test point at the benches' tolerances against reltol 1e-5 |
 | `make tables` | switch on-resistance and pair DC tables at every corner; `model/sizing.py --only gmid` writes the gm/ID tables |
