@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # signoff starts the command benches as python3, which must find the venv first
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: all python rtl tables layout merged test signoff example conversion ripple ripple-phase crossed speed tolerance clean
+.PHONY: all python rtl tables layout merged test signoff example conversion ripple ripple-phase crossed decision speed tolerance clean
 
 all: rtl tables layout
 
@@ -72,6 +72,11 @@ crossed: rtl merged
 	$(RUN) signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 2
 	$(RUN) signoff sim sweeps/crossed.toml residue_dc --corner $(CROSSED)
 	$(RUN) signoff sim sweeps/crossed.toml conversion_few --corner $(CROSSED)
+
+# comparator decision 1 mV from threshold against the drivers' hold window; it has no row, so
+# signoff run leaves it out
+decision: rtl merged
+	$(RUN) signoff sim signoff/apura.toml decision_time --corner tt,ss,ss_hot,ff
 
 # CPU-seconds per simulated us at typical: the whole converter with its sequencer, then the
 # forced-decision transient of the stage curves

@@ -215,8 +215,9 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - serious
      - The sequencer shifts out the decisions that the drivers held; the comparators' outputs
        are internal nets of ``apura_adc``.
-     - ``decision_time`` (1 mV from threshold: 0.40 ns at tt and 0.77 ns at ss against the
-       latch closing at 5.35 and 8.39 ns), every whole-converter bench
+     - ``make decision`` (1 mV from threshold: 0.40 ns at tt and 0.77 ns at ss against the
+       latch closing at 5.35 and 8.39 ns; it has no row, so ``signoff run`` does not run it),
+       every whole-converter bench
    * - DR-22
      - The output common mode rings with the fast loop after the closing (period about
        80 ns), which sets the ss settling and the remaining stage memory.

@@ -116,6 +116,7 @@ Pass the tests (decoder tests, the core's layout, then `signoff run` on every co
 | `make conversion CORNERS=tt,ss,ss_hot,ff` | eight inputs and both ends of full scale, decoded, and the supply current (outside CI) |
 | `make ripple`, `make ripple-phase` | supply ripple on two seeds, and the ripple edge before the sensitive instants (outside CI) |
 | `make crossed` | each block's shortest bench and a short conversion at the crossed corners |
+| `make decision` | the comparator's decision time 1 mV from threshold beside the instant the drivers' hold latches close, at every corner (no row, so `signoff run` leaves it out) |
 | `make speed` | CPU-seconds per simulated µs and device evaluations per clock cycle at tt, a benchmark that judges nothing |
 | `make tolerance` | residues of one test point at the benches' tolerances against reltol 1e-5 |
 | `make tables` | switch on-resistance and pair DC tables at every corner; `model/sizing.py --only gmid` writes the gm/ID tables |
