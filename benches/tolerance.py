@@ -29,6 +29,8 @@ Recorded at tt (make tolerance unless marked), residues of phases 1 to 3:
 | whole converter | trap with xmu 0.4 and KLU, xtrtol 7, rshunt 1e13 (the benches' own) | -4.5, +24.2, +46.0 uV | extracted and merged, 86 MOSFETs |
 | whole converter | the same with rshunt 1e10, against the benches' own | -72.9, -125.9, -232.8 uV | extracted and merged, 86 MOSFETs |
 | whole converter | the benches' own with xtrtol 4, probe run against the same reference | -3.3, +19.2, +35.2 uV | extracted and merged, 86 MOSFETs |
+| whole converter | trap with xmu 0.4 and KLU, xtrtol 4, rshunt 1e13 (the benches' own, after the wake-up conversion was added to the settling run) | -3.3, +15.7, +30.7 uV | extracted and merged, 86 MOSFETs |
+| whole converter | the same with rshunt 1e10, against the benches' own | -72.4, -124.9, -230.6 uV | extracted and merged, 86 MOSFETs |
 
 The make tolerance references run with the deck's own integration method, the probe runs' with
 gear; against that gear reference, trap alone moved the residues by +0.7, -1.3, -1.3 uV (stage
@@ -38,8 +40,8 @@ the method.
 
 The rows above the merged core's ran with 10 Gohm node shunts in the reference and the candidate
 alike. With the shunts at 10 Tohm the stage-curve deck holds the 40 uV rule at its own settings,
-and the whole converter misses it in phase 3 by 6 uV; xtrtol 4 brought it to 35.2 uV for about
-8 % more CPU in one probe run, and is not taken yet. The old shunts' leak moved the residues of
+and the whole converter missed it in phase 3 by 6 uV at xtrtol 7, so its decks now run at
+xtrtol 4, which holds it (30.7 uV) for about 8 % more CPU. The old shunts' leak moved the residues of
 both decks by 70 to 250 uV."""
 
 import argparse

@@ -135,7 +135,7 @@ The threshold is where the preamplifier's outputs balance in a DC sweep before t
 
 **Node shunts at 10 TΩ, not none.** The benches' 10 GΩ on every node (`rshunt`) leaked each floating plate once per finger that touches it (the design review, DR-20). With no shunt at all, a stage-curve run from the settled state stopped before its operating point, in its first run and both retries: KLU reported that it cannot create a matrix element for an `.ic`, then "doAnalyses: out of memory". Bisecting the 588 `.ic` lines found the ladder's four taps that join two rsil resistors and nothing else (`n55`, `n60`, `n80`, `n85`): the kit's resistor model leaves no diagonal entry there, and KLU cannot add one after setup. The shunt stays, at 1e13. A stage-curve run and a whole-converter run from their settled states then found their operating points and ran (probe runs at tt, 0.40 and 0.58 µs, extracted and merged core). `signoff run signoff/apura_core.toml` passed at 1e13 with `core_gain` banks A/B at 1.8847/1.8412 (tt), 1.9178/1.8723 (ss), 1.8944/1.8579 (ss_hot) and 1.8635/1.7875 (ff). In `make tolerance` (tt, merged core) the old shunts moved the residues of phases 1 to 3 by −72, −134 and −249 µV on the stage-curve deck and by −73, −126 and −233 µV on the whole converter. The 10 GΩ shunt had come in against stalls at ss ("Time step collapsing on vdd" above); at 1e13 no whole-converter or stage-curve run at ss has been made yet, only `core_gain`.
 
-**The whole converter misses the 40 µV rule (open).** Against reltol 1e-5 with the shunts at 1e13, `make tolerance` moved the stage-curve deck's residues by −2.3, −3.7 and −4.5 µV, and the whole converter's by −4.5, +24.2 and +46.0 µV, over the rule in phase 3. With the 10 GΩ shunts in both runs the same deck had moved −5.0, −6.2 and −7.9 µV (per-finger core). In one probe run against the same reference, xtrtol 4 instead of 7 gave −3.3, +19.2 and +35.2 µV for 330 against 304 CPU-s. The whole-converter decks still run at xtrtol 7; a setting for them needs its own `make tolerance` record and the stall retries rechecked.
+**The whole converter missed the 40 µV rule at xtrtol 7.** Against reltol 1e-5 with the shunts at 1e13, `make tolerance` moved the stage-curve deck's residues by −2.3, −3.7 and −4.5 µV, and the whole converter's by −4.5, +24.2 and +46.0 µV, over the rule in phase 3. With the 10 GΩ shunts in both runs the same deck had moved −5.0, −6.2 and −7.9 µV (per-finger core). In one probe run against the same reference, xtrtol 4 instead of 7 gave −3.3, +19.2 and +35.2 µV for 330 against 304 CPU-s. The whole-converter decks now run at xtrtol 4, and `make tolerance` (tolerance_whole, tt, merged core, from the settling run with its wake-up conversion) moved their residues by −3.3, +15.7 and +30.7 µV, within the rule. The stall retries set their own xtrtol and are unchanged.
 
 **A path with `.probe` in it.** A trial bench named `probe_op` ran its whole-converter deck in a folder whose path held `.sim.probe_op`. ngspice took the `.probe` inside the `d_cosim` argument for its own statement and cut the path to `…sim.save`, Icarus found no file, and the transient ran on with a dead sequencer ("mismatched XSPICE/co-simulator input counts: 4/0"). The benches' own names hold no `.probe`, and `whole.decisions` fails on a missing frame marker.
 
