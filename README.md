@@ -22,38 +22,55 @@ A conversion is sixteen clock cycles at 16 MHz: one track cycle, one pre-decisio
 
 ## Results
 
-Every row below comes from `signoff` runs of the converter with the extracted core and the schematic of the other blocks, unless the row says otherwise. Corners: tt (1.2 V, 27 °C), ss (1.08 V, −40 °C), ss_hot (1.08 V, 125 °C), ff (1.32 V, 125 °C).
+Every row below comes from `signoff` runs of the converter with the extracted core (merged finger by finger) and the schematic of the other blocks, unless the row says otherwise. Corners: tt (1.2 V, 27 °C), ss (1.08 V, −40 °C), ss_hot (1.08 V, 125 °C), ff (1.32 V, 125 °C).
 
 | Row | Limit | tt | ss | ss_hot | ff | Run |
 |---|---|---|---|---|---|---|
-| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.843 / 1.842 | 1.876 / 1.875 | 1.859 / 1.857 | 1.787 / 1.786 | `residue_dc`, CI rehearsal |
-| Core gain, bank A / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.885 / 1.841 | 1.918 / 1.872 | 1.895 / 1.858 | 1.868 / 1.789 | `core_gain`, CI rehearsal |
-| Gain difference between banks | recorded | +0.001 | +0.001 | +0.001 | +0.002 | `residue_dc`, CI rehearsal |
-| Least tail Vds / sink current per side at the sampling instants | recorded | 0.216 V / 96 µA | 0.167 V / 75 µA | 0.214 V / 36 µA | 0.261 V / 100 µA | `residue_dc`, CI rehearsal |
-| Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | 81.8 ns (phase 2) | | | `residue_step`, CI rehearsal |
-| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.32 mV | | | | `stage_memory`, CI rehearsal |
-| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 1 LSB (0.53 LSB rms) | | | | `dc_sweep`, CI rehearsal |
-| Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | 1 LSB | 26 LSB | 1 LSB | 5 LSB | `make conversion`, outside CI |
-| Supply current (`supply_current`) | ≤ 0.8 mA at tt | 0.669 mA | 0.585 mA | 0.401 mA | 0.728 mA | `make conversion`, outside CI |
+| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.843 / 1.843 | 1.877 / 1.876 | 1.859 / 1.858 | 1.787 / 1.787 | `residue_dc`, CI rehearsal |
+| Gain of the input stage | recorded | 1.854 | 1.891 | 1.868 | 1.801 | `residue_dc`, CI rehearsal |
+| Core gain, input stage / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.885 / 1.841 | 1.918 / 1.872 | 1.894 / 1.858 | 1.863 / 1.788 | `core_gain`, CI rehearsal |
+| Gain difference between banks | recorded | +0.000 | +0.000 | +0.002 | +0.000 | `residue_dc`, CI rehearsal |
+| Least tail Vds / sink current per side at the sampling instants | recorded | 0.216 V / 96 µA | 0.167 V / 75 µA | 0.215 V / 36 µA | 0.261 V / 100 µA | `residue_dc`, CI rehearsal |
+| Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | 81.7 ns (phase 2) | | | `residue_step`, CI rehearsal |
+| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.263 mV | | | | `stage_memory`, CI rehearsal |
+| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 1 LSB (0.40 LSB rms) | | | | `dc_sweep`, CI rehearsal |
+| Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | 0 LSB | 1 LSB | 0 LSB | 1 LSB | `make conversion`, outside CI |
+| Supply current (`supply_current`) | ≤ 0.8 mA at tt | 0.669 mA | 0.586 mA | 0.401 mA | 0.729 mA | `make conversion`, outside CI |
+| Current from vrefp / vrefm | recorded | 30.5 / −28.6 µA | 33.3 / −32.0 µA | 21.9 / −20.3 µA | 28.3 / −25.2 µA | `make conversion`, outside CI |
 | Mid-scale shift under supply ripple (`supply_ripple`) | ≤ 2 LSB | not run | not run | not run | not run | `ripple`, outside CI |
-| Comparator threshold error, 3σ about the mean of 30 seeds | ±40 mV | −16.2 to +15.8 (high), −13.3 to +16.3 (low) mV | | | | `comparator_offset`, CI rehearsal |
+| Comparator threshold error, 3σ about the mean of 30 seeds, bias from `apura_bias` | ±40 mV | −24.0 to +27.4 (high), −30.4 to +27.4 (low) mV | | | | `comparator_offset`, CI rehearsal |
+| Comparator decision 1 mV from threshold / drivers' hold latches close, after the edge | recorded | 0.40 / 5.35 ns | 0.77 / 8.39 ns | | | `make decision` (schematic) |
 | Phase margin, worse of the two loops | ≥ 45° | 56.5° | 55.5° | 85.4° | 78.3° | `replica_loop`, CI rehearsal |
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
 | Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
 
-"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design, with an empty HOME, on a machine with 8 cores that ran `make conversion` beside it for 40 of its minutes: 84 minutes and 24,726 CPU-seconds, of which `dc_sweep` took 15,222 (three of its eight conversion transients stalled under trap and were rerun with gear, about 3,000 CPU-s), the four `residue_dc` corners 1,180 to 1,300 each, `stage_memory` 1,629 and `residue_step` 971. The 12,000 CPU-s budget is not met (pending as `ci_budget`). After it only documents, the pending list, comments and one refactor of the settling run changed (its decks compared byte for byte with the rehearsed ones). `make conversion` ran on the same design at all four corners on the same machine (19.4 µs of transients and about 5,100 CPU-s per corner): at ss the input at +0.3794 V decoded to 1023 instead of 997 and at ff the inputs at −0.3871 and −0.2763 V 5 and 3 LSB high; every other input at every corner, both ends of full scale included, within 1 LSB. The two banks' gains agree within 0.002 in `residue_dc`, but `core_gain` reads bank A 0.04 to 0.08 above bank B since the bank coupling change, a difference not found yet.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit ba98eed), with an empty HOME, on the 8-core machine: it exited 0 in 71 minutes and 23,291 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (6 of 18 rows met, every miss on the pending list) and SIGNOFF PASS for `apura_core`. The machine was shared: `make conversion` at four corners ran beside it throughout (at lower priority for part of the time), so the minutes are an upper figure and the CPU-seconds are the rehearsal's own. After it, only documents, the pending list, comments, the tolerance record, the crossed corners' time limit and a make target for the decision-time deck changed.
 
-Settling at ss is 69 ns in phase 1, 82 ns in phase 2 and 24 ns in phase 3 against the settled value, which the bench now finds (it runs without node shunts); at the normal sampling instant the output is within 0.38 mV of it. What is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (design notes).
+| Bench | Corner | CPU-s |
+|---|---|---|
+| `dc_sweep` | tt | 13,390 (one of its eight conversions stalled under trap at 2.7386 µs and was rerun with gear) |
+| `residue_dc` | tt, ss, ss_hot, ff | 1,166, 1,197, 1,109, 1,100 |
+| `stage_memory` | tt | 1,610 |
+| `residue_step` | ss | 925 |
+| `core_gain` | each corner | 46 to 50 |
+| deck benches, tests, layout, extraction and sign-off's own work | | 2,600 |
+| in all | | 23,291 |
 
-The core (`doc/apura_core.png`) is 236.3 × 304.6 µm (0.072 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger: 266 in the core. Its drawn routes put about 72 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes).
+The 12,000 CPU-s budget is not met (pending as `ci_budget`). The comparator thresholds spread about 60 % wider than with the ideal 10 µA bias the bench used before, because the bias block gives the comparators' vbn diode 7.8 µA, so their tails carry 15.8 µA instead of 19.5 µA (design notes); the row still holds.
 
-At the crossed corners (`make crossed`, block benches only, extracted core before its finger change, design notes), bias start-up and the comparator thresholds held everywhere, but the residue gain ran from 1.69 (ss, bcs, 1.08 V, 125 °C) to 2.02 (ff, wcs, 1.32 V, −40 °C), outside its row at three crossings, and the fast common-mode loop had 43.7° at ff, wcs, 1.32 V, −40 °C. The short conversion of three inputs (final design) decoded within 1 LSB at ss, bcs, 1.08 V at −40 °C and at 125 °C, stopped for want of curve samples at ff, wcs, 1.32 V, −40 °C, and was not run at the other crossings.
+`make conversion` ran on this design at all four corners on the same machine, beside the rehearsal (21.5 µs of transients and 5,200 to 7,100 CPU-s per corner; ff in a run of its own at xtrtol 4, the others at xtrtol 7, between which the phase-3 residue moved 11 µV in a probe run against one reference). Every input, both ends of full scale included, decoded within 1 LSB at every corner, and no decode step left its curve's searched span: the largest errors were +1 LSB at +0.3794 V at ss, where the bounded inverse replaced a clamp that had read 26 LSB, and +1, +1 and −1 LSB at +0.2686 V and both ends at ff, where the first conversions had read 5 and 3 LSB high before the benches began with a wake-up conversion. A minus sign on a reference current means that the source takes current in.
+
+Settling at ss is 81.7 ns in phase 2 against the settled value; what is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (the design review, DR-22, and design notes).
+
+The core (`doc/apura_core.png`) is 236.3 × 304.6 µm (0.072 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger, 266 in the core, which `layout/merge_fingers.py` joins into 86 instances of one finger's w and ng and m the finger count, exact in DC and AC; the benches simulate that netlist. Its drawn routes put about 72 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes). `core_gain` compares unlike stages: the input stage reaches bank A through the sampler and bank B's residue comes through the output switches, which is why its two figures differ by 0.04 to 0.08 while `residue_dc` reads both banks equal within 0.002.
+
+CROSSED_PARAGRAPH
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 
-Stage memory: in phase 1 the residue no longer depends on the previous test point (0.014 mV), after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 and 0.29 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign and is not in the core's couplings.
+Stage memory: in phase 1 the residue no longer depends on the previous test point, after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 mV; with the node shunts at 10 TΩ instead of 10 GΩ the bench reads 0.263 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign.
 
-Simulation speed at tt (`make speed`, extracted core with 266 MOSFETs, on a machine shared with other runs): 277 CPU-seconds per simulated µs for the whole converter with its sequencer (481 time points per cycle, 115 of them rejected) and 239 for the forced-decision transient, against 358 and 332 with gear on the 245-MOSFET core and the architecture's 60. The benches integrate with trap (xmu 0.4) and KLU, which moved the residues of phases 1 to 3 by at most 1.9 µV (stage curves) and 7.9 µV (whole converter) against reltol 1e-5 (`make tolerance`), and conversions start from a settling run of the whole converter with 2 cycles of reset instead of 13. Trap stalled three of `dc_sweep`'s eight conversions in the CI rehearsal, which were rerun with gear. The conversion and ripple benches still do not fit the 12,000 CPU-s budget of CI and run outside it (`make conversion`, `make ripple`).
+Simulation speed at tt (`make speed`, merged core with 662 MOSFET instances, trap and KLU at xtrtol 7, before the reference decoupling, on a machine shared with other runs): 247 CPU-seconds per simulated µs for the whole converter with its sequencer, with 483 time points and 1,898 Newton iterations per cycle, which is 1.26 million device evaluations per cycle, and 239 CPU-s per µs and 1.19 million for the forced-decision transient, against the architecture's 60. At the benches' own xtrtol 4, which `make tolerance` holds within 31 µV of reltol 1e-5 (the node shunts now at 10 TΩ), the same deck stalled under trap at 2.6761 µs and its gear rerun gave 1.69 million evaluations per cycle. Trap still stops at a few clock edges of the whole-converter transients, and each such run is repeated with gear (pending as `trap_stalls`); the on-chip reference decoupling did not remove the stalls. The conversion and ripple benches still do not fit the 12,000 CPU-s budget of CI and run outside it (`make conversion`, `make ripple`).
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints with the CPU-seconds of every bench.
 
@@ -105,7 +122,7 @@ Both commands below first make `build/venv` from the pinned `requirements.txt`, 
 
     make example
 
-Pass the tests (decoder tests, the core's layout, then `signoff run` on every configuration in `signoff/`; 84 minutes and 24,700 CPU-s on 8 cores in the CI rehearsal):
+Pass the tests (decoder, bench and netlist tests, the core's layout and merged extraction, then `signoff run` on every configuration in `signoff/`; 71 minutes and 23,300 CPU-s on 8 cores in the CI rehearsal, on a machine shared with other runs):
 
     make test
 

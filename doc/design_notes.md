@@ -143,7 +143,7 @@ The threshold is where the preamplifier's outputs balance in a DC sweep before t
 
 **Device evaluations per cycle.** `make speed` now counts the MOSFET instances in ngspice's expanded listing of the deck it ran (an instance with m counts once) and multiplies them by the Newton iterations per cycle. On the merged core at tt (one loaded machine): the whole converter with its sequencer 247 CPU-s per simulated µs, 483 time points and 1,898 iterations per cycle, 662 MOSFETs, 1.26 million evaluations per cycle; the forced-decision transient 239 CPU-s per µs, 468 points and 1,801 iterations per cycle, 662 MOSFETs, 1.19 million evaluations. For the per-finger core the architecture's Verification cost gives about 1.57 million; it was not run again here. The listing writes every model card once per instance, about 10 MB for 424 MOSFETs, so the bench deletes it after counting.
 
-**Conversion at the four corners (open).** `make conversion` (the eight inputs and both ends of full scale, extracted core, trap, outside CI) decoded every input within 1 LSB at tt and ss_hot, but at ss the input at +0.3794 V decoded to 1023 instead of 997, and at ff the inputs at −0.3871 and −0.2763 V came out 5 and 3 LSB high. At ss the decisions of that input were +1 +1 +1 0 0 −1 +1 …, and the decoded value ran past full scale and clipped. Decoding it again with that run's curves, phase 1 is where it goes wrong: the residue of phase 1 decoded back from the later phases, 0.302 V, lies above everything the fitted input-stage curve for d = +1 reaches, so its inverse clamps at the end of its extended range (u = −0.415 V against a fitted range of −0.21 to +0.20 V). Either the cubic falls short at the end of its range at ss, or the later curves carry the error; not settled yet; make example on the design before the tail bias and bank coupling changes had also read +4 LSB at +0.3794 V at tt, where it now reads +1.
+**Conversion at the four corners.** `make conversion` (the eight inputs and both ends of full scale, extracted core, trap, outside CI) decoded every input within 1 LSB at tt and ss_hot, but at ss the input at +0.3794 V decoded to 1023 instead of 997, and at ff the inputs at −0.3871 and −0.2763 V came out 5 and 3 LSB high. At ss the decisions of that input were +1 +1 +1 0 0 −1 +1 …, and the decoded value ran past full scale and clipped. Decoding it again with that run's curves, phase 1 is where it goes wrong: the residue of phase 1 decoded back from the later phases, 0.302 V, lies above everything the fitted input-stage curve for d = +1 reaches, so its inverse clamps at the end of its extended range (u = −0.415 V against a fitted range of −0.21 to +0.20 V). Either the cubic falls short at the end of its range at ss, or the later curves carry the error; not settled yet; make example on the design before the tail bias and bank coupling changes had also read +4 LSB at +0.3794 V at tt, where it now reads +1. Both causes are found and fixed in the two notes below; `make conversion` on the fixed design decoded every input within 1 LSB at every corner, both ends included (tt and ss_hot 0 LSB, ss and ff 1 LSB), with no decode step extrapolated (extracted core merged, the machine shared with the CI rehearsal).
 
 **The inverse clamped on a cubic that had turned over (ss part of the item above).** `Curve.inverse` searched each curve's fitted range widened by 50 %, while `fit_curves` checked the slope only over the fitted range. At ss the pair compresses more (its slope at 0.13 V of pair input is 0.74 of the small-signal slope), and a cubic fitted to such a stage turns over inside that widening, at u = −0.30 V on the input stage's d = +1 curve (the design review, DR-18). Its value at the widened end then lies below the residue of phase 1, the end test fails, and inputs from about +0.37 V decode to 1023. A cubic also cannot follow that stage over the 0.43 V that the d = ±1 curves of the input stage and of bank B span. The decoder and the plans now work as follows:
 
