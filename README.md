@@ -64,7 +64,7 @@ Settling at ss is 81.7 ns in phase 2 against the settled value; what is left is 
 
 The core (`doc/apura_core.png`) is 236.3 × 304.6 µm (0.072 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger, 266 in the core, which `layout/merge_fingers.py` joins into 86 instances of one finger's w and ng and m the finger count, exact in DC and AC; the benches simulate that netlist. Its drawn routes put about 72 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes). `core_gain` compares unlike stages: the input stage reaches bank A through the sampler and bank B's residue comes through the output switches, which is why its two figures differ by 0.04 to 0.08 while `residue_dc` reads both banks equal within 0.002.
 
-CROSSED_PARAGRAPH
+At the crossed corners (`make crossed`, design notes), the short conversion of three inputs (−0.2763, +0.0468 and +0.3794 V, decoded with each crossing's own curves, extracted core merged) decoded all three inputs within 1 LSB at all seven crossings, with no decode step extrapolated (3,340 to 4,765 CPU-s per crossing, on a machine shared with other runs). The block benches, run there on the core before its finger change, found bias start-up and the comparator thresholds held everywhere, but the residue gain from 1.69 (ss, bcs, 1.08 V, 125 °C) to 2.02 (ff, wcs, 1.32 V, −40 °C), outside its row at three crossings, because the gain follows the resistor corner (the design review, DR-23), and the fast common-mode loop at 43.7° at ff, wcs, 1.32 V, −40 °C.
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 

@@ -167,7 +167,7 @@ The new decoder test feeds the conversion plan's test points through a tanh-shap
 
 ## Crossed corners
 
-`make crossed` ran each block's shortest bench once at the crossings of process, resistors and capacitors, supply and temperature below, on the extracted core before its finger change, on a machine shared with other runs. The short conversion of three inputs was not run at any crossing, because its stage curves cost about 8,000 CPU-s each.
+`make crossed` ran each block's shortest bench once at the crossings of process, resistors and capacitors, supply and temperature below, on the extracted core before its finger change, on a machine shared with other runs. The short conversion of three inputs was not run then, because its stage curves cost about 8,000 CPU-s each; it ran later on the finished design (below).
 
 | MOS, R and C, vdd, temperature | bias start-up | replica / fast loop margin | residue gain, bank A / B |
 |---|---|---|---|
@@ -181,7 +181,18 @@ The new decoder test feeds the conversion plan's test points through a tanh-shap
 
 The comparator thresholds stayed within −22.4 to +21.2 mV (3σ of two samples at every crossing), inside the ±40 mV row.
 
-The short conversion (`conversion_few`, three inputs with their own curves, extracted core of the final design, trap) ran at three crossings: ss, bcs, 1.08 V at −40 °C and at 125 °C decoded all three inputs within 1 LSB (3,748 and 2,911 CPU-s), the measured curves absorbing the 1.69 gain of the hot one. At ff, wcs, 1.32 V, −40 °C the bench stopped: its stage-curve plan left 5 samples of bank A's d = 0 curve where the fit needs 6, at the crossing whose gain is about 2.0. The other four crossings were not run.
+The short conversion (`conversion_few`, three inputs decoded with the crossing's own curves, extracted core merged, the decoder bounded to each curve's searched span, runs after a wake-up conversion) ran again at every crossing, on a machine shared with other runs at low priority (`make crossed`, conversion part only; its block benches were not rerun). All three inputs decoded within 1 LSB at all seven crossings, with no decode step extrapolated, including ff, wcs, 1.32 V, −40 °C, whose gain of about 2.0 had left the old plan short of samples, and ss, bcs, 1.08 V, 125 °C, whose gain of about 1.69 the measured curves absorb. Trap stalled at four crossings, each stall rerun with gear and counted in the CPU: at 1.6136 µs (ff, wcs, 1.08 V, 125 °C), 0.7699 µs (ff, bcs, 1.08 V, 125 °C), 0.4616 and 0.5199 µs (ff, wcs, 1.32 V, −40 °C) and 0.8949 µs (tt, bcs).
+
+| MOS, R and C, vdd, temperature | −0.2763 V | +0.0468 V | +0.3794 V | largest | extrapolated | CPU-s |
+|---|---|---|---|---|---|---|
+| ss, bcs, 1.08 V, −40 °C | +0 | +1 | +1 | 1 | 0 | 3,653 |
+| ss, bcs, 1.08 V, 125 °C | +0 | +0 | +1 | 1 | 0 | 3,340 |
+| ff, wcs, 1.08 V, 125 °C | +0 | +0 | +0 | 0 | 0 | 4,044 |
+| ff, bcs, 1.08 V, 125 °C | +0 | +0 | +0 | 0 | 0 | 3,704 |
+| ff, wcs, 1.32 V, −40 °C | +0 | +0 | +1 | 1 | 0 | 4,765 |
+| tt, wcs, 1.2 V, 27 °C | +0 | +0 | +0 | 0 | 0 | 3,799 |
+| tt, bcs, 1.2 V, 27 °C | +0 | +0 | +1 | 1 | 0 | 3,902 |
+
 
 **Residue gain follows the resistor corner (open).** The gain moves from 1.69 (ss, bcs, hot) to 2.02 (ff, wcs, cold), outside the 1.75 to 1.95 row at four crossings, and past 2 at one, where the stage loses its redundancy. The pair's gain is gm·RL/(1 + gm·Rdeg) with gm·Rdeg near 1 since the degeneration was cut to 380 Ω, so it leans on gm·RL. The bias makes gm follow 1/rsil only in part (the beta multiplier's share), and the locked corners pair slow devices with high resistors, where the two effects cancel. With the resistor corner crossed they add. The fix is a gain that rests on the ratio of RL to Rdeg (more degeneration at a higher gm), or a bias whose gm follows 1/rsil fully, which the beta multiplier alone did not do at ss, −40 °C. Not done yet.
 
