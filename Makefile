@@ -52,17 +52,18 @@ example: rtl merged
 	$(RUN) signoff sim sweeps/crossed.toml conversion_few --corner tt
 	@grep -h -e '^input' -e '^max_error' -e '^extrapolated' $(BUILD)/signoff/apura_crossed.sim.conversion_few/spec/conversion_few/tt/command.log
 
-# whole-converter benches too long for CI; CORNERS=tt,ss,ss_hot,ff for all of them
+# one bench of signoff/apura.toml at the corners named; CORNERS=tt,ss,ss_hot,ff for all of them
 CORNERS ?= tt
 conversion: rtl merged
-	$(RUN) signoff sim sweeps/long.toml conversion --corner $(CORNERS)
+	$(RUN) signoff sim signoff/apura.toml conversion --corner $(CORNERS)
 
-# supply ripple on the two seeds of the row
+# supply ripple on the two seeds of the row, outside CI for its CPU
 ripple: rtl merged
-	$(RUN) signoff sim sweeps/long.toml ripple --corner $(CORNERS)
+	$(RUN) signoff sim sweeps/ripple.toml ripple --corner $(CORNERS)
 
+# the design review's case of a ripple edge 5 ns before a sensitive instant, on the same seeds
 ripple-phase: rtl merged
-	$(RUN) signoff sim sweeps/long.toml ripple_phase --corner tt
+	$(RUN) signoff sim sweeps/ripple.toml ripple_phase --corner tt
 
 # each block's shortest bench and a short conversion at the crossed corners, outside CI
 CROSSED := x_ss_bcs_108_cold,x_ss_bcs_108_hot,x_ff_wcs_108_hot,x_ff_bcs_108_hot,x_ff_wcs_132_cold,x_tt_wcs_120,x_tt_bcs_120

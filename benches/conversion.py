@@ -13,7 +13,9 @@ import stage
 import whole
 
 CURVE_RUNS = 2
-CONVERT_RUNS = 2
+# ten inputs in five runs of two: each run is short, so a stall costs little, and its second
+# conversion gives the supply current
+CONVERT_RUNS = 5
 # the short run in eight transients, one core each
 FEW_CURVE_RUNS = 5
 # across full scale, off the decision thresholds and off code centres
@@ -33,7 +35,7 @@ def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
 
     def convert_jobs():
         # the conversions start from the whole converter's own settling run
-        state["ic"] = whole.settled_state(env, vvp)
+        state["ic"] = whole.settled_state(env, vvp, follows=whole.duration(max(len(g) for g in groups)))
         return [whole.deck(env, g, f"convert{i}", vvp, state=state["ic"]) for i, g in enumerate(groups)]
 
     curve_folders, convert_folders = harness.run_beside(
@@ -50,7 +52,7 @@ def measure(env, inputs, runs, curve_runs=CURVE_RUNS):
     for folder, group in zip(folders[curve_runs:], groups):
         results, time, sources = whole.decisions(folder, len(group), env["vdd"], state["ic"])
         decided.update(zip(group, results))
-        if len(group) > 2:
+        if len(group) >= 2:
             currents.append({name: whole.supply_current(time, current, 1, len(group), state["ic"])
                              for name, current in sources.items()})
     return curves, [decided[x] for x in inputs], currents

@@ -70,24 +70,27 @@ CONVERSION = Plan(
     dense_ends=[("input", -1), ("input", 1)],
     starts=[(0.43, 1), (-0.43, -1)])
 
-# d = 0 near zero on both banks and the input for the gain; the full-scale points first, since
-# they set the least tail Vds and sink current of the operating point
-GAIN_RANGE = {("input", 0): (-0.10, 0.10), ("A", 0): (-0.12, 0.12), ("B", 0): (-0.12, 0.12)}
+# d = 0 near zero on both banks and the input for the gain, five samples a curve; the full-scale
+# points first, since they set the least tail Vds and sink current of the operating point. The
+# gain is the slope at zero, which a cubic over +-60 and +-80 mV gives with less of the
+# compression than over +-100 and +-120 mV (61 cycles before, 53 now).
+GAIN_RANGE = {("input", 0): (-0.06, 0.06), ("A", 0): (-0.08, 0.08), ("B", 0): (-0.08, 0.08)}
 GAIN = Plan(
     phases=7,
-    targets={("input", 0): (-0.10, 0.10, 6, 1), ("A", 0): (-0.12, 0.12, 6, 2), ("B", 0): (-0.12, 0.12, 6, 2)},
+    targets={key: (low, high, 5, 1) for key, (low, high) in GAIN_RANGE.items()},
     fits=GAIN_RANGE,
     starts=[(0.41, 1, 1, 1), (-0.41, -1, -1, -1)],
     # the gain is the slope at zero: every corner needs the samples, not the ends of the ranges
     corner_ends=False)
 
-# Mid-scale and +0.15 V: the d = 0 curves over their ranges, the others coarsely. The shift is
-# a difference of two codes decoded with the same curves, so small curve errors cancel in it.
+# Mid-scale and +0.15 V: the d = 0 curves over their ranges, the others coarsely, and the input
+# stage's d = +1 curve near +0.15 V. The shift is a difference of two codes decoded with the same
+# curves, so small curve errors cancel in it (92 cycles before, 78 now).
 RIPPLE = Plan(
     phases=5,
-    targets={**{(bank, 0): (*FULL[(bank, 0)], 6, 1) for bank in ("input", "A", "B")},
-             **{(bank, d): (*FULL[(bank, d)], 3, 2) for bank in ("A", "B") for d in (-1, 1)},
-             ("input", 1): (0.05, 0.30, 6, 1)},
+    targets={**{(bank, 0): (*FULL[(bank, 0)], 5, 1) for bank in ("input", "A", "B")},
+             **{(bank, d): (*FULL[(bank, d)], 3, 1) for bank in ("A", "B") for d in (-1, 1)},
+             ("input", 1): (0.10, 0.20, 3, 1)},
     fits={key: value for key, value in FULL.items() if key != ("input", -1)})
 
 # mid-scale alone: no input curve but d = 0
@@ -402,21 +405,23 @@ STATE_NETS = ["vdd", "vrefp", "vrefm", "inp", "inm"]
 FORCED_ONLY = ["xconverter.hi", "xconverter.lo"]
 
 
-def settled_state(env):
+def settled_state(env, follows=0.0):
     """.ic lines for every node of the converter at the end of one settling run.
 
     The run ramps the supply from zero and idles SETTLE_CYCLES cycles with d = 0 and no input,
     as every transient used to do on its own. Its end, SETTLE_CYCLES periods after the start,
     falls at the same point of the clock and the enables as the start of a run (the clock
     low, the enables just switched to track), so a run that takes over every node voltage
-    there carries on where the settling run stopped. Made once per bench and corner."""
+    there carries on where the settling run stopped. Made once per bench and corner; follows is
+    the simulated time of the longest run that starts from it."""
     if env["dir"] not in _settled:
         body, _ = circuit(env, [], None)
-        _settled[env["dir"]] = settling_run(env, "settle", "APURA settling run", body, SETTLE_CYCLES * PERIOD)
+        _settled[env["dir"]] = settling_run(env, "settle", "APURA settling run", body, SETTLE_CYCLES * PERIOD,
+                                            follows=follows)
     return _settled[env["dir"]]
 
 
-def settling_run(env, name, title, body, stop, nets=STATE_NETS, skip=FORCED_ONLY):
+def settling_run(env, name, title, body, stop, nets=STATE_NETS, skip=FORCED_ONLY, follows=0.0):
     """Run body from a supply ramp to stop and return .ic lines for its last instant."""
     control = f"""tran 0.1n {stop:.6e} {stop - 1e-9:.6e} 0.5n uic
 set wr_vecnames
@@ -425,7 +430,7 @@ wrdata state.txt all
 """
     folder = env["dir"] / name
     (folder / "state.txt").unlink(missing_ok=True)
-    harness.run(env, [(name, harness.deck(env, title, body, control))])
+    harness.run(env, [(name, harness.deck(env, title, body, control))], follows=follows)
     return read_state(folder / "state.txt", stop, nets, skip)
 
 
@@ -493,10 +498,11 @@ def jobs(env, points, runs, probes=False):
     """Decks for the test points, dealt out over `runs` transients of about equal length."""
     found = pair_probes(env) if probes else []
     extra = " ".join(vector for _, vector in found)
-    state = settled_state(env)
+    shares = groups(points, runs)
+    state = settled_state(env, follows=max(cycles(group) for group in shares) * PERIOD)
     print(f"stage-curve plan: {len(points)} test points, {cycles(points)} cycles in {runs} transients", flush=True)
     decks = [deck(env, group, f"curves{i}", extra_save=extra, state=state)
-             for i, group in enumerate(groups(points, runs))]
+             for i, group in enumerate(shares)]
     if not found:
         return decks
     roles = "* probe columns: " + " ".join(role for role, _ in found)

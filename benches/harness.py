@@ -148,29 +148,86 @@ set num_threads=1
 
 
 @contextmanager
-def core():
+def core(priority=0.0):
     """Hold one of the machine's cores for an ngspice run.
 
     signoff runs several benches at once and each of ours starts several transients, so the
-    transients of all benches share one pool of lock files, one per core, in build/cores."""
+    transients of all benches share one pool of lock files, one per core, in build/cores. A run
+    waits with a ticket in build/cores/queue that names its priority, the simulated time still to
+    run in its chain (itself and the runs that wait for it), and takes a core only when every
+    ticket of a higher priority, or of the same priority and older, has one: the longest chains
+    start first. A ticket is held locked by its owner, so one left by a run that died is passed
+    over and removed."""
     pool = ROOT / "build" / "cores"
-    pool.mkdir(parents=True, exist_ok=True)
+    queue = pool / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
     count = len(os.sched_getaffinity(0))
-    while True:
-        for k in range(count):
-            handle = open(pool / f"core{k}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield
-            finally:
+    ticket = queue / f"{priority:.9e}_{time.time_ns()}_{os.getpid()}_{threading.get_ident()}"
+    mine = open(ticket, "w")
+    fcntl.flock(mine, fcntl.LOCK_EX)
+    held = None
+    try:
+        while held is None:
+            ahead = _tickets_ahead(queue, ticket)
+            free = []
+            for k in range(count):
+                if len(free) > ahead:
+                    break
+                handle = open(pool / f"core{k}", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    free.append(handle)
+                except BlockingIOError:
+                    handle.close()
+            if len(free) > ahead:
+                held = free.pop()
+            for handle in free:
                 fcntl.flock(handle, fcntl.LOCK_UN)
                 handle.close()
-            return
-        time.sleep(1)
+            if held is None:
+                time.sleep(1)
+    finally:
+        ticket.unlink(missing_ok=True)
+        fcntl.flock(mine, fcntl.LOCK_UN)
+        mine.close()
+    try:
+        yield
+    finally:
+        fcntl.flock(held, fcntl.LOCK_UN)
+        held.close()
+
+
+def _ticket_key(path):
+    priority, issued, *_ = path.name.split("_")
+    return -float(priority), int(issued)
+
+
+def _tickets_ahead(queue, ticket):
+    """Live tickets in the queue that come before this one."""
+    ahead = 0
+    for other in queue.iterdir():
+        if other == ticket:
+            continue
+        try:
+            key = _ticket_key(other)
+        except ValueError:
+            raise BenchError(f"{other}: not a ticket of the core queue")
+        if key >= _ticket_key(ticket):
+            continue
+        try:
+            handle = open(other)
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            ahead += 1
+        else:
+            # its owner is gone
+            other.unlink(missing_ok=True)
+        finally:
+            handle.close()
+    return ahead
 
 
 def simulated_time(text):
@@ -209,15 +266,17 @@ TOTALS = {"simulated_us": 0.0, "transients": 0}
 _totals_lock = threading.Lock()
 
 
-def run(env, jobs, workers=None):
+def run(env, jobs, workers=None, follows=0.0):
     """Run decks in parallel, one ngspice thread each; jobs is a list of (name, text).
 
-    A line is printed as each transient finishes, with its simulated time and CPU seconds."""
+    follows is the simulated time of the longest run that waits for these, which adds to their
+    priority for a core. A line is printed as each transient finishes, with its simulated time
+    and CPU seconds."""
     workers = workers or int(os.environ.get("APURA_JOBS", "0")) or len(jobs)
 
     def simulate(folder, text):
         (folder / "run.sp").write_text(text)
-        with core(), open(folder / "run.log", "w") as log:
+        with core(simulated_time(text) + follows), open(folder / "run.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT)
             # wait4 gives this child's own CPU time, which RUSAGE_CHILDREN mixes across threads

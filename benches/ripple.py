@@ -1,12 +1,15 @@
 """Mid-scale code shift under 100 mV square supply ripple at the conversion rate.
 
 Each ripple setting is its own transient on the same mismatch seed, with the supply fed
-through 1 nH and 1 ohm. The shift is the decoded code under ripple minus the code without.
-By default the square wave is aligned to the conversion (edges at the start of track and
-500 ns later) in both polarities, and +0.15 V is converted too. The stage curves are those
-that mid-scale and +0.15 V decode with (forced.RIPPLE). With --phases the rising or
-falling edge is placed 5 ns before the input sampling instant and before the ends of amplify
-phases 1 and 2, where the common-mode loop has least time to recover.
+through 1 nH and 1 ohm, from the whole converter's settled state (after its wake-up
+conversion). The shift is the decoded code under ripple minus the code without. By default the
+square wave is aligned to the conversion (edges at the start of track and 500 ns later) in
+both polarities, and each transient converts +0.15 V and then mid-scale, so the mid-scale
+conversion of the row follows a whole conversion under ripple. The stage curves are those that
+mid-scale and +0.15 V decode with (forced.RIPPLE). With --phases the rising or falling edge is
+placed 5 ns before the input sampling instant and before the ends of amplify phases 1 and 2,
+where the common-mode loop has least time to recover; there mid-scale is converted once, two
+cycles after the ripple starts, since each edge's effect is over within the phase it hits.
 """
 
 import argparse
@@ -40,13 +43,15 @@ def square(edge_time, polarity):
 
 
 def settings(phases):
-    """(label, edge time, polarity, inputs) of every transient."""
-    first = whole.track_cycle(0)
+    """(label, edge time, polarity, inputs) of every transient, each converted after the settled
+    state. The square wave repeats every conversion, so an edge placed against the first
+    conversion stands at the same instant of every later one."""
+    first = whole.track_cycle(0, state=True)
     if not phases:
         aligned = edge(first)
-        return [("none", 0, 0, [MID_SCALE, PLUS]),
-                ("aligned_rising", aligned, 1, [MID_SCALE, PLUS]),
-                ("aligned_falling", aligned, -1, [MID_SCALE, PLUS])]
+        return [("none", 0, 0, [PLUS, MID_SCALE]),
+                ("aligned_rising", aligned, 1, [PLUS, MID_SCALE]),
+                ("aligned_falling", aligned, -1, [PLUS, MID_SCALE])]
     instants = {"sampling": edge(first + 1), "phase1_end": edge(first + 3), "phase2_end": edge(first + 4)}
     runs = [("none", 0, 0, [MID_SCALE])]
     for name, instant in instants.items():
@@ -65,7 +70,13 @@ def main():
     spec = forced.RIPPLE_PHASES if args.phases else forced.RIPPLE
     points = forced.plan(spec)
     runs = settings(args.phases)
-    convert_jobs = [whole.deck(env, inputs, label, vvp, ripple=square(t, p)) for label, t, p, inputs in runs]
+    state = {}
+
+    def convert_jobs():
+        state["ic"] = whole.settled_state(env, vvp, follows=whole.duration(max(len(r[3]) for r in runs)))
+        return [whole.deck(env, inputs, label, vvp, ripple=square(t, p), state=state["ic"])
+                for label, t, p, inputs in runs]
+
     curve_folders, convert_folders = harness.run_beside(
         env, convert_jobs, lambda: forced.jobs(env, points, CURVE_RUNS))
     folders = curve_folders + convert_folders
@@ -77,11 +88,10 @@ def main():
 
     codes = {}
     for folder, (label, _, _, inputs) in zip(folders[CURVE_RUNS:], runs):
-        decided, _, _ = whole.decisions(folder, len(inputs), env["vdd"])
-        for x, d in zip(inputs, decided):
+        decided, _, _ = whole.decisions(folder, len(inputs), env["vdd"], state["ic"])
+        for n, (x, d) in enumerate(zip(inputs, decided)):
             codes[(label, x)] = stage.code(stage.decode(d, curves))
-    for (label, x), c in codes.items():
-        print(f"{label}: input {x:+.5f} V, code {c}")
+            print(f"{label}: conversion {n + 1}, input {x:+.5f} V, code {codes[(label, x)]}")
 
     # the no-ripple conversions against their ideal codes, on this seed
     error = {x: codes[("none", x)] - stage.code(x) for label, _, _, inputs in runs if label == "none"

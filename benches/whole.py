@@ -90,6 +90,11 @@ cframe frame 0 5f
     return body, stop
 
 
+def duration(count, state=True):
+    """Simulated time of a run that converts count inputs."""
+    return edge(track_cycle(count, state) + 1) + 2e-9
+
+
 def deck(env, inputs, name, vvp, ripple="", extra_save="", state=None):
     """Convert each input once after the reset cycles; one conversion per input.
 
@@ -130,7 +135,7 @@ def supply_current(time, current, first, last, state=None):
     return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3
 
 
-def settled_state(env, vvp):
+def settled_state(env, vvp, follows=0.0):
     """.ic lines for every node of the converter after RESET_CYCLES in reset from a supply ramp and
     one wake-up conversion of mid-scale, with the reset asserted again as it ends.
 
@@ -139,9 +144,11 @@ def settled_state(env, vvp):
     at ff, 125 C its phase-1 residue came out 6.6 mV off the next conversions' (probe run).
 
     The settling run's end falls at the same point of the clock as the start of a run, so a run
-    that takes over every node there carries on where it stopped. Made once per bench and corner."""
+    that takes over every node there carries on where it stopped. Made once per bench and corner;
+    follows is the simulated time of the longest run that starts from it."""
     if env["dir"] not in _settled:
         body, _ = circuit(env, [0.0], vvp, rearm=True)
         _settled[env["dir"]] = forced.settling_run(env, "settle_whole", "APURA whole converter, settling run", body,
-                                                   (RESET_CYCLES + CYCLES) * PERIOD, STATE_NETS, skip=())
+                                                   (RESET_CYCLES + CYCLES) * PERIOD, STATE_NETS, skip=(),
+                                                   follows=follows)
     return _settled[env["dir"]]
