@@ -165,6 +165,12 @@ The new decoder test feeds the conversion plan's test points through a tanh-shap
 
 **A wake-up conversion after reset (ff part of the item above).** At ff the two inputs that missed were each the first conversion of their transient, and every later conversion of the same transients decoded within 1 LSB (the design review, DR-18). The cause is the converter, not the saved start. Converting −0.3871 V three times in one whole-converter transient at ff (probe runs, extracted core), the first conversion's residues of phases 1 to 3 were 6.6, 9.2 and 16.4 mV off the next two, which agreed within 0.5 mV, after the saved state's 15 cycles of reset; after 45 cycles of reset from a supply ramp they were 9.1, 14.1 and 25.2 mV off. In reset the sequencer holds track, so the pair's outputs sit at zero difference every cycle. The fast common-mode loop is AC coupled (0.6 pF and about 0.8 MΩ), so for about a microsecond after the reset it holds the common mode of that pattern: its sink gate `vsf` sat 4.8 mV under its value in the second conversion and the output common mode 2.9 mV over it. How that common-mode offset reaches the difference at ff was not traced. The first conversion after a long reset is therefore a wake-up conversion whose word a user must discard, and the benches respect that: the whole converter's settling run now ends with one conversion of mid-scale and the reset asserted again as the counter wraps to track, and every transient starts from there with 2 cycles of reset. From that state −0.3871 V converted twice gave residues 0.09, 0.26 and 0.49 mV apart in phases 1 to 3 (probe run, ff). The settling run grew from 0.81 to 1.81 µs, about 310 CPU-s more per bench and corner. A DC-coupled common-mode loop, which the settling work of DR-22 asks for anyway, would make the wake-up conversion unnecessary.
 
+**The longest chains first.** In the CI rehearsals the benches' transients took cores in the order they asked for them, so `residue_dc`'s stage curves at four corners held the pool while `dc_sweep`'s conversions, the longest chain, waited behind them (note above). A transient now waits with a ticket in `build/cores/queue` that names its priority, the simulated time still to run in its chain: its own stop time plus that of the longest run that starts from it, for a settling run. It takes a free core only when every live ticket ahead of it has one. A ticket is held locked while it waits, so one left by a dead run is passed over. `tests/test_core_queue.py` checks the order, a dead run's ticket and a foreign file in the queue.
+
+**Settling runs not shortened.** A probe run of the stage-curve deck's settling pattern, 20 idle cycles from a supply ramp, compared the node voltages at every second cycle boundary with those at cycle 20 at ss and ff. At cycle 12 the largest difference was 43.5 mV (ss) and 36.6 mV (ff), at cycle 18 still 6.1 and 7.8 mV, every time on the fast common-mode loop's AC-coupled node (`xpair_fast`), which settles with a time constant of a few hundred nanoseconds after start-up. The 13 idle cycles do not reach a settled state either, so fewer would only move the first test points more. The settling runs keep their length; a DC-coupled fast loop (the design review, DR-22) is what would let them shrink.
+
+**Ripple from the settled state.** The ripple bench's transients ran from a supply ramp and 13 cycles of reset, so the conversion of the row was a wake-up conversion (note on the wake-up conversion above). They now start from the whole converter's settled state with 2 cycles of reset, as the other whole-converter benches do, and each converts +0.15 V and then mid-scale, so the mid-scale conversion of the row follows a whole conversion under ripple. The phase sweep (`--phases`) converts mid-scale once per transient, 2 cycles after the ripple starts. The ripple plan has 78 cycles instead of 92 (the d = ±1 curves coarser, the input stage's d = +1 curve near +0.15 V only), the gain plan 53 instead of 61 (five samples a curve over ±60 and ±80 mV).
+
 ## Crossed corners
 
 `make crossed` ran each block's shortest bench once at the crossings of process, resistors and capacitors, supply and temperature below, on the extracted core before its finger change, on a machine shared with other runs. The short conversion of three inputs was not run then, because its stage curves cost about 8,000 CPU-s each; it ran later on the finished design (below).
