@@ -93,13 +93,6 @@ RIPPLE = Plan(
              ("input", 1): (0.10, 0.20, 3, 1)},
     fits={key: value for key, value in FULL.items() if key != ("input", -1)})
 
-# mid-scale alone: no input curve but d = 0
-RIPPLE_PHASES = Plan(
-    phases=5,
-    targets={key: value for key, value in RIPPLE.targets.items() if key != ("input", 1)},
-    fits={key: value for key, value in RIPPLE.fits.items() if key[0] != "input" or key[1] == 0})
-
-
 def nominal_stage(r, d):
     """Nominal stage for planning: gain 1.85 with the compression seen at tt, flat past its peak."""
     v = np.clip(r - 0.2 * d, -0.365, 0.365)

@@ -8,8 +8,8 @@ both polarities, and each transient converts +0.15 V and then mid-scale, so the 
 conversion of the row follows a whole conversion under ripple. The stage curves are those that
 mid-scale and +0.15 V decode with (forced.RIPPLE). With --phases the rising or falling edge is
 placed 5 ns before the input sampling instant and before the ends of amplify phases 1 and 2,
-where the common-mode loop has least time to recover; there mid-scale is converted once, two
-cycles after the ripple starts, since each edge's effect is over within the phase it hits.
+where the common-mode loop has least time to recover (the design review, R2-2), with the same
+two conversions.
 """
 
 import argparse
@@ -53,10 +53,10 @@ def settings(phases):
                 ("aligned_rising", aligned, 1, [PLUS, MID_SCALE]),
                 ("aligned_falling", aligned, -1, [PLUS, MID_SCALE])]
     instants = {"sampling": edge(first + 1), "phase1_end": edge(first + 3), "phase2_end": edge(first + 4)}
-    runs = [("none", 0, 0, [MID_SCALE])]
+    runs = [("none", 0, 0, [PLUS, MID_SCALE])]
     for name, instant in instants.items():
-        runs.append((f"{name}_rising", instant - EARLY, 1, [MID_SCALE]))
-        runs.append((f"{name}_falling", instant - EARLY, -1, [MID_SCALE]))
+        runs.append((f"{name}_rising", instant - EARLY, 1, [PLUS, MID_SCALE]))
+        runs.append((f"{name}_falling", instant - EARLY, -1, [PLUS, MID_SCALE]))
     return runs
 
 
@@ -67,7 +67,7 @@ def main():
 
     env = harness.environment()
     vvp = whole.sequencer(env)
-    spec = forced.RIPPLE_PHASES if args.phases else forced.RIPPLE
+    spec = forced.RIPPLE
     points = forced.plan(spec)
     runs = settings(args.phases)
     state = {}
@@ -102,9 +102,7 @@ def main():
 
     shift = max(abs(codes[(label, MID_SCALE)] - codes[("none", MID_SCALE)]) for label, *_ in runs)
     harness.report("code_shift_lsb", shift)
-    if not args.phases:
-        harness.report("code_shift_plus_lsb",
-                       max(abs(codes[(label, PLUS)] - codes[("none", PLUS)]) for label, *_ in runs))
+    harness.report("code_shift_plus_lsb", max(abs(codes[(label, PLUS)] - codes[("none", PLUS)]) for label, *_ in runs))
     # decode steps that left a curve's searched span (stage.Curve.inverse), a count only
     harness.report("extrapolated_decodes", stage.extrapolated(curves))
 

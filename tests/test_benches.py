@@ -14,8 +14,7 @@ import forced
 import harness
 import stage
 
-PLANS = {"conversion": forced.CONVERSION, "gain": forced.GAIN, "ripple": forced.RIPPLE,
-         "ripple_phases": forced.RIPPLE_PHASES}
+PLANS = {"conversion": forced.CONVERSION, "gain": forced.GAIN, "ripple": forced.RIPPLE}
 
 
 def nominal_outputs(folder, points, gain=1.85):
