@@ -70,27 +70,24 @@ CONVERSION = Plan(
     dense_ends=[("input", -1), ("input", 1)],
     starts=[(0.43, 1), (-0.43, -1)])
 
-# d = 0 near zero on both banks and the input for the gain, five samples a curve; the full-scale
-# points first, since they set the least tail Vds and sink current of the operating point. The
-# gain is the slope at zero, which a cubic over +-60 and +-80 mV gives with less of the
-# compression than over +-100 and +-120 mV (61 cycles before, 53 now).
-GAIN_RANGE = {("input", 0): (-0.06, 0.06), ("A", 0): (-0.08, 0.08), ("B", 0): (-0.08, 0.08)}
+# d = 0 near zero on both banks and the input for the gain; the full-scale points first, since
+# they set the least tail Vds and sink current of the operating point
+GAIN_RANGE = {("input", 0): (-0.10, 0.10), ("A", 0): (-0.12, 0.12), ("B", 0): (-0.12, 0.12)}
 GAIN = Plan(
     phases=7,
-    targets={key: (low, high, 5, 1) for key, (low, high) in GAIN_RANGE.items()},
+    targets={("input", 0): (-0.10, 0.10, 6, 1), ("A", 0): (-0.12, 0.12, 6, 2), ("B", 0): (-0.12, 0.12, 6, 2)},
     fits=GAIN_RANGE,
     starts=[(0.41, 1, 1, 1), (-0.41, -1, -1, -1)],
     # the gain is the slope at zero: every corner needs the samples, not the ends of the ranges
     corner_ends=False)
 
-# Mid-scale and +0.15 V: the d = 0 curves over their ranges, the others coarsely, and the input
-# stage's d = +1 curve near +0.15 V. The shift is a difference of two codes decoded with the same
-# curves, so small curve errors cancel in it (92 cycles before, 78 now).
+# Mid-scale and +0.15 V: the d = 0 curves over their ranges, the others coarsely. The shift is
+# a difference of two codes decoded with the same curves, so small curve errors cancel in it.
 RIPPLE = Plan(
     phases=5,
-    targets={**{(bank, 0): (*FULL[(bank, 0)], 5, 1) for bank in ("input", "A", "B")},
-             **{(bank, d): (*FULL[(bank, d)], 3, 1) for bank in ("A", "B") for d in (-1, 1)},
-             ("input", 1): (0.10, 0.20, 3, 1)},
+    targets={**{(bank, 0): (*FULL[(bank, 0)], 6, 1) for bank in ("input", "A", "B")},
+             **{(bank, d): (*FULL[(bank, d)], 3, 2) for bank in ("A", "B") for d in (-1, 1)},
+             ("input", 1): (0.05, 0.30, 6, 1)},
     fits={key: value for key, value in FULL.items() if key != ("input", -1)})
 
 def nominal_stage(r, d):

@@ -169,7 +169,9 @@ The new decoder test feeds the conversion plan's test points through a tanh-shap
 
 **Settling runs not shortened.** A probe run of the stage-curve deck's settling pattern, 20 idle cycles from a supply ramp, compared the node voltages at every second cycle boundary with those at cycle 20 at ss and ff. At cycle 12 the largest difference was 43.5 mV (ss) and 36.6 mV (ff), at cycle 18 still 6.1 and 7.8 mV, every time on the fast common-mode loop's AC-coupled node (`xpair_fast`), which settles with a time constant of a few hundred nanoseconds after start-up. The 13 idle cycles do not reach a settled state either, so fewer would only move the first test points more. The settling runs keep their length; a DC-coupled fast loop (the design review, DR-22) is what would let them shrink.
 
-**Ripple from the settled state.** The ripple bench's transients ran from a supply ramp and 13 cycles of reset, so the conversion of the row was a wake-up conversion (note on the wake-up conversion above). They now start from the whole converter's settled state with 2 cycles of reset, as the other whole-converter benches do, and each converts +0.15 V and then mid-scale, so the mid-scale conversion of the row follows a whole conversion under ripple. The phase sweep (`--phases`) converts mid-scale once per transient, 2 cycles after the ripple starts. The ripple plan has 78 cycles instead of 92 (the d = ±1 curves coarser, the input stage's d = +1 curve near +0.15 V only), the gain plan 53 instead of 61 (five samples a curve over ±60 and ±80 mV).
+**Ripple from the settled state.** The ripple bench's transients ran from a supply ramp and 13 cycles of reset, so the conversion of the row was a wake-up conversion (note on the wake-up conversion above). They now start from the whole converter's settled state with 2 cycles of reset, as the other whole-converter benches do, and each converts +0.15 V and then mid-scale, so the mid-scale conversion of the row follows a whole conversion under ripple. The phase sweep (`--phases`) converts mid-scale once per transient, 2 cycles after the ripple starts. The phase sweep converts the same two inputs, since the review's case is +0.15 V (the design review, R2-2).
+
+**Leaner plans fell short of samples.** A ripple plan of 78 cycles instead of 92 (five samples on each d = 0 curve, one per bin on the d = ±1 curves) ran at tt on both seeds (`make ripple`): seed 1 gave a shift of 0 LSB at mid-scale and 2 LSB at +0.15 V with 4 decode steps extrapolated, and seed 2 stopped with 5 samples of bank A's d = 0 curve where its fit needs 6. The planner holds every fit's count on four modelled corner stages, but a mismatched stage's offset, amplified along a chain of forced phases, moved one sample out of range. The ripple plan and the gain plan (where five samples a curve over ±60 and ±80 mV would have saved 8 of 61 cycles, on chains of up to seven phases) keep their earlier size, with spare samples on every curve.
 
 ## Crossed corners
 
