@@ -10,19 +10,19 @@ xsample vdd vss inp inm a_botp1 a_botp2 a_botp3 a_botp4 a_botm1 a_botm2 a_botm3 
 * drawn core: pair, units and the pass devices on the plates
 xcore vdd vss gp gm outp outm vcmi t70 vbn rst rst_b
 + a_topp a_topm a_botp1 a_botp2 a_botp3 a_botp4 a_botm1 a_botm2 a_botm3 a_botm4
-+ a_top_boost_p a_top_boost_m a_top_b a_reset_boost_p a_reset_boost_m a_reset_b
++ a_top_boost_p a_top_boost_m a_top_b a_reset_boost a_reset_boost a_reset_b
 + a_sample_boost_p a_sample_boost_m a_sample_b
 + b_topp b_topm b_botp1 b_botp2 b_botp3 b_botp4 b_botm1 b_botm2 b_botm3 b_botm4
-+ b_top_boost_p b_top_boost_m b_top_b b_reset_boost_p b_reset_boost_m b_reset_b
++ b_top_boost_p b_top_boost_m b_top_b b_reset_boost b_reset_boost b_reset_b
 + b_sample_boost_p b_sample_boost_m b_sample_b apura_core
 
 * gate drives and reference switches of each bank
 xbank_a vdd vss outp outm vrefp vrefm vcmi a_topp a_topm a_botp1 a_botp2 a_botp3 a_botp4 a_botm1 a_botm2 a_botm3 a_botm4
-+ a_top_boost_p a_top_boost_m a_reset_boost_p a_reset_boost_m a_sample_boost_p a_sample_boost_m
++ a_top_boost_p a_top_boost_m a_reset_boost a_sample_boost_p a_sample_boost_m
 + a_top a_top_b a_reset a_reset_b a_sample a_sample_b a_fixed a_fixed_b
 + a_raise2 a_raise2_b a_lower2 a_lower2_b a_raise3 a_raise3_b a_lower3 a_lower3_b apura_bank
 xbank_b vdd vss outp outm vrefp vrefm vcmi b_topp b_topm b_botp1 b_botp2 b_botp3 b_botp4 b_botm1 b_botm2 b_botm3 b_botm4
-+ b_top_boost_p b_top_boost_m b_reset_boost_p b_reset_boost_m b_sample_boost_p b_sample_boost_m
++ b_top_boost_p b_top_boost_m b_reset_boost b_sample_boost_p b_sample_boost_m
 + b_top b_top_b b_reset b_reset_b b_sample b_sample_b b_fixed b_fixed_b
 + b_raise2 b_raise2_b b_lower2 b_lower2_b b_raise3 b_raise3_b b_lower3 b_lower3_b apura_bank
 
