@@ -143,6 +143,36 @@ The threshold is where the preamplifier's outputs balance in a DC sweep before t
 
 **Device evaluations per cycle.** `make speed` now counts the MOSFET instances in ngspice's expanded listing of the deck it ran (an instance with m counts once) and multiplies them by the Newton iterations per cycle. On the merged core at tt (one loaded machine): the whole converter with its sequencer 247 CPU-s per simulated µs, 483 time points and 1,898 iterations per cycle, 662 MOSFETs, 1.26 million evaluations per cycle; the forced-decision transient 239 CPU-s per µs, 468 points and 1,801 iterations per cycle, 662 MOSFETs, 1.19 million evaluations. For the per-finger core the architecture's Verification cost gives about 1.57 million; it was not run again here. The listing writes every model card once per instance, about 10 MB for 424 MOSFETs, so the bench deletes it after counting.
 
+**Fewer device evaluations per cycle.** `make speed` on the tree before the three changes below (tt, merged core, three cores shared with other runs): the whole converter with its sequencer stopped under trap on "timestep too small" at 2.6761 µs, as in the stall note above, after 754 CPU-s, and its retry with gear gave the first row of the table, 1,570 CPU-s for both attempts. Up to the stall the trap run had as many accepted points per cycle as the changed decks (461 to 469 from 1 to 2.67 µs) and about 2,180 iterations per cycle, about 1.45 million evaluations per cycle (estimate from the total iterations in its log, whose transient count is twice that in the stopped run only). The forced-decision transient gave 228 CPU-s per µs, 469 points and 1,806 iterations per cycle, 668 MOSFETs and 1.21 million evaluations. Each change was then measured on the whole converter with its sequencer alone, on top of the ones before it (trap, no stall):
+
+| Deck | MOSFETs | Points per cycle (rejected) | Iterations per cycle | Evaluations per cycle | CPU-s per µs |
+|---|---|---|---|---|---|
+| before the changes, gear retry after the trap stall | 668 | 709 (187) | 2,537 | 1.69 million | 542 (both attempts) |
+| one drive for switches with one source and one control | 636 | 578 (147) | 2,159 | 1.37 million | 264 |
+| and the vrefm switches as a bootstrapped nmos alone | 624 | 579 (147) | 2,161 | 1.35 million | 218 |
+| and the delay taps returned all at once | 630 | 554 (138) | 2,044 | 1.29 million | 216 |
+
+The CPU-s per µs follow the machine's load more than the evaluations. In all four runs the 30 decisions agreed except the fifteenth of each conversion, 0 or −1 from run to run, whose residue lies near a threshold after 14 gains.
+
+With all three changes, at tt on the merged core (three cores shared with other runs), against the CI rehearsal's figures before them:
+
+| Bench | After the changes | Before | CPU-s |
+|---|---|---|---|
+| `residue_dc`, gain bank A / bank B | 1.843 / 1.843 | 1.843 / 1.843 | 1,140 |
+| `residue_dc`, input stage, difference, tail Vds, sink current | 1.854, +0.0003, 0.216 V, 95.9 µA | 1.854, +0.000, 0.216 V, 96 µA | |
+| `stage_memory`, phases 1 / 2 / 3 | 0.015 / 0.277 / 0.266 mV, 0.277 mV | 0.263 mV | 1,545 |
+| `conversion_few` (crossed configuration), −0.2763, +0.0468, +0.3794 V | 0, 0, +1 LSB, none extrapolated | within 1 LSB | 3,529 |
+
+Stage memory, already over its 0.2 mV row, rose by 0.014 mV; which change moved it was not measured. Each of the three benches' stage-curve settling runs stopped under trap at 0.5199 µs and was rerun with gear (the note on the delay taps below).
+
+**One drive for switches with one source and one control.** Both top-plate switches to vcmi of a bank have vcmi as source and `reset` as control, and the vrefm switches of the two fixed units (xfixed_p4, xfixed_m1) have vrefm and `fixed`. `apura_bootdrive` now takes the number of pass nmos on its gate (`units`): each of its devices gets m = units and its capacitor units times the width, so one drive keeps the capacitor's ratio to the gate node and the recharge time of separate drives but is evaluated as 8 MOSFETs. That saved 32 MOSFETs and changed no time point. Both reset switches of a bank now open on one gate edge, so the sampling instant is the same for both sides. The bank has one `reset_boost` port instead of one per side; `benches/core_gain.py` still wires one per side and must follow.
+
+**vrefm switches without a pmos.** At 0.5 V, ss, −40 °C and 1.03 V a 3 µm pmos measures over 0.6 MΩ (`model/sizing.py --switch vrefm_pmos:pmos:3`), so the pmos half of the six vrefm switches of each bank carried nothing there (the design review, DR-3). They are now a bootstrapped nmos alone, 356 Ω at 0.5 V; its source stays on vrefm, so a plate coming from 0.95 V sees the same Vgs. That saved 12 MOSFETs. The switch table of `model/sizing.py` still reads bank_vrefm from xfixed_p4 as a transmission gate: it now finds a plain nmos there and prints it over 0.5 kΩ, until it reads an nmos-alone bootstrapped switch.
+
+**Delay taps returned all at once.** At the falling edge each delay stage's bypass tied its RC node to the stage's input, so the four taps returned one after another over about 3 ns, and that order kept the windows closed. Each bypass now ties its node to the level where it rests (vss or vdd), so the four return together, and each window takes the clock as a further input (clk_b into w14 and w34, clk into w153), so it stays closed whatever the order. Accepted points from 1.5 to 4.25 ns after the falling edge went from 25.6 to 6.3 per cycle, 6 MOSFETs more (1 to 2.67 µs of the speed decks). It has a cost that the speed decks do not show: the stage-curve settling run at tt now stops under trap at 0.5199 µs, 0.1 ns before a rising edge (node `xconverter.xbias.core1`), in `stage_memory`, `residue_dc` and `conversion_few` alike, and its retry with gear costs about 340 to 370 CPU-s on top of the 125 lost. The same deck stopped at 0.53 µs ran through under trap with the cells before the three changes and with the first two changes alone (probe runs, about 130 CPU-s each), so the clock generator's change is what makes it stop at tt; why was not found, and the other corners were not run. The same instant stopped the design before the change at one crossed corner (below).
+
+**A shared boosted rail (not built).** A rail at about vrefm + vdd for the vrefm switches would replace each switch's capacitor and recharge devices, but the gate of each switch must still swing between 0 and the rail under its own control. With no oxide over 1.32 V, that takes a level shifter in the rail's domain with cascodes (about 6 MOSFETs and 2 capacitors) and a pull-up and cascoded pull-down (3) per control, against 8 MOSFETs and 1 capacitor for a bootstrap drive, plus a charge pump with its own clock edges. The rail would also have to stay under 0.45 + 1.32 = 1.77 V at ff, since a plate at 0.45 V meets the gate when the switch closes, yet give at least 1.39 V at ss and 1.03 V, where the bootstrap's vrefm + 0.86 vdd follows the supply by itself. It would not have saved devices, so it was not built or simulated.
+
 **Conversion at the four corners.** `make conversion` (the eight inputs and both ends of full scale, extracted core, trap, outside CI) decoded every input within 1 LSB at tt and ss_hot, but at ss the input at +0.3794 V decoded to 1023 instead of 997, and at ff the inputs at −0.3871 and −0.2763 V came out 5 and 3 LSB high. At ss the decisions of that input were +1 +1 +1 0 0 −1 +1 …, and the decoded value ran past full scale and clipped. Decoding it again with that run's curves, phase 1 is where it goes wrong: the residue of phase 1 decoded back from the later phases, 0.302 V, lies above everything the fitted input-stage curve for d = +1 reaches, so its inverse clamps at the end of its extended range (u = −0.415 V against a fitted range of −0.21 to +0.20 V). Either the cubic falls short at the end of its range at ss, or the later curves carry the error; not settled yet; make example on the design before the tail bias and bank coupling changes had also read +4 LSB at +0.3794 V at tt, where it now reads +1. Both causes are found and fixed in the two notes below; `make conversion` on the fixed design decoded every input within 1 LSB at every corner, both ends included (tt and ss_hot 0 LSB, ss and ff 1 LSB), with no decode step extrapolated (extracted core merged, the machine shared with the CI rehearsal).
 
 **The inverse clamped on a cubic that had turned over (ss part of the item above).** `Curve.inverse` searched each curve's fitted range widened by 50 %, while `fit_curves` checked the slope only over the fitted range. At ss the pair compresses more (its slope at 0.13 V of pair input is 0.74 of the small-signal slope), and a cubic fitted to such a stage turns over inside that widening, at u = −0.30 V on the input stage's d = +1 curve (the design review, DR-18). Its value at the widened end then lies below the residue of phase 1, the end test fails, and inputs from about +0.37 V decode to 1023. A cubic also cannot follow that stage over the 0.43 V that the d = ±1 curves of the input stage and of bank B span. The decoder and the plans now work as follows:
