@@ -21,7 +21,7 @@ BESIDE = ["apura_bank", "apura_bootdrive", "apura_bootdrive_quad", "apura_bootsw
 
 def bank_ports(bank):
     return (f"{bank}_topp {bank}_topm " + " ".join(f"{bank}_bot{s}{k}" for s in "pm" for k in range(1, 5))
-            + f" {bank}_top_boost_p {bank}_top_boost_m {bank}_top_b {bank}_reset_boost_p {bank}_reset_boost_m"
+            + f" {bank}_top_boost_p {bank}_top_boost_m {bank}_top_b {bank}_reset_boost {bank}_reset_boost"
             + f" {bank}_reset_b {bank}_sample_boost_p {bank}_sample_boost_m {bank}_sample_b")
 
 
@@ -29,7 +29,7 @@ def bank_instance(bank):
     bottoms = " ".join(f"{bank}_bot{s}{k}" for s in "pm" for k in range(1, 5))
     controls = " ".join(f"{bank}_{c} {bank}_{c}_b" for c in BANK_CONTROLS)
     return (f"xbank_{bank} vdd 0 outp outm vrefp vrefm vcmi {bank}_topp {bank}_topm {bottoms}\n"
-            f"+ {bank}_top_boost_p {bank}_top_boost_m {bank}_reset_boost_p {bank}_reset_boost_m"
+            f"+ {bank}_top_boost_p {bank}_top_boost_m {bank}_reset_boost"
             f" {bank}_sample_boost_p {bank}_sample_boost_m\n+ {controls} apura_bank")
 
 

@@ -8,12 +8,12 @@ All three come from ngspice DC sweeps of the kit's models:
             0.9 and 0.95 V. The sizes are read from the cells:
                 sample_in    apura_sample xtrack_p      (pass devices of its cell)
                 bank_out     apura_core xa_out_nmos_p1, xa_out_pmos_p1
-                bank_vrefm   apura_bank xfixed_p4       (pass devices of its cell)
+                bank_vrefm   apura_bank xraise2_m       (pass device of its cell)
                 bank_vrefp   apura_bank xfixed_p1       PMOS, gate at 0
                 bank_top     apura_core xa_gate_nmos_p, xa_gate_pmos_p
                 bank_vcmi    apura_core xa_vcmi_nmos_p, xa_vcmi_pmos_p
                 pair_reset   apura_respair xmrp         PMOS, gate at 0
-            The pass devices are xpass_n and xpass_p of apura_bootswitch and
+            The pass devices are xpass_n of apura_bootswitch (an NMOS alone) and
             xpass_n1 and xpass_p1 of apura_bootswitch_quad. A bootstrapped NMOS
             has its gate at its source + 0.86 vdd: the bootstrap capacitor shares
             its charge with the gate node and holds Vgs near 0.86 vdd at ss, so
@@ -92,9 +92,9 @@ SWITCH_LIMIT_OHM = 500.0
 BOOT_VGS_FRACTION = 0.86              # bootstrapped Vgs over vdd at ss
 SWITCH_KINDS = ["nmos", "nmos_boot", "pmos", "tg", "tg_boot"]
 
-# the pass devices of each bootstrapped switch cell
+# the pass devices of each bootstrapped switch cell; None where the cell has no PMOS
 BOOTSTRAP_CELLS = {
-    "apura_bootswitch": ("xpass_n", "xpass_p"),
+    "apura_bootswitch": ("xpass_n", None),
     "apura_bootswitch_quad": ("xpass_n1", "xpass_p1"),
 }
 
@@ -102,7 +102,7 @@ BOOTSTRAP_CELLS = {
 SIGNAL_SWITCHES = [
     ("sample_in", "apura_sample", "xtrack_p", 0.45, 0.95),
     ("bank_out", "apura_core", "xa_out_p1", 0.45, 0.95),
-    ("bank_vrefm", "apura_bank", "xfixed_p4", 0.5, 0.5),
+    ("bank_vrefm", "apura_bank", "xraise2_m", 0.5, 0.5),
     ("bank_vrefp", "apura_bank", "xfixed_p1", 0.9, 0.9),
     ("bank_top", "apura_core", "xa_gate_p", 0.45, 0.95),
     ("bank_vcmi", "apura_core", "xa_vcmi_p", 0.72, 0.86),
@@ -194,8 +194,9 @@ def switch_from_cells(label, cell, name, low, high):
     nodes, model, _ = instance(cell, name)
     if model in BOOTSTRAP_CELLS:
         n_name, p_name = BOOTSTRAP_CELLS[model]
-        return {"name": label, "kind": "tg_boot", "where": f"{cell} {name} ({model})",
-                "nmos": mos_device(model, n_name, "nmos"), "pmos": mos_device(model, p_name, "pmos"),
+        return {"name": label, "kind": "tg_boot" if p_name else "nmos_boot", "where": f"{cell} {name} ({model})",
+                "nmos": mos_device(model, n_name, "nmos"),
+                "pmos": mos_device(model, p_name, "pmos") if p_name else None,
                 "low": low, "high": high}
     if model == "sg13_lv_pmos":
         return {"name": label, "kind": "pmos", "where": f"{cell} {name}",

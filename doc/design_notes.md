@@ -143,7 +143,7 @@ The threshold is where the preamplifier's outputs balance in a DC sweep before t
 
 **Device evaluations per cycle.** `make speed` now counts the MOSFET instances in ngspice's expanded listing of the deck it ran (an instance with m counts once) and multiplies them by the Newton iterations per cycle. On the merged core at tt (one loaded machine): the whole converter with its sequencer 247 CPU-s per simulated µs, 483 time points and 1,898 iterations per cycle, 662 MOSFETs, 1.26 million evaluations per cycle; the forced-decision transient 239 CPU-s per µs, 468 points and 1,801 iterations per cycle, 662 MOSFETs, 1.19 million evaluations. For the per-finger core the architecture's Verification cost gives about 1.57 million; it was not run again here. The listing writes every model card once per instance, about 10 MB for 424 MOSFETs, so the bench deletes it after counting.
 
-**Fewer device evaluations per cycle.** `make speed` on the tree before the three changes below (tt, merged core, three cores shared with other runs): the whole converter with its sequencer stopped under trap on "timestep too small" at 2.6761 µs, as in the stall note above, after 754 CPU-s, and its retry with gear gave the first row of the table, 1,570 CPU-s for both attempts. Up to the stall the trap run had as many accepted points per cycle as the changed decks (461 to 469 from 1 to 2.67 µs) and about 2,180 iterations per cycle, about 1.45 million evaluations per cycle (estimate from the total iterations in its log, whose transient count is twice that in the stopped run only). The forced-decision transient gave 228 CPU-s per µs, 469 points and 1,806 iterations per cycle, 668 MOSFETs and 1.21 million evaluations. Each change was then measured on the whole converter with its sequencer alone, on top of the ones before it (trap, no stall):
+**Fewer device evaluations per cycle.** `make speed` on the tree before the three changes below, of which the first two are kept (tt, merged core, three cores shared with other runs): the whole converter with its sequencer stopped under trap on "timestep too small" at 2.6761 µs, as in the stall note above, after 754 CPU-s, and its retry with gear gave the first row of the table, 1,570 CPU-s for both attempts. Up to the stall the trap run had as many accepted points per cycle as the changed decks (461 to 469 from 1 to 2.67 µs) and about 2,180 iterations per cycle, about 1.45 million evaluations per cycle (estimate from the total iterations in its log, whose transient count is twice that in the stopped run only). The forced-decision transient gave 228 CPU-s per µs, 469 points and 1,806 iterations per cycle, 668 MOSFETs and 1.21 million evaluations. Each change was then measured on the whole converter with its sequencer alone, on top of the ones before it (trap, no stall):
 
 | Deck | MOSFETs | Points per cycle (rejected) | Iterations per cycle | Evaluations per cycle | CPU-s per µs |
 |---|---|---|---|---|---|
@@ -169,7 +169,7 @@ Stage memory, already over its 0.2 mV row, rose by 0.014 mV; which change moved 
 
 **vrefm switches without a pmos.** At 0.5 V, ss, −40 °C and 1.03 V a 3 µm pmos measures over 0.6 MΩ (`model/sizing.py --switch vrefm_pmos:pmos:3`), so the pmos half of the six vrefm switches of each bank carried nothing there (the design review, DR-3). They are now a bootstrapped nmos alone, 356 Ω at 0.5 V; its source stays on vrefm, so a plate coming from 0.95 V sees the same Vgs. That saved 12 MOSFETs. The switch table of `model/sizing.py` still reads bank_vrefm from xfixed_p4 as a transmission gate: it now finds a plain nmos there and prints it over 0.5 kΩ, until it reads an nmos-alone bootstrapped switch.
 
-**Delay taps returned all at once.** At the falling edge each delay stage's bypass tied its RC node to the stage's input, so the four taps returned one after another over about 3 ns, and that order kept the windows closed. Each bypass now ties its node to the level where it rests (vss or vdd), so the four return together, and each window takes the clock as a further input (clk_b into w14 and w34, clk into w153), so it stays closed whatever the order. Accepted points from 1.5 to 4.25 ns after the falling edge went from 25.6 to 6.3 per cycle, 6 MOSFETs more (1 to 2.67 µs of the speed decks). It has a cost that the speed decks do not show: the stage-curve settling run at tt now stops under trap at 0.5199 µs, 0.1 ns before a rising edge (node `xconverter.xbias.core1`), in `stage_memory`, `residue_dc` and `conversion_few` alike, and its retry with gear costs about 340 to 370 CPU-s on top of the 125 lost. The same deck stopped at 0.53 µs ran through under trap with the cells before the three changes and with the first two changes alone (probe runs, about 130 CPU-s each), so the clock generator's change is what makes it stop at tt; why was not found, and the other corners were not run. The same instant stopped the design before the change at one crossed corner (below).
+**Delay taps returned all at once (tried, not kept).** At the falling edge each delay stage's bypass ties its RC node to the stage's input, so the four taps return one after another over about 3 ns, and that order keeps the windows closed. Tied instead to the level where each node rests (vss or vdd), the four returned together, with each window taking the clock as a further input (clk_b into w14 and w34, clk into w153) so that it stayed closed whatever the order. Accepted points from 1.5 to 4.25 ns after the falling edge went from 25.6 to 6.3 per cycle, 6 MOSFETs more (1 to 2.67 µs of the speed decks). It has a cost that the speed decks do not show: the stage-curve settling run at tt now stops under trap at 0.5199 µs, 0.1 ns before a rising edge (node `xconverter.xbias.core1`), in `stage_memory`, `residue_dc` and `conversion_few` alike, and its retry with gear costs about 340 to 370 CPU-s on top of the 125 lost. The same deck stopped at 0.53 µs ran through under trap with the cells before the three changes and with the first two changes alone (probe runs, about 130 CPU-s each), so the clock generator's change is what makes it stop at tt; why was not found, and the other corners were not run. The same instant stopped the design before the change at one crossed corner (below). The stall costs each bench at tt about 500 CPU-s, about what the 4 % fewer time points save over a CI run, so the clock generator keeps its staggered bypasses; the stage memory of 0.277 mV in the table's runs was measured with all three changes, and which of them moved it from 0.263 mV was not measured.
 
 **A shared boosted rail (not built).** A rail at about vrefm + vdd for the vrefm switches would replace each switch's capacitor and recharge devices, but the gate of each switch must still swing between 0 and the rail under its own control. With no oxide over 1.32 V, that takes a level shifter in the rail's domain with cascodes (about 6 MOSFETs and 2 capacitors) and a pull-up and cascoded pull-down (3) per control, against 8 MOSFETs and 1 capacitor for a bootstrap drive, plus a charge pump with its own clock edges. The rail would also have to stay under 0.45 + 1.32 = 1.77 V at ff, since a plate at 0.45 V meets the gate when the switch closes, yet give at least 1.39 V at ss and 1.03 V, where the bootstrap's vrefm + 0.86 vdd follows the supply by itself. It would not have saved devices, so it was not built or simulated.
 
