@@ -52,10 +52,10 @@ example: rtl merged
 	$(RUN) signoff sim sweeps/crossed.toml conversion_few --corner tt
 	@grep -h -e '^input' -e '^max_error' -e '^extrapolated' $(BUILD)/signoff/apura_crossed.sim.conversion_few/spec/conversion_few/tt/command.log
 
-# one bench of signoff/apura.toml at the corners named; CORNERS=tt,ss,ss_hot,ff for all of them
+# conversion outside CI, for its CPU; CORNERS=tt,ss,ss_hot,ff for all of them
 CORNERS ?= tt
 conversion: rtl merged
-	$(RUN) signoff sim signoff/apura.toml conversion --corner $(CORNERS)
+	$(RUN) signoff sim sweeps/conversion.toml conversion --corner $(CORNERS)
 
 # supply ripple on the two seeds of the row, outside CI for its CPU
 ripple: rtl merged

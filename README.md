@@ -70,7 +70,7 @@ At the crossed corners (`make crossed`, design notes), the short conversion of t
 
 Stage memory: in phase 1 the residue no longer depends on the previous test point, after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 mV; with the node shunts at 10 TΩ instead of 10 GΩ the bench reads 0.263 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign.
 
-Simulation speed at tt (`make speed`, merged core with 662 MOSFET instances, trap and KLU at xtrtol 7, before the reference decoupling, on a machine shared with other runs): 247 CPU-seconds per simulated µs for the whole converter with its sequencer, with 483 time points and 1,898 Newton iterations per cycle, which is 1.26 million device evaluations per cycle, and 239 CPU-s per µs and 1.19 million for the forced-decision transient, against the architecture's 60. At the benches' own xtrtol 4, which `make tolerance` holds within 31 µV of reltol 1e-5 (the node shunts now at 10 TΩ), the same deck stalled under trap at 2.6761 µs and its gear rerun gave 1.69 million evaluations per cycle. Trap still stops at a few clock edges of the whole-converter transients, and each such run is repeated with gear (pending as `trap_stalls`); the on-chip reference decoupling did not remove the stalls. The conversion and ripple benches still do not fit the 12,000 CPU-s budget of CI and run outside it (`make conversion`, `make ripple`).
+Simulation speed at tt (`make speed`, merged core, trap and KLU at the benches' xtrtol 4, on a machine shared with other runs): the whole converter with its sequencer takes 1.35 million device evaluations per clock cycle (624 MOSFET instances, 579 time points and 2,161 Newton iterations per cycle, 218 CPU-seconds per simulated µs), after one bootstrap drive was given to the switches that share a source and a control and the vrefm switches lost their pmos half (design notes). Before those changes the same deck stalled under trap at 2.6761 µs, at about 1.45 million evaluations per cycle up to the stall (estimate from its log), and its gear rerun gave 1.69 million. The 0.95 million of the architecture's Verification cost is not met (pending as `simulation_speed`). A clock generator whose delay taps return at once saved 4 % more time points but made every stage-curve settling run at tt stall, so it was not kept. Trap still stops at a few clock edges of the whole-converter transients, and each such run is repeated with gear (pending as `trap_stalls`).
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints with the CPU-seconds of every bench.
 
@@ -130,8 +130,8 @@ Pass the tests (decoder, bench and netlist tests, the core's layout and merged e
 |---|---|
 | `make layout` | draws the core into `build/gds/apura_core.gds` |
 | `make merged` | extracts the core and merges its parallel fingers into `build/extracted/apura_core_merged.spice`, the core's netlist in every configuration |
-| `make conversion CORNERS=tt,ss,ss_hot,ff` | eight inputs and both ends of full scale, decoded, and the supply current (outside CI) |
-| `make ripple`, `make ripple-phase` | supply ripple on two seeds, and the ripple edge before the sensitive instants (outside CI) |
+| `make conversion CORNERS=tt,ss,ss_hot,ff` | eight inputs and both ends of full scale, decoded, and the supply and reference currents, alone (CI runs it at every corner) |
+| `make ripple`, `make ripple-phase` | supply ripple on two seeds, and the ripple edge 5 ns before the sensitive instants (outside CI, for their CPU) |
 | `make crossed` | each block's shortest bench and a short conversion at the crossed corners |
 | `make decision` | the comparator's decision time 1 mV from threshold beside the instant the drivers' hold latches close, at every corner (no row, so `signoff run` leaves it out) |
 | `make speed` | CPU-seconds per simulated µs and device evaluations per clock cycle at tt, a benchmark that judges nothing |
