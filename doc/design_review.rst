@@ -31,16 +31,19 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        decisions on both banks; the decoder uses a fitted curve per bank and decision, plus one
        for the input stage.
      - ``residue_gain``, ``gain_difference`` printed by ``residue_dc``, ``sweep_accuracy_typical``;
-       ``conversion_accuracy`` at the other corners is on the pending list
+       ``conversion_accuracy`` at every corner (met in the first CI rehearsal, then kept
+       outside CI for its CPU, on the pending list)
    * - DR-3
      - At ss, -40 C and 1.03 V an NMOS passes only below 0.38 V and a PMOS only above 0.62 V, so
        plain transmission gates stall near 0.5 V.
      - serious
-     - Signal, output and vrefm switches are bootstrapped transmission gates, vrefp a PMOS, the
+     - Signal and output switches are bootstrapped transmission gates, vrefm switches a
+       bootstrapped NMOS alone (a PMOS at 0.5 V is over 0.6 Mohm there), vrefp a PMOS, the
        top-plate and vcmi switches bootstrapped too; the pair's gate reset is a 24 um PMOS. The
        comparator input multiplexer is replaced by the pre-decision cycle.
      - switch table of ``model/sizing.py`` (every signal switch at or under 0.44 kohm),
-       ``residue_settling``; ``conversion_accuracy`` at ss is on the pending list
+       ``residue_settling``; ``conversion_accuracy`` at ss (met in the first CI rehearsal,
+       outside CI for its CPU)
    * - DR-4
      - The settling budget left out the sampling switch: at ss tau = 4.8 ns and 0.05 % takes
        36.5 ns.
@@ -169,8 +172,8 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        pre-decision output).
      - minor
      - None needed. The conversion bench takes the first and last code centres too.
-     - ``conversion_accuracy`` (kept out of CI, on the pending list); ``make conversion`` at
-       every corner decoded both ends within 1 LSB
+     - ``conversion_accuracy``: both ends within 1 LSB at every corner in the first CI
+       rehearsal; kept outside CI for its CPU, on the pending list
    * - DR-17
      - ``model/converter.py`` carried the 3 LSB limit and judged it.
      - minor
@@ -189,16 +192,22 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        pattern's common mode), so whole-converter runs start after one.
      - ``test_compressive_stage_decodes_within_half_lsb`` (tanh stage at slope ratios 0.74 and
        0.90, 0.26 LSB at most), ``test_turning_cubic_does_not_clamp`` and the planted
-       ``decoder_widened_inverse`` patch; ``make conversion`` at four corners (README);
-       ``conversion_accuracy`` is not yet judged in CI and stays on the pending list
+       ``decoder_widened_inverse`` patch; ``conversion`` at four corners in the first CI
+       rehearsal (README), kept outside CI for its CPU and on the pending list
    * - DR-19
      - The simulator has no fourfold lever: the plan's 60 CPU-s per simulated us needs a
        converter with fewer switching devices and edges.
      - serious
      - The benches simulate the extracted core merged finger by finger with ``m``, without
-       10 Gohm shunts, and ``make speed`` prints device evaluations per clock cycle. The
-       12,000 CPU-s goal stays open as ``ci_budget``.
-     - ``make speed``, the CPU table that ``.ci/run`` prints
+       10 Gohm shunts, and ``make speed`` prints device evaluations per clock cycle. The banks
+       give one bootstrap drive to switches with one source and one control, and the vrefm
+       switches are a bootstrapped nmos alone: 1.35 million evaluations per cycle against about
+       1.45 million before (the 0.95 million goal is open as ``simulation_speed``). Transients
+       take cores by the length of their chain. Conversion at every corner did not fit CI
+       within 100 minutes and stays outside it with its figures; the 12,000 CPU-s goal stays
+       open as ``ci_budget``.
+     - ``make speed``, the CPU table that ``.ci/run`` prints, the first CI rehearsal with
+       ``conversion`` in CI (README)
    * - DR-20
      - ``rshunt=1e10`` leaked the floating plates once per finger (405 uV at phase 3), and a
        merge with ng equal to the finger count moved residues by millivolts.

@@ -26,17 +26,17 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 
 | Row | Limit | tt | ss | ss_hot | ff | Run |
 |---|---|---|---|---|---|---|
-| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.843 / 1.843 | 1.877 / 1.876 | 1.859 / 1.858 | 1.787 / 1.787 | `residue_dc`, CI rehearsal |
-| Gain of the input stage | recorded | 1.854 | 1.891 | 1.868 | 1.801 | `residue_dc`, CI rehearsal |
-| Core gain, input stage / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.885 / 1.841 | 1.918 / 1.872 | 1.894 / 1.858 | 1.863 / 1.788 | `core_gain`, CI rehearsal |
-| Gain difference between banks | recorded | +0.000 | +0.000 | +0.002 | +0.000 | `residue_dc`, CI rehearsal |
-| Least tail Vds / sink current per side at the sampling instants | recorded | 0.216 V / 96 µA | 0.167 V / 75 µA | 0.215 V / 36 µA | 0.261 V / 100 µA | `residue_dc`, CI rehearsal |
+| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.843 / 1.843 | 1.876 / 1.875 | 1.859 / 1.857 | 1.787 / 1.787 | `residue_dc`, CI rehearsal |
+| Gain of the input stage | recorded | 1.854 | 1.891 | 1.869 | 1.801 | `residue_dc`, CI rehearsal |
+| Core gain, input stage / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.888 / 1.842 | 1.922 / 1.874 | 1.897 / 1.859 | 1.863 / 1.788 | `core_gain`, CI rehearsal |
+| Gain difference between banks | recorded | +0.000 | +0.001 | +0.002 | +0.001 | `residue_dc`, CI rehearsal |
+| Least tail Vds / sink current per side at the sampling instants | recorded | 0.216 V / 96 µA | 0.167 V / 75 µA | 0.214 V / 36 µA | 0.262 V / 100 µA | `residue_dc`, CI rehearsal |
 | Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | 81.7 ns (phase 2) | | | `residue_step`, CI rehearsal |
-| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.263 mV | | | | `stage_memory`, CI rehearsal |
-| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 1 LSB (0.40 LSB rms) | | | | `dc_sweep`, CI rehearsal |
-| Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | 0 LSB | 1 LSB | 0 LSB | 1 LSB | `make conversion`, outside CI |
-| Supply current (`supply_current`) | ≤ 0.8 mA at tt | 0.669 mA | 0.586 mA | 0.401 mA | 0.729 mA | `make conversion`, outside CI |
-| Current from vrefp / vrefm | recorded | 30.5 / −28.6 µA | 33.3 / −32.0 µA | 21.9 / −20.3 µA | 28.3 / −25.2 µA | `make conversion`, outside CI |
+| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.278 mV | | | | `stage_memory`, CI rehearsal |
+| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 1 LSB (0.43 LSB rms) | | | | `dc_sweep`, CI rehearsal |
+| Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | `conversion`, first rehearsal (CI cannot hold it) |
+| Supply current (`supply_current`) | ≤ 0.8 mA at tt | 0.669 mA | 0.585 mA | 0.401 mA | 0.728 mA | `conversion`, first rehearsal |
+| Current from vrefp / vrefm | recorded | 30.5 / −28.7 µA | 33.1 / −31.9 µA | 21.8 / −20.3 µA | 28.3 / −25.2 µA | `conversion`, first rehearsal |
 | Mid-scale shift under supply ripple (`supply_ripple`) | ≤ 2 LSB | not run | not run | not run | not run | `ripple`, outside CI |
 | Comparator threshold error, 3σ about the mean of 30 seeds, bias from `apura_bias` | ±40 mV | −24.0 to +27.4 (high), −30.4 to +27.4 (low) mV | | | | `comparator_offset`, CI rehearsal |
 | Comparator decision 1 mV from threshold / drivers' hold latches close, after the edge | recorded | 0.40 / 5.35 ns | 0.77 / 8.39 ns | | | `make decision` (schematic) |
@@ -44,21 +44,21 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
 | Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
 
-"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit ba98eed), with an empty HOME, on the 8-core machine: it exited 0 in 71 minutes and 23,291 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (6 of 18 rows met, every miss on the pending list) and SIGNOFF PASS for `apura_core`. The machine was shared: `make conversion` at four corners ran beside it throughout (at lower priority for part of the time), so the minutes are an upper figure and the CPU-seconds are the rehearsal's own. After it, only documents, the pending list, comments, the tolerance record, the crossed corners' time limit and a make target for the decision-time deck changed.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit 8bdc374), with an empty HOME, on the 8-core machine: it exited 0 in 65 minutes and 24,668 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (6 of 18 rows met, every miss on the pending list) and SIGNOFF PASS for `apura_core`. The ripple benches ran beside it at the lowest priority (nice 19), so the minutes are an upper figure and the CPU-seconds are the rehearsal's own. Of the 65 minutes, the last 20 or so were one `dc_sweep` conversion rerun with gear after trap stalled at 3.5512 µs. After it, only documents, the pending list and the ripple benches' records changed.
 
 | Bench | Corner | CPU-s |
 |---|---|---|
-| `dc_sweep` | tt | 13,390 (one of its eight conversions stalled under trap at 2.7386 µs and was rerun with gear) |
-| `residue_dc` | tt, ss, ss_hot, ff | 1,166, 1,197, 1,109, 1,100 |
-| `stage_memory` | tt | 1,610 |
-| `residue_step` | ss | 925 |
-| `core_gain` | each corner | 46 to 50 |
-| deck benches, tests, layout, extraction and sign-off's own work | | 2,600 |
-| in all | | 23,291 |
+| `dc_sweep` | tt | 14,460 (one of its eight conversions stalled under trap at 3.5512 µs and was rerun with gear) |
+| `residue_dc` | tt, ss, ss_hot, ff | 1,181, 1,213, 1,127, 1,129 |
+| `stage_memory` | tt | 1,629 |
+| `residue_step` | ss | 875 |
+| `core_gain` | each corner | 41 to 46 |
+| deck benches, tests, layout, extraction and sign-off's own work | | 2,881 |
+| in all | | 24,668 |
 
 The 12,000 CPU-s budget is not met (pending as `ci_budget`). The comparator thresholds spread about 60 % wider than with the ideal 10 µA bias the bench used before, because the bias block gives the comparators' vbn diode 7.8 µA, so their tails carry 15.8 µA instead of 19.5 µA (design notes); the row still holds.
 
-`make conversion` ran on this design at all four corners on the same machine, beside the rehearsal (21.5 µs of transients and 5,200 to 7,100 CPU-s per corner; ff in a run of its own at xtrtol 4, the others at xtrtol 7, between which the phase-3 residue moved 11 µV in a probe run against one reference). Every input, both ends of full scale included, decoded within 1 LSB at every corner, and no decode step left its curve's searched span: the largest errors were +1 LSB at +0.3794 V at ss, where the bounded inverse replaced a clamp that had read 26 LSB, and +1, +1 and −1 LSB at +0.2686 V and both ends at ff, where the first conversions had read 5 and 3 LSB high before the benches began with a wake-up conversion. A minus sign on a reference current means that the source takes current in.
+The conversion rows come from a first clean-clone CI rehearsal of this design with `conversion` in `signoff/apura.toml` at every corner (8 cores, empty HOME). Every input, both ends of full scale included, decoded within 1 LSB at every corner, and no decode step left its curve's searched span: +1 LSB at +0.3794 V (tt, ss) and at +0.2686 V (ss, ff), every other input exact. Each corner took 22.15 µs of transients and 5,682 to 6,195 CPU-s (23,606 for the four). With the other benches that CI needs about 46,000 CPU-s, more than 8 cores give in 100 minutes: at 68 minutes that rehearsal had finished 25,858 CPU-s of transients with about 16,000 still to run, and was stopped. `conversion` therefore runs outside CI (`make conversion`), and its rows stay on the pending list with these figures (design notes). The supply current is the largest one-conversion average of the bench's five runs; a minus sign on a reference current means that the source takes current in.
 
 Settling at ss is 81.7 ns in phase 2 against the settled value; what is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (the design review, DR-22, and design notes).
 
@@ -68,7 +68,7 @@ At the crossed corners (`make crossed`, design notes), the short conversion of t
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 
-Stage memory: in phase 1 the residue no longer depends on the previous test point, after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 mV; with the node shunts at 10 TΩ instead of 10 GΩ the bench reads 0.263 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign.
+Stage memory: in phase 1 the residue no longer depends on the previous test point, after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 mV; with the node shunts at 10 TΩ instead of 10 GΩ the bench read 0.263 mV, and since the banks' shared drives 0.278 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign.
 
 Simulation speed at tt (`make speed`, merged core, trap and KLU at the benches' xtrtol 4, on a machine shared with other runs): the whole converter with its sequencer takes 1.35 million device evaluations per clock cycle (624 MOSFET instances, 579 time points and 2,161 Newton iterations per cycle, 218 CPU-seconds per simulated µs), after one bootstrap drive was given to the switches that share a source and a control and the vrefm switches lost their pmos half (design notes). Before those changes the same deck stalled under trap at 2.6761 µs, at about 1.45 million evaluations per cycle up to the stall (estimate from its log), and its gear rerun gave 1.69 million. The 0.95 million of the architecture's Verification cost is not met (pending as `simulation_speed`). A clock generator whose delay taps return at once saved 4 % more time points but made every stage-curve settling run at tt stall, so it was not kept. Trap still stops at a few clock edges of the whole-converter transients, and each such run is repeated with gear (pending as `trap_stalls`).
 
@@ -122,7 +122,7 @@ Both commands below first make `build/venv` from the pinned `requirements.txt`, 
 
     make example
 
-Pass the tests (decoder, bench and netlist tests, the core's layout and merged extraction, then `signoff run` on every configuration in `signoff/`; 71 minutes and 23,300 CPU-s on 8 cores in the CI rehearsal, on a machine shared with other runs):
+Pass the tests (decoder, bench and netlist tests, the core's layout and merged extraction, then `signoff run` on every configuration in `signoff/`; 65 minutes and 24,700 CPU-s on 8 cores in the CI rehearsal):
 
     make test
 

@@ -131,6 +131,8 @@ The threshold is where the preamplifier's outputs balance in a DC sweep before t
 
 **Stalls after the decoupling (open).** The decoupling did not remove the stalls. With it, trap stopped on "timestep too small" at 2.7386 µs in one of `dc_sweep`'s eight conversions (CI rehearsal), at 4.3324 µs in one of the two conversion transients at tt (`make conversion`), at 2.6761 µs in the whole-converter deck of `make speed` at xtrtol 4, and 3.1 ns after the first clock edge of a stage-curve transient at ff, the only one that named a node (vrefp); each was rerun with gear. Three of the four sit 0.1 ns into a falling clock edge (cycles 42 and 43) or 0.1 ns before a rising one, where the sequencer's bridges switch the enables and the clock generator registers them, as before. The reference pole is therefore not the cause, and the next suspects are the 0.2 ns bridge edges into 200 Ω and the clock generator's own edges.
 
+**Stalls before a falling clock edge.** Every stall since the decoupling that names no node falls 0.10 to 0.15 ns before the middle of a clock edge, nearly always a falling one: 2.6761 µs (`make speed`), 2.7386 and 3.5512 µs (`dc_sweep`), 2.0512 µs (`conversion`, ss_hot) and 1.4886 µs (the whole converter's settling run of the ripple bench on seed 2, in both its ripple and phase benches, so on the same deck it is repeatable). In the seed-2 settling run's log ngspice reports the time step collapsed to 6e-22 s, about one rounding step of the time, with the cause "unrecorded", which is what an event-driven iteration that does not settle would leave. A band between the bridge's `in_low` and `in_high` was tried against it, since both sit at vdd/2: the two stalling decks then ran through, but `adc_bridge` gives an unknown level inside the band, which the sequencer took as extra clock edges (frame markers every eight cycles instead of sixteen), so that trial proves nothing and was dropped. Plain trap (xmu 0.5) also ran the seed-2 settling deck through, one deck only. The cause is still open.
+
 **Stalls recorded.** A transient that stops is now recorded before its retry: `harness.run` prints the simulated time and the node that ngspice names, read from the log, and the CPU it has cost so far, so every stall that remains in a bench's output can be traced. A log that reports a time-step failure but no time fails the bench.
 
 **Benches queue behind each other.** The transients of all benches share one pool of eight cores. `dc_sweep`'s conversions start after its whole-converter settling run, by which time the stage curves of `residue_dc` at four corners hold most of the pool, so in the CI rehearsal two of its eight conversions started at once, four about 20 minutes later and two about 50 minutes later, and `stage_memory` started only after them.
@@ -196,6 +198,8 @@ The new decoder test feeds the conversion plan's test points through a tanh-shap
 **A wake-up conversion after reset (ff part of the item above).** At ff the two inputs that missed were each the first conversion of their transient, and every later conversion of the same transients decoded within 1 LSB (the design review, DR-18). The cause is the converter, not the saved start. Converting −0.3871 V three times in one whole-converter transient at ff (probe runs, extracted core), the first conversion's residues of phases 1 to 3 were 6.6, 9.2 and 16.4 mV off the next two, which agreed within 0.5 mV, after the saved state's 15 cycles of reset; after 45 cycles of reset from a supply ramp they were 9.1, 14.1 and 25.2 mV off. In reset the sequencer holds track, so the pair's outputs sit at zero difference every cycle. The fast common-mode loop is AC coupled (0.6 pF and about 0.8 MΩ), so for about a microsecond after the reset it holds the common mode of that pattern: its sink gate `vsf` sat 4.8 mV under its value in the second conversion and the output common mode 2.9 mV over it. How that common-mode offset reaches the difference at ff was not traced. The first conversion after a long reset is therefore a wake-up conversion whose word a user must discard, and the benches respect that: the whole converter's settling run now ends with one conversion of mid-scale and the reset asserted again as the counter wraps to track, and every transient starts from there with 2 cycles of reset. From that state −0.3871 V converted twice gave residues 0.09, 0.26 and 0.49 mV apart in phases 1 to 3 (probe run, ff). The settling run grew from 0.81 to 1.81 µs, about 310 CPU-s more per bench and corner. A DC-coupled common-mode loop, which the settling work of DR-22 asks for anyway, would make the wake-up conversion unnecessary.
 
 **The longest chains first.** In the CI rehearsals the benches' transients took cores in the order they asked for them, so `residue_dc`'s stage curves at four corners held the pool while `dc_sweep`'s conversions, the longest chain, waited behind them (note above). A transient now waits with a ticket in `build/cores/queue` that names its priority, the simulated time still to run in its chain: its own stop time plus that of the longest run that starts from it, for a settling run. It takes a free core only when every live ticket ahead of it has one. A ticket is held locked while it waits, so one left by a dead run is passed over. `tests/test_core_queue.py` checks the order, a dead run's ticket and a foreign file in the queue.
+
+**Conversion at every corner did not fit CI.** A clean-clone CI rehearsal with `conversion` in `signoff/apura.toml` (8 cores, empty HOME) decoded every input within 1 LSB at all four corners, for 5,744 (tt), 5,985 (ss), 6,195 (ss_hot) and 5,682 (ff) CPU-s: 22.15 µs of transients per corner, whole-converter runs at 237 to 304 CPU-s per simulated µs and stage curves at 223 to 244, and one of the twenty conversion runs stalled under trap (ss_hot, 2.0512 µs) and was rerun with gear (595 CPU-s per µs over both attempts). With the other benches' 22,000 CPU-s that is about 46,000 CPU-s, 96 minutes on 8 cores if no core ever idles. It was also slower than that: signoff starts at most eight bench runs at once, in the order of the configuration, and a bench whose transients wait in the core queue keeps its place, so `residue_dc` at four corners held four places from the start while the conversion benches held the cores, and `dc_sweep`, the longest chain, began only at 40 minutes and its conversions at 60. At 68 minutes 25,858 CPU-s of transients had finished and about 16,000 were still to run (34 minutes on 8 cores), so the rehearsal was stopped there, and the conversion bench went back outside CI (`sweeps/conversion.toml`, `make conversion`), with its figures from that rehearsal on the pending list. `dc_sweep` now stands first in the configuration.
 
 **Settling runs not shortened.** A probe run of the stage-curve deck's settling pattern, 20 idle cycles from a supply ramp, compared the node voltages at every second cycle boundary with those at cycle 20 at ss and ff. At cycle 12 the largest difference was 43.5 mV (ss) and 36.6 mV (ff), at cycle 18 still 6.1 and 7.8 mV, every time on the fast common-mode loop's AC-coupled node (`xpair_fast`), which settles with a time constant of a few hundred nanoseconds after start-up. The 13 idle cycles do not reach a settled state either, so fewer would only move the first test points more. The settling runs keep their length; a DC-coupled fast loop (the design review, DR-22) is what would let them shrink.
 
