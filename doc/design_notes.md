@@ -131,7 +131,7 @@ The threshold is where the preamplifier's outputs balance in a DC sweep before t
 
 **Stalls after the decoupling (open).** The decoupling did not remove the stalls. With it, trap stopped on "timestep too small" at 2.7386 µs in one of `dc_sweep`'s eight conversions (CI rehearsal), at 4.3324 µs in one of the two conversion transients at tt (`make conversion`), at 2.6761 µs in the whole-converter deck of `make speed` at xtrtol 4, and 3.1 ns after the first clock edge of a stage-curve transient at ff, the only one that named a node (vrefp); each was rerun with gear. Three of the four sit 0.1 ns into a falling clock edge (cycles 42 and 43) or 0.1 ns before a rising one, where the sequencer's bridges switch the enables and the clock generator registers them, as before. The reference pole is therefore not the cause, and the next suspects are the 0.2 ns bridge edges into 200 Ω and the clock generator's own edges.
 
-**Stalls before a falling clock edge.** Every stall since the decoupling that names no node falls 0.10 to 0.15 ns before the middle of a clock edge, nearly always a falling one: 2.6761 µs (`make speed`), 2.7386 and 3.5512 µs (`dc_sweep`), 2.0512 µs (`conversion`, ss_hot) and 1.4886 µs (the whole converter's settling run of the ripple bench on seed 2, in both its ripple and phase benches, so on the same deck it is repeatable). In the seed-2 settling run's log ngspice reports the time step collapsed to 6e-22 s, about one rounding step of the time, with the cause "unrecorded", which is what an event-driven iteration that does not settle would leave. A band between the bridge's `in_low` and `in_high` was tried against it, since both sit at vdd/2: the two stalling decks then ran through, but `adc_bridge` gives an unknown level inside the band, which the sequencer took as extra clock edges (frame markers every eight cycles instead of sixteen), so that trial proves nothing and was dropped. Plain trap (xmu 0.5) also ran the seed-2 settling deck through, one deck only. The cause is still open.
+**Stalls before a falling clock edge.** Of the stalls since the decoupling that name no node, all but one fall 0.10 to 0.15 ns before the middle of a clock edge: before a falling edge at 2.6761 µs (`make speed`), 2.7386 and 3.5512 µs (`dc_sweep`), 2.0512 µs (`conversion`, ss_hot), 1.6136 µs (a crossed corner) and 1.4886 µs (the whole converter's settling run of the ripple bench on seed 2, in both its ripple and phase benches, so on the same deck it is repeatable), and before a rising edge at 4.3324 µs (`make conversion`) and at three crossed corners; the other, at a crossed corner, sits 4.1 ns after a rising edge. In the seed-2 settling run's log ngspice reports the time step collapsed to 6e-22 s, about one rounding step of the time, with the cause "unrecorded", which is what an event-driven iteration that does not settle would leave. A band between the bridge's `in_low` and `in_high` was tried against it, since both sit at vdd/2: the two stalling decks then ran through, but `adc_bridge` gives an unknown level inside the band, which the sequencer took as extra clock edges (frame markers every eight cycles instead of sixteen), so that trial proves nothing and was dropped. Plain trap (xmu 0.5) also ran the seed-2 settling deck through, one deck only. The cause is still open.
 
 **Stalls recorded.** A transient that stops is now recorded before its retry: `harness.run` prints the simulated time and the node that ngspice names, read from the log, and the CPU it has cost so far, so every stall that remains in a bench's output can be traced. A log that reports a time-step failure but no time fails the bench.
 
