@@ -43,9 +43,11 @@ class Plan:
     range whose samples enter the fit; degrees maps the curves fitted with other than
     stage.DEGREE to theirs. Input-stage targets in dense_ends get bins that narrow towards
     the ends of their range. With corner_ends every corner stage must reach the first and last
-    bin of each target. starts are decision prefixes (x, d1, ...) placed first."""
+    bin of each target. starts are decision prefixes (x, d1, ...) placed first. spare adds samples
+    to every fit's count on the corner stages, for a mismatched stage whose residues leave the
+    modelled ones along a chain of forced phases."""
 
-    def __init__(self, phases, targets, fits, starts=(), degrees=None, dense_ends=(), corner_ends=True):
+    def __init__(self, phases, targets, fits, starts=(), degrees=None, dense_ends=(), corner_ends=True, spare=0):
         self.phases = phases
         self.targets = targets
         self.fits = fits
@@ -53,6 +55,7 @@ class Plan:
         self.degrees = dict(degrees or {})
         self.dense_ends = set(dense_ends)
         self.corner_ends = corner_ends
+        self.spare = spare
 
 
 # Every curve over its whole range, for benches that decode inputs across full scale. The d = +1
@@ -88,7 +91,9 @@ RIPPLE = Plan(
     targets={**{(bank, 0): (*FULL[(bank, 0)], 6, 1) for bank in ("input", "A", "B")},
              **{(bank, d): (*FULL[(bank, d)], 3, 2) for bank in ("A", "B") for d in (-1, 1)},
              ("input", 1): (0.05, 0.30, 6, 1)},
-    fits={key: value for key, value in FULL.items() if key != ("input", -1)})
+    fits={key: value for key, value in FULL.items() if key != ("input", -1)},
+    # seed 2 at tt left bank A's d = -1 curve with 5 of its 6 samples without these
+    spare=2)
 
 def nominal_stage(r, d):
     """Nominal stage for planning: gain 1.85 with the compression seen at tt, flat past its peak."""
@@ -283,7 +288,7 @@ def count_layer(spec, d, residues):
                 r = residues[:, k]
                 inside = (d[:, k] == decision) & (r >= low) & (r <= high)
                 bins[:, k] = np.where(inside, len(need), bins[:, k])
-        need.append(stage.min_points((bank, decision), spec.degrees))
+        need.append(stage.min_points((bank, decision), spec.degrees) + spec.spare)
     return bins, np.array(need + [0])
 
 

@@ -65,14 +65,15 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - serious
      - Fast common-mode loop on the main outputs beside the replica loop.
      - ``replica_loop_stability`` (both loops); ``supply_ripple`` and the shift at +0.15 V
-       printed by ``ripple`` (1 LSB each at tt, seed 1, run by hand) are on the pending list
+       printed by ``ripple`` (``make ripple`` at tt, seed 1: 0 LSB at mid-scale, 2 LSB at
+       +0.15 V; seed 2 stopped on a fit short of samples), on the pending list
    * - DR-7
      - Nominal corners make the ripple pure common mode, so the ripple row passes by
        construction.
      - serious
      - Two fixed mismatch seeds at every corner, each against a no-ripple run on the same seed.
-     - ``supply_ripple``, ``supply_ripple_stretch`` (bench built, run by hand at tt for one seed,
-       on the pending list)
+     - ``supply_ripple``, ``supply_ripple_stretch`` (``make ripple`` at tt on both seeds, seed 2
+       not decoded yet; outside CI for its CPU, on the pending list)
    * - DR-8
      - One 34 us ``dc_sweep`` transient would take 18 to 40 minutes.
      - serious
@@ -105,8 +106,9 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - serious
      - ``ripple --phases`` places the rising or falling edge 5 ns before the input sampling
        instant and before the ends of amplify phases 1 and 2.
-     - ``ripple_phase_shift``, the project's own row in ``sweeps/ripple.toml``; not yet run,
-       on the pending list
+     - ``ripple_phase_shift``, the project's own row in ``sweeps/ripple.toml``: ``make
+       ripple-phase`` at tt, seed 1, 1 LSB at mid-scale and 2 LSB at +0.15 V; seed 2 stopped on
+       a fit short of samples (pending list)
    * - DR-11
      - Settling was measured against the output at the normal sampling instant in a run whose
        every cycle was stretched; phase 1 was not measured and its output still moved 1.2 mV
