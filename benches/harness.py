@@ -163,8 +163,10 @@ def core(priority=0.0):
     queue.mkdir(parents=True, exist_ok=True)
     count = len(os.sched_getaffinity(0))
     ticket = queue / f"{priority:.9e}_{time.time_ns()}_{os.getpid()}_{threading.get_ident()}"
-    mine = open(ticket, "w")
+    # locked before it shows under its name, so that no other run takes it for a dead one
+    mine = open(pool / ticket.name, "w")
     fcntl.flock(mine, fcntl.LOCK_EX)
+    os.rename(pool / ticket.name, ticket)
     held = None
     try:
         while held is None:
@@ -179,6 +181,9 @@ def core(priority=0.0):
                     free.append(handle)
                 except BlockingIOError:
                     handle.close()
+            # a ticket that came in while the free cores were counted goes first all the same
+            if len(free) > ahead:
+                ahead = _tickets_ahead(queue, ticket)
             if len(free) > ahead:
                 held = free.pop()
             for handle in free:
