@@ -197,7 +197,7 @@ The new decoder test feeds the conversion plan's test points through a tanh-shap
 
 **A wake-up conversion after reset (ff part of the item above).** At ff the two inputs that missed were each the first conversion of their transient, and every later conversion of the same transients decoded within 1 LSB (the design review, DR-18). The cause is the converter, not the saved start. Converting −0.3871 V three times in one whole-converter transient at ff (probe runs, extracted core), the first conversion's residues of phases 1 to 3 were 6.6, 9.2 and 16.4 mV off the next two, which agreed within 0.5 mV, after the saved state's 15 cycles of reset; after 45 cycles of reset from a supply ramp they were 9.1, 14.1 and 25.2 mV off. In reset the sequencer holds track, so the pair's outputs sit at zero difference every cycle. The fast common-mode loop is AC coupled (0.6 pF and about 0.8 MΩ), so for about a microsecond after the reset it holds the common mode of that pattern: its sink gate `vsf` sat 4.8 mV under its value in the second conversion and the output common mode 2.9 mV over it. How that common-mode offset reaches the difference at ff was not traced. The first conversion after a long reset is therefore a wake-up conversion whose word a user must discard, and the benches respect that: the whole converter's settling run now ends with one conversion of mid-scale and the reset asserted again as the counter wraps to track, and every transient starts from there with 2 cycles of reset. From that state −0.3871 V converted twice gave residues 0.09, 0.26 and 0.49 mV apart in phases 1 to 3 (probe run, ff). The settling run grew from 0.81 to 1.81 µs, about 310 CPU-s more per bench and corner. A DC-coupled common-mode loop, which the settling work of DR-22 asks for anyway, would make the wake-up conversion unnecessary.
 
-**The longest chains first.** In the CI rehearsals the benches' transients took cores in the order they asked for them, so `residue_dc`'s stage curves at four corners held the pool while `dc_sweep`'s conversions, the longest chain, waited behind them (note above). A transient now waits with a ticket in `build/cores/queue` that names its priority, the simulated time still to run in its chain: its own stop time plus that of the longest run that starts from it, for a settling run. It takes a free core only when every live ticket ahead of it has one. A ticket is held locked while it waits, so one left by a dead run is passed over. `tests/test_core_queue.py` checks the order, a dead run's ticket and a foreign file in the queue.
+**The longest chains first.** In the CI rehearsals the benches' transients took cores in the order they asked for them, so `residue_dc`'s stage curves at four corners held the pool while `dc_sweep`'s conversions, the longest chain, waited behind them (note above). A transient now waits with a ticket in `build/cores/queue` that names its priority, the simulated time still to run in its chain: its own stop time plus that of the longest run that starts from it, for a settling run. It takes a free core only when every live ticket ahead of it has one. A ticket is held locked while it waits, so one left by a dead run is passed over. `tests/test_core_queue.py` checks the order, a dead run's ticket and a foreign file in the queue. On a loaded machine the order test once let the shorter chain through: a run could count the tickets ahead of it just before a longer one arrived and take the core freed after, and a ticket could be read as dead in the instant between its creation and its lock. A ticket is now locked under a temporary name and renamed into the queue, and a run reads the tickets ahead again once it holds a free core.
 
 **Conversion at every corner did not fit CI.** A clean-clone CI rehearsal with `conversion` in `signoff/apura.toml` (8 cores, empty HOME) decoded every input within 1 LSB at all four corners, for 5,744 (tt), 5,985 (ss), 6,195 (ss_hot) and 5,682 (ff) CPU-s: 22.15 µs of transients per corner, whole-converter runs at 237 to 304 CPU-s per simulated µs and stage curves at 223 to 244, and one of the twenty conversion runs stalled under trap (ss_hot, 2.0512 µs) and was rerun with gear (595 CPU-s per µs over both attempts). With the other benches' 22,000 CPU-s that is about 46,000 CPU-s, 96 minutes on 8 cores if no core ever idles. It was also slower than that: signoff starts at most eight bench runs at once, in the order of the configuration, and a bench whose transients wait in the core queue keeps its place, so `residue_dc` at four corners held four places from the start while the conversion benches held the cores, and `dc_sweep`, the longest chain, began only at 40 minutes and its conversions at 60. At 68 minutes 25,858 CPU-s of transients had finished and about 16,000 were still to run (34 minutes on 8 cores), so the rehearsal was stopped there, and the conversion bench went back outside CI (`sweeps/conversion.toml`, `make conversion`), with its figures from that rehearsal on the pending list. `dc_sweep` now stands first in the configuration.
 
