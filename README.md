@@ -46,7 +46,7 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
 | Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
 
-"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit 8bdc374), with an empty HOME, on the 8-core machine: it exited 0 in 65 minutes and 24,668 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (6 of 18 rows met, every miss on the pending list) and SIGNOFF PASS for `apura_core`. The ripple benches ran beside it at the lowest priority (nice 19), so the minutes are an upper figure and the CPU-seconds are the rehearsal's own. Of the 65 minutes, the last 20 or so were one `dc_sweep` conversion rerun with gear after trap stalled at 3.5512 µs. After it, only documents, the pending list and the ripple bench's plan (outside CI; its plan tests run in CI) changed.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit 8bdc374), with an empty HOME, on the 8-core machine: it exited 0 in 65 minutes and 24,668 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (6 of 18 rows met, every miss on the pending list) and SIGNOFF PASS for `apura_core`. The ripple benches ran beside it at the lowest priority (nice 19), so the minutes are an upper figure and the CPU-seconds are the rehearsal's own. Of the 65 minutes, the last 20 or so were one `dc_sweep` conversion rerun with gear after trap stalled at 3.5512 µs. After it, only documents, the pending list, the ripple bench's plan (outside CI) and the core queue's handling of a new ticket (design notes) changed; the tests passed after both.
 
 | Bench | Corner | CPU-s |
 |---|---|---|
