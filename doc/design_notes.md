@@ -205,7 +205,7 @@ The new decoder test feeds the conversion plan's test points through a tanh-shap
 
 **Ripple from the settled state.** The ripple bench's transients ran from a supply ramp and 13 cycles of reset, so the conversion of the row was a wake-up conversion (note on the wake-up conversion above). They now start from the whole converter's settled state with 2 cycles of reset, as the other whole-converter benches do, and each converts +0.15 V and then mid-scale, so the mid-scale conversion of the row follows a whole conversion under ripple. The phase sweep (`--phases`) converts mid-scale once per transient, 2 cycles after the ripple starts. The phase sweep converts the same two inputs, since the review's case is +0.15 V (the design review, R2-2).
 
-**Leaner plans fell short of samples.** A ripple plan of 78 cycles instead of 92 (five samples on each d = 0 curve, one per bin on the d = ±1 curves) ran at tt on both seeds (`make ripple`): seed 1 gave a shift of 0 LSB at mid-scale and 2 LSB at +0.15 V with 4 decode steps extrapolated, and seed 2 stopped with 5 samples of bank A's d = 0 curve where its fit needs 6. The planner holds every fit's count on four modelled corner stages, but a mismatched stage's offset, amplified along a chain of forced phases, moved one sample out of range. The ripple plan and the gain plan (where five samples a curve over ±60 and ±80 mV would have saved 8 of 61 cycles, on chains of up to seven phases) went back to their earlier size. With the earlier ripple plan, seed 2 at tt then stopped the same way, with 5 samples of bank A's d = −1 curve (`make ripple` and `make ripple-phase`, after all their transients had run), so its nominal bins did not hold spares for that curve either. A plan may now ask spare samples of every fit on its four corner stages; the ripple plan asks 2, which takes it from 92 to 110 cycles. It has not run yet. The conversion and gain plans, which ran at every corner in CI, are unchanged.
+**Leaner plans fell short of samples.** A ripple plan of 78 cycles instead of 92 (five samples on each d = 0 curve, one per bin on the d = ±1 curves) ran at tt on both seeds (`make ripple`): seed 1 gave a shift of 0 LSB at mid-scale and 2 LSB at +0.15 V with 4 decode steps extrapolated, and seed 2 stopped with 5 samples of bank A's d = 0 curve where its fit needs 6. The planner holds every fit's count on four modelled corner stages, but a mismatched stage's offset, amplified along a chain of forced phases, moved one sample out of range. The ripple plan and the gain plan (where five samples a curve over ±60 and ±80 mV would have saved 8 of 61 cycles, on chains of up to seven phases) went back to their earlier size. With the earlier ripple plan, seed 2 at tt then stopped the same way, with 5 samples of bank A's d = −1 curve (`make ripple` and `make ripple-phase`, after all their transients had run), so its nominal bins did not hold spares for that curve either. A plan may now ask spare samples of every fit on its four corner stages; the ripple plan asks 2, which takes it from 92 to 110 cycles. With it seed 1 at tt gave the same codes as before (`make ripple`, 3,944 CPU-s); seed 2's rerun had not finished when this note was written. The conversion and gain plans, which ran at every corner in CI, are unchanged.
 
 ## Crossed corners
 
