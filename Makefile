@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # signoff starts the command benches as python3, which must find the venv first
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: all python rtl tables layout merged test signoff example conversion ripple ripple-phase crossed decision speed tolerance clean
+.PHONY: all python rtl tables layout merged test signoff example sequencer conversion ripple ripple-phase crossed decision speed tolerance clean
 
 all: rtl tables layout
 
@@ -51,6 +51,10 @@ signoff: merged
 example: rtl merged
 	$(RUN) signoff sim sweeps/crossed.toml conversion_few --corner tt
 	@grep -h -e '^input' -e '^max_error' -e '^extrapolated' $(BUILD)/signoff/apura_crossed.sim.conversion_few/spec/conversion_few/tt/command.log
+
+# the sequencer's self-checking bench and reset test in Icarus
+sequencer:
+	$(RUN) signoff sim signoff/apura.toml sequencer_bench --corner tt
 
 # conversion outside CI, for its CPU; CORNERS=tt,ss,ss_hot,ff for all of them
 CORNERS ?= tt

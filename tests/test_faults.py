@@ -1,5 +1,5 @@
 """Each deliberate bug in tests/faults must be caught: the tests named on its "Caught by:" lines
-pass on a clean copy of model/, benches/ and tests/ and fail on a copy with the patch applied."""
+pass on a clean copy of model/, benches/, rtl/ and tests/ and fail on a copy with the patch applied."""
 
 import os
 import re
@@ -19,9 +19,10 @@ def guarded_tests(patch):
 
 
 def copy_project(folder):
-    # benches/ for the stage-curve plan that the decoder tests sample through
+    # benches/ for the stage-curve plan that the decoder tests sample through, rtl/ for the
+    # sequencer's bench
     ignore = shutil.ignore_patterns("__pycache__", ".pytest_cache")
-    for name in ("model", "benches", "tests"):
+    for name in ("model", "benches", "rtl", "tests"):
         shutil.copytree(ROOT / name, folder / name, ignore=ignore)
 
 
@@ -34,7 +35,7 @@ def run_tests(folder, tests):
 
 def test_faults_present():
     assert {p.name for p in FAULTS} >= {"decoder_sign.patch", "decoder_ideal_gain.patch",
-                                         "sweep_unchecked.patch"}
+                                         "sweep_unchecked.patch", "sequencer_frame_early.patch"}
     for patch in FAULTS:
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
         tests = guarded_tests(patch)
