@@ -271,8 +271,10 @@ TOTALS = {"simulated_us": 0.0, "transients": 0}
 _totals_lock = threading.Lock()
 
 
-def run(env, jobs, workers=None, follows=0.0):
+def run(env, jobs, workers=None, follows=0.0, static=False):
     """Run decks in parallel, one ngspice thread each; jobs is a list of (name, text).
+
+    A static deck (operating point, DC, AC or noise analyses) has no transient to time or retry.
 
     follows is the simulated time of the longest run that waits for these, which adds to their
     priority for a core. A line is printed as each transient finishes, with its simulated time
@@ -281,7 +283,7 @@ def run(env, jobs, workers=None, follows=0.0):
 
     def simulate(folder, text):
         (folder / "run.sp").write_text(text)
-        with core(simulated_time(text) + follows), open(folder / "run.log", "w") as log:
+        with core((0.0 if static else simulated_time(text)) + follows), open(folder / "run.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT)
             # wait4 gives this child's own CPU time, which RUSAGE_CHILDREN mixes across threads
@@ -300,8 +302,13 @@ def run(env, jobs, workers=None, follows=0.0):
         folder = env["dir"] / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit())
-        stop = simulated_time(text)
         code, stalled, cpu = simulate(folder, text)
+        if static:
+            if code != 0:
+                raise BenchError(f"ngspice failed in {folder} (exit {code})")
+            print(f"{name}: {cpu:.0f} CPU-s", flush=True)
+            return folder
+        stop = simulated_time(text)
         for attempt, options in enumerate(RETRY_OPTIONS, start=1):
             if not stalled:
                 break

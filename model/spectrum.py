@@ -97,6 +97,14 @@ def folded_bin(k, samples):
     return samples - k if k > samples // 2 else k
 
 
+def power_dbfs(record, samples=SAMPLES, full_scale=2**10):
+    """One-sided power of each bin 0 to samples/2 in dB against a full-scale sine, for plots."""
+    values = checked_record(record, samples)
+    amplitude = np.abs(np.fft.rfft(values)) * 2 / samples
+    amplitude[0] /= 2
+    return 20 * np.log10(np.maximum(amplitude, 1e-30) / (full_scale / 2))
+
+
 def measure(record, cycles, samples=SAMPLES, full_scale=2**10):
     """Spectrum figures of a coherent record of codes (full_scale 1024) or volts (full_scale
     0.8); cycles is the tone's cycle count in the record, which is its bin."""
