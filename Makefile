@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # signoff starts the command benches as python3, which must find the venv first
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: all python rtl tables layout merged test signoff example sequencer conversion ripple ripple-phase crossed decision speed tolerance clean
+.PHONY: all python rtl tables layout merged test signoff example sequencer conversion ripple ripple-phase crossed decision speed tolerance plots clean
 
 all: rtl tables layout
 
@@ -94,6 +94,11 @@ speed: rtl merged
 tolerance: rtl merged
 	$(RUN) signoff sim sweeps/speed.toml tolerance --corner tt
 	$(RUN) signoff sim sweeps/speed.toml tolerance_whole --corner tt
+
+# the datasheet's plots in doc/ from a sign-off run's folder; ONLY=NAME makes one of them
+RUNS ?= $(BUILD)/signoff/apura
+plots: python
+	$(RUN) $(PYTHON) doc/plots.py --runs $(RUNS) $(if $(ONLY),--only $(ONLY))
 
 clean:
 	rm -rf $(BUILD)
