@@ -141,3 +141,4 @@ Pass the tests (decoder, bench and netlist tests, the core's layout and merged e
 | `make speed` | CPU-seconds per simulated µs and device evaluations per clock cycle at tt, a benchmark that judges nothing |
 | `make tolerance` | residues of one test point at the benches' tolerances against reltol 1e-5 |
 | `make tables` | switch on-resistance and pair DC tables at every corner; `model/sizing.py --only gmid` writes the gm/ID tables |
+| `make plots` | the datasheet's plots in `doc/` (`doc/plots.py`) from a sign-off run's folder, `RUNS=build/signoff/apura` by default, `ONLY=NAME` for one of them |
