@@ -113,8 +113,11 @@ xcomp_lo vdd 0 outp outm t65 t75 0 lo lo_b vbn apura_comparator
 
 .control
 set num_threads=1
-dc vd {-SWEEP} {SWEEP} {SWEEP_STEP}
-wrdata pair_dc.txt v(outp)-v(outm)
+* each half from zero, where the operating point converges (from -0.45 V it did not at tt)
+dc vd 0 {SWEEP} {SWEEP_STEP}
+wrdata pair_dc_rising.txt v(outp)-v(outm)
+dc vd 0 {-SWEEP} {-SWEEP_STEP}
+wrdata pair_dc_falling.txt v(outp)-v(outm)
 op
 noise v(outp,outm) vd dec 20 {NOISE_BAND[0]:.0e} {NOISE_BAND[1]:.0e} 1
 setplot noise2
@@ -128,9 +131,15 @@ def pair(env, mismatch=False):
     """Pair curve (gate voltage to output voltage, both differential), the integrated output
     noise in volts rms, and the rms part of it that the rsil resistors' thermal noise makes."""
     folder, = run_static(env, "model_pair", pair_deck(env, mismatch))
-    data = np.loadtxt(folder / "pair_dc.txt")
-    if data.ndim != 2 or data.shape[0] < 2 * SWEEP / SWEEP_STEP:
-        raise harness.BenchError(f"{folder}/pair_dc.txt: DC sweep incomplete")
+    halves = []
+    for name in ("pair_dc_falling.txt", "pair_dc_rising.txt"):
+        if not (folder / name).exists():
+            raise harness.BenchError(f"{folder}/{name} missing")
+        data = np.loadtxt(folder / name)
+        if data.ndim != 2 or data.shape[0] < SWEEP / SWEEP_STEP:
+            raise harness.BenchError(f"{folder}/{name}: DC sweep incomplete")
+        halves.append(data)
+    data = np.concatenate([halves[0][::-1], halves[1][1:]])
     total, parts = noise_totals(folder / "noise_totals.txt")
     resistors = math.sqrt(sum(v * v for name, v in parts.items() if "body thermal noise" in name))
     return data[:, 0], data[:, 1], total, resistors
