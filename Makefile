@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # signoff starts the command benches as python3, which must find the venv first
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: all python rtl tables layout merged test signoff example conversion ripple ripple-phase crossed decision speed tolerance clean
+.PHONY: all python rtl flow tables layout merged test signoff example conversion ripple ripple-phase crossed decision speed tolerance clean
 
 all: rtl tables layout
 
@@ -22,6 +22,10 @@ rtl: $(BUILD)/rtl/apura_seq.vvp
 $(BUILD)/rtl/apura_seq.vvp: rtl/apura_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# the sequencer through the stock OpenROAD flow, in build/flow: violations and slack at slow and fast
+flow:
+	python3 flow/sequencer.py
 
 tables: python
 	$(RUN) $(PYTHON) model/sizing.py --out $(BUILD)/tables
