@@ -271,10 +271,12 @@ TOTALS = {"simulated_us": 0.0, "transients": 0}
 _totals_lock = threading.Lock()
 
 
-def run(env, jobs, workers=None, follows=0.0, static=False):
+def run(env, jobs, workers=None, follows=0.0, static=False, transient_op=False):
     """Run decks in parallel, one ngspice thread each; jobs is a list of (name, text).
 
     A static deck (operating point, DC, AC or noise analyses) has no transient to time or retry.
+    transient_op accepts an operating point that ngspice found by its pseudo-transient fallback,
+    for a deck that checks its own solution and holds no latch whose state it needs.
 
     follows is the simulated time of the longest run that waits for these, which adds to their
     priority for a core. A line is printed as each transient finishes, with its simulated time
@@ -293,7 +295,7 @@ def run(env, jobs, workers=None, follows=0.0, static=False):
         if "ic on non-existent node" in logtext:
             raise BenchError(f"{folder}: an initial condition names a node that the converter lacks")
         # without uic a failed operating point silently becomes a transient one
-        if "transient op started" in logtext:
+        if "transient op started" in logtext and not transient_op:
             raise BenchError(f"{folder}: no operating point at the initial conditions")
         return process.returncode, stall(logtext), usage.ru_utime + usage.ru_stime
 

@@ -26,6 +26,7 @@ SWEEP_STEP = 0.001
 # noise band: the stage is sampled every 62.5 ns, so what lies under 100 kHz moves every
 # residue of a conversion alike; above 100 GHz the pair has nothing left
 NOISE_BAND = (1e5, 1e11)
+COMMON_MODE_TOLERANCE = 0.05    # of the output common mode from vcmo (t70), which the replica loop holds
 UNIT = {"w": "12.9u", "l": "12.9u"}      # cap_cmim of the drawn core
 MISMATCH_SEED = 1
 # the kit's sections whose mismatch twins the mismatch header loads
@@ -115,12 +116,12 @@ xcomp_lo vdd 0 outp outm t65 t75 0 lo lo_b vbn apura_comparator
 set num_threads=1
 * each half from zero, where the operating point converges (from -0.45 V it did not at tt)
 dc vd 0 {SWEEP} {SWEEP_STEP}
-wrdata pair_dc_rising.txt v(outp)-v(outm)
+wrdata pair_dc_rising.txt v(outp)-v(outm) v(outp)+v(outm) v(t70)
 dc vd 0 {-SWEEP} {-SWEEP_STEP}
-wrdata pair_dc_falling.txt v(outp)-v(outm)
+wrdata pair_dc_falling.txt v(outp)-v(outm) v(outp)+v(outm) v(t70)
 op
 noise v(outp,outm) vd dec 20 {NOISE_BAND[0]:.0e} {NOISE_BAND[1]:.0e} 1
-setplot noise2
+* the integrated noise is the current plot after noise; its number depends on the analyses before
 print all > noise_totals.txt
 .endc
 .end
@@ -130,7 +131,9 @@ print all > noise_totals.txt
 def pair(env, mismatch=False):
     """Pair curve (gate voltage to output voltage, both differential), the integrated output
     noise in volts rms, and the rms part of it that the rsil resistors' thermal noise makes."""
-    folder, = run_static(env, "model_pair", pair_deck(env, mismatch))
+    # the operating point of the core at tt needed ngspice's pseudo-transient fallback in both
+    # halves of the sweep (gmin and source stepping failed); the output common mode is checked
+    folder, = run_static(env, "model_pair", pair_deck(env, mismatch), transient_op=True)
     halves = []
     for name in ("pair_dc_falling.txt", "pair_dc_rising.txt"):
         if not (folder / name).exists():
@@ -140,6 +143,11 @@ def pair(env, mismatch=False):
             raise harness.BenchError(f"{folder}/{name}: DC sweep incomplete")
         halves.append(data)
     data = np.concatenate([halves[0][::-1], halves[1][1:]])
+    zero = np.argmin(abs(data[:, 0]))
+    common, target = data[zero, 3] / 2, data[zero, 5]
+    if abs(common - target) > COMMON_MODE_TOLERANCE:
+        raise harness.BenchError(f"{folder}: output common mode {common:.3f} V at zero input, not near "
+                                 f"the ladder's {target:.3f} V: not the converter's operating point")
     total, parts = noise_totals(folder / "noise_totals.txt")
     resistors = math.sqrt(sum(v * v for name, v in parts.items() if "body thermal noise" in name))
     return data[:, 0], data[:, 1], total, resistors
@@ -245,5 +253,5 @@ def stage_gains(env, mismatch=False):
     return gain_input, gain_b
 
 
-def run_static(env, name, text):
-    return harness.run(env, [(name, text)], static=True)
+def run_static(env, name, text, transient_op=False):
+    return harness.run(env, [(name, text)], static=True, transient_op=transient_op)
