@@ -84,7 +84,8 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - The SNDR estimate was optimistic: 200 uV of noise gives 58.45 dB, not 59 dB.
      - minor
      - Plan quotes 58.4 dB and budgets other errors under 100 uV rms.
-     - ``model_sndr`` (not built yet, on the pending list)
+     - ``model_sndr`` and ``model_sndr_stretch`` (``model_spectrum`` at ss: the input-referred
+       noise estimate and the SNDR of the model, which CI prints)
    * - DR-10
      - The gate reset opened on the edge that closed the new bank onto the gates, bleeding 2 to
        4 % of the residue into vcmi.
@@ -228,7 +229,8 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        are internal nets of ``apura_adc``.
      - ``make decision`` (1 mV from threshold: 0.40 ns at tt and 0.77 ns at ss against the
        latch closing at 5.35 and 8.39 ns; it has no row, so ``signoff run`` does not run it),
-       every whole-converter bench
+       ``sequencer_bench`` (each held decision on ``dout`` in its slot), every whole-converter
+       bench
    * - DR-22
      - The output common mode rings with the fast loop after the closing (period about
        80 ns), which sets the ss settling and the remaining stage memory.

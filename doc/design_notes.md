@@ -240,3 +240,15 @@ The short conversion (`conversion_few`, three inputs decoded with the crossing's
 
 **Replica loop out of range at 1.08 V and 125 °C on ff (open).** The output common mode sits 29 to 50 mV under vcmo, because the error amplifier cannot pull the sink gates below 0.43 to 0.46 V: its input devices are left with 0.12 to 0.16 V across them, and the replica loop keeps only 4 to 6 dB of gain (operating point at the crossing). The locked corners tie 1.08 V to ss, where the sinks need a higher gate voltage. Sinks at l = 4 µm instead of 2 µm brought that crossing to 18 mV under vcmo in the same operating-point trial, but pushed the sink gates to 0.96 V at ff, 1.32 V and 125 °C, near the top of the amplifier's range, so they were not changed. The fast loop's gain stays under unity at every frequency there, so the bench finds no crossing to take a margin from, and at ff, wcs, 1.32 V, −40 °C its margin is 43.7°, under the 45° row.
 
+
+## Conversion model
+
+**A polynomial did not hold the pair's curve.** A Chebyshev fit of degree 15 to the DC sweep of ±0.45 V left 0.26 mV rms, mostly in the saturating tails, and the model's SNDR at ss read 57.7 dB. The pair is now interpolated along a 1 mV sweep (under 2 µV between points), and the same run gave 58.9 dB. (`model_spectrum`, ss, schematic of the blocks beside the extracted core.)
+
+**The core's operating point at tt needed ngspice's fallback.** At tt, a DC sweep of the pair from −0.45 V found no operating point by gmin or source stepping, and ngspice fell back to its pseudo-transient operating point, which the harness refused as it does for transients (a latch left metastable). Starting each half of the sweep from zero did not help at tt, though it did at ss, nor did more iterations, a smaller gmin, a lower rshunt or node sets on the comparators. The pair deck now accepts the fallback and checks its solution instead: the output common mode at zero input must be within 50 mV of the ladder's vcmo tap, which the replica loop holds. At first the check compared with a fixed 0.70 V and failed a copy whose ladder was damaged, where 0.60 V was the right answer.
+
+**ngspice numbers its noise plots after the analyses before them.** `setplot noise2` held the integrated noise at ss, where the DC sweep's operating points converged, and the spectral densities at tt, where the fallback made extra plots. The deck prints the current plot straight after the noise analysis, and the parser fails unless the sources add up to `onoise_total` within 1 % in power.
+
+**ngspice's per-device noise totals are not powers.** For each OSDI device the line without a suffix is not the root sum of its sources (a switch showed 660 µV of a 183 µV total). Only the sources are read; at ss the rsil resistors' thermal noise is 78 µV of the pair's 183 µV at its output (18 % of the power), so they do make noise in `.noise`.
+
+**The first planted faults did not move the model.** The vcmi shift resistor ten times short (190 µm) took the model's stage gain at ss to 1.60 and the SNDR only to 57.9 dB: with fifteen 1.5-bit decisions a gain of 1.6 still resolves ten bits, and the decoder inverts the curve it is given. A ladder segment ten times long put the thresholds at ±0.26 V, outside the comparator bench's ramps, so the model's run could not measure them and the bench stopped, which is no catch. The resistor 100 times short (19 µm) gives a stage gain of 1.25 and 39.5 dB, and is the planted fault (`tests/faults/circuit/bias_vcmi_shift_short.patch`). The same resistor tied to vdd instead of vss left the model at 60 dB noise-free; that run was stopped before its noisy record.
