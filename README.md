@@ -118,9 +118,21 @@ Stage curves are measured on transistors by forcing the decisions through the re
 
 The first conversion after a long reset is a wake-up conversion and its word must be discarded. In reset the sequencer holds track, and the fast common-mode loop, which is AC coupled with a time constant of about 0.5 µs, keeps the output common mode of that pattern for about a microsecond: at ff, 125 °C the first conversion's phase-1 residue was 6.6 to 9.1 mV off the next conversions' after 15 to 45 cycles of reset, and within 0.1 mV of them after a 2-cycle reset that followed a conversion (probe runs of the whole-converter deck, design notes). Every whole-converter bench starts from a settling run that ends with one such wake-up conversion.
 
+## Model
+
+`model/converter.py` is the conversion model, and `benches/model_runs.py` makes it from short transistor runs at one corner: the pair's DC transfer curve with the gates set around vcmi from the bench and bank B sampling the outputs (1 mV steps, interpolated), the pair's output noise from `.noise` in the same deck, integrated from 100 kHz to 100 GHz, the stage gain of the input stage and of bank B from `core_gain`'s transient, from which each bank's attenuation follows, the 16 unit capacitors at 1 MHz, and the two comparators' thresholds from the comparator bench's ramps. With mismatch, each deck loads the kit's mismatch sections at seed 1, so each is one draw. In the model a bank turns its sampled residue and decision into the gate voltage by charge sharing over its own units, the pair maps that to the next residue, and every sampling event adds its kT/C, the amplifier its noise estimate and the gate reset its own kT/C. ngspice has no periodic noise analysis, so the amplifier noise is an estimate. The model's curves for the decoder are fitted to its own noise-free stages, and the same decoder as the transistor benches' decodes it.
+
+`model_spectrum` builds the model at ss on one mismatch draw and converts a coherent 4096-point record of a −1 dBFS sine at 89.6 kHz (367 cycles); `model/spectrum.py` measures SNDR, SFDR, THD and ENOB from a plain FFT. `dc_sweep` builds the model at tt from its own short runs (no mismatch and no noise, as its transistor run) and prints `model_error_lsb`, the largest difference between the model's and the transistors' INL on its 32 inputs, each INL the decoded voltage's error in LSB, not rounded to a code.
+
+## Sequencer
+
+The sequencer has a self-checking bench in Icarus (`rtl/apura_seq_tb.sv`, run by `benches/sequencer_bench.py` as `sequencer_bench`, or `make sequencer`), with its own reference model of the conversion taken from the architecture: the enables change on the falling edge, and each decision is captured on the falling edge after it latches, with `frame` on d1. It drives random `hi` and `lo` from a fixed seed through 13 whole conversions and three resets (from power-up, in amplify phase 6, and in the track cycle that would show d15), compares every output after every clock edge and counts every output bit that is unknown after reset.
+
+`flow/sequencer.py` (`make flow`, or the `sequencer_flow` bench) takes `rtl/apura_seq.sv` through the stock OpenROAD flow for ihp-sg13g2, read with Yosys's SystemVerilog reader and timed at 16 MHz at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners, with cell and net delays derated by 5 %, early and late. The die is 140 × 140 µm with the core 20 µm inside it, as the power ring requires; the block has 41 cells covering 633 µm². After the flow the script times the routed block with one corner loaded at a time and reads the routing and antenna violations from the flow's reports. The flow extracts its wire parasitics with one rule set for both corners.
+
 ## Using it
 
-The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
+The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus Verilog, KLayout, Magic, netgen, Yosys, OpenROAD, OpenROAD-flow-scripts (its flow folder in `$FLOW_HOME`, by default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
 
 Both commands below first make `build/venv` from the pinned `requirements.txt`, so a Python with none of the project's packages is enough, and then build the layout and its merged extraction. Convert three inputs at typical and print their decisions and codes on the terminal (each transient prints a line in the bench's `command.log` as it finishes):
 
@@ -134,11 +146,13 @@ Pass the tests (decoder, bench and netlist tests, the core's layout and merged e
 |---|---|
 | `make layout` | draws the core into `build/gds/apura_core.gds` |
 | `make merged` | extracts the core and merges its parallel fingers into `build/extracted/apura_core_merged.spice`, the core's netlist in every configuration |
-| `make conversion CORNERS=tt,ss,ss_hot,ff` | eight inputs and both ends of full scale, decoded, and the supply and reference currents, alone (CI runs it at every corner) |
+| `make conversion CORNERS=tt,ss,ss_hot,ff` | eight inputs and both ends of full scale, decoded, and the supply and reference currents (outside CI, for its CPU) |
 | `make ripple`, `make ripple-phase` | supply ripple on two seeds, and the ripple edge 5 ns before the sensitive instants (outside CI, for their CPU) |
 | `make crossed` | each block's shortest bench and a short conversion at the crossed corners |
 | `make decision` | the comparator's decision time 1 mV from threshold beside the instant the drivers' hold latches close, at every corner (no row, so `signoff run` leaves it out) |
 | `make speed` | CPU-seconds per simulated µs and device evaluations per clock cycle at tt, a benchmark that judges nothing |
 | `make tolerance` | residues of one test point at the benches' tolerances against reltol 1e-5 |
 | `make tables` | switch on-resistance and pair DC tables at every corner; `model/sizing.py --only gmid` writes the gm/ID tables |
+| `make sequencer` | the sequencer's self-checking bench and reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its violations and slack at the slow and fast corners |
 | `make plots` | the datasheet's plots in `doc/` (`doc/plots.py`) from a sign-off run's folder, `RUNS=build/signoff/apura` by default, `ONLY=NAME` for one of them |
