@@ -71,7 +71,7 @@ def main():
     power = spectrum.power_dbfs(codes)
     with open(env["dir"] / "spectrum.csv", "w") as f:
         f.write("bin,power_dbfs\n")
-        for k in range(1, len(power)):
+        for k in range(1, len(power) - 1):          # DC and Nyquist left out
             f.write(f"{k},{power[k]:.3f}\n")
     harness.report("input_frequency_khz", frequency / 1e3)
     harness.report("signal_dbfs", result.signal_dbfs)
