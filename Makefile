@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # signoff starts the command benches as python3, which must find the venv first
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: all python rtl flow tables layout merged test signoff example sequencer conversion ripple ripple-phase crossed decision speed tolerance plots clean
+.PHONY: all python rtl flow tables layout merged test signoff example sequencer conversion ripple ripple-phase crossed decision speed tolerance plots model-records clean
 
 all: rtl tables layout
 
@@ -81,6 +81,11 @@ crossed: rtl merged
 	$(RUN) signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 2
 	$(RUN) signoff sim sweeps/crossed.toml residue_dc --corner $(CROSSED)
 	$(RUN) signoff sim sweeps/crossed.toml conversion_few --corner $(CROSSED)
+
+# the model's code-density INL and DNL and a 65,536-point spectrum, too long for CI
+MODEL_CORNERS ?= ss
+model-records: merged
+	$(RUN) signoff sim sweeps/model.toml model_linearity model_long_spectrum --corner $(MODEL_CORNERS)
 
 # comparator decision 1 mV from threshold against the drivers' hold window; it has no row, so
 # signoff run leaves it out
