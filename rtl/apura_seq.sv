@@ -30,12 +30,10 @@ module apura_seq (
   end
 
   // phase enables for the cycle in progress
-  always_comb begin
-    smp_en  = (cycle == 4'd0);
-    pre_en  = (cycle == 4'd1);
-    ampa_en = (cycle >= 4'd2) && !cycle[0];
-    ampb_en = (cycle >= 4'd2) &&  cycle[0];
-  end
+  assign smp_en  = (cycle == 4'd0);
+  assign pre_en  = (cycle == 4'd1);
+  assign ampa_en = (cycle >= 4'd2) && !cycle[0];
+  assign ampb_en = (cycle >= 4'd2) &&  cycle[0];
 
   // decision capture, half a cycle after the comparators latch. The counter already
   // names the next cycle, so d1 (latched at the end of pre-decision) is read as the
