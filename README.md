@@ -62,7 +62,7 @@ The 12,000 CPU-s budget is not met (pending as `ci_budget`). The comparator thre
 
 The conversion rows come from a first clean-clone CI rehearsal of this design with `conversion` in `signoff/apura.toml` at every corner (8 cores, empty HOME). Every input, both ends of full scale included, decoded within 1 LSB at every corner, and no decode step left its curve's searched span: +1 LSB at +0.3794 V (tt, ss) and at +0.2686 V (ss, ff), every other input exact. Each corner took 22.15 µs of transients and 5,682 to 6,195 CPU-s (23,606 for the four). With the other benches that CI needs about 46,000 CPU-s, more than 8 cores give in 100 minutes: at 68 minutes that rehearsal had finished 25,858 CPU-s of transients with about 16,000 still to run, and was stopped. `conversion` therefore runs outside CI (`make conversion`), and its rows stay on the pending list with these figures (design notes). The supply current is the largest one-conversion average of the bench's five runs; a minus sign on a reference current means that the source takes current in.
 
-`make ripple` and `make ripple-phase` ran at tt on both seeds of the row, from the whole converter's settled state, each transient converting +0.15 V and then mid-scale (4,422 and 7,427 CPU-s per seed). On seed 1 mid-scale did not move under the aligned square wave and moved 1 LSB with an edge 5 ns before a sensitive instant, and +0.15 V moved 2 LSB in both, −2 under the rising square and +2 under the falling one. On seed 2 every transient ran, but the stage-curve fit stopped short of samples (5 of bank A's d = −1 curve where 6 are needed); the ripple plan now keeps spare samples, with which seed 1 gave the same figures; seed 2's rerun had not finished when this was written. The other corners were not run.
+`make ripple` and `make ripple-phase` ran at tt on both seeds of the row, from the whole converter's settled state, each transient converting +0.15 V and then mid-scale (4,422 and 7,427 CPU-s per seed). On seed 1 mid-scale did not move under the aligned square wave and moved 1 LSB with an edge 5 ns before a sensitive instant, and +0.15 V moved 2 LSB in both, −2 under the rising square and +2 under the falling one. On seed 2 every transient ran, but the stage-curve fit stopped short of samples (5 of bank A's d = −1 curve where 6 are needed). The ripple plan now keeps 2 spare samples per fit: with it seed 1 gave the same figures (4,095 CPU-s), and seed 2 again stopped short, at 5 of bank A's d = 0 curve (5,159 CPU-s, one stage-curve transient rerun with gear after a stall at 3.3368 µs). The other corners were not run.
 
 Settling at ss is 81.7 ns in phase 2 against the settled value; what is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (the design review, DR-22, and design notes).
 
