@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import re
 import shutil
 import subprocess
@@ -172,6 +173,9 @@ def main():
     for corner in CORNERS:
         for name in (f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns", f"slack_{corner}_ns"):
             print(f"{name} = {result[name]:.3f}")
+    # CPU of this script and every program the flow ran, for CI's table
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.6g}")
 
 
 if __name__ == "__main__":
