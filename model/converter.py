@@ -76,12 +76,12 @@ def stages_of_gain(gain, **shape):
     return {bank: compressed_stage(gain, **shape) for bank in stage.BANKS}
 
 
-def sweep_rows(stages, points=24):
+def sweep_rows(stages, points=24, ranges=None):
     """Sweep rows (bank, d, r_in, r_out) of each bank and decision over its residue range."""
     rows = []
     for bank in stage.BANKS:
         for d in stage.DECISIONS:
-            low, high = SWEEP_RANGES[bank][d]
+            low, high = (ranges or SWEEP_RANGES)[bank][d]
             for r_in in np.linspace(low, high, points):
                 rows.append((bank, d, float(r_in), float(stages[bank](r_in, d))))
     return rows
@@ -242,9 +242,16 @@ def model_banks(units, attenuation_input, attenuation_bank):
             "B": Bank.from_attenuation(units["B"], attenuation_bank)}
 
 
+# The model's curves span what its residues reach. Bank B holds the first residue, up to about
+# 0.39 V after a d1 of +-1; bank A holds the later ones, within about +-0.2 V, and a cubic over
+# bank A's full SWEEP_RANGES misfit it by 0.4 mV rms at ss, which took the model's quiet INL from
+# 0.62 to 0.85 LSB (design notes).
+MODEL_RANGES = dict(SWEEP_RANGES, A={0: (-0.16, 0.16), 1: (0.04, 0.26), -1: (-0.26, -0.04)})
+
+
 def fitted_curves(model, degrees=None, points=24):
     """The decoder's curves of a model, from its noise-free stages over each curve's range."""
-    rows = sweep_rows(model.stages(), points)
+    rows = sweep_rows(model.stages(), points, MODEL_RANGES)
     return stage.fit_curves(rows, degrees=degrees)
 
 
