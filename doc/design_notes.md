@@ -252,3 +252,5 @@ The short conversion (`conversion_few`, three inputs decoded with the crossing's
 **ngspice's per-device noise totals are not powers.** For each OSDI device the line without a suffix is not the root sum of its sources (a switch showed 660 µV of a 183 µV total). Only the sources are read; at ss the rsil resistors' thermal noise is 78 µV of the pair's 183 µV at its output (18 % of the power), so they do make noise in `.noise`.
 
 **The first planted faults did not move the model.** The vcmi shift resistor ten times short (190 µm) took the model's stage gain at ss to 1.60 and the SNDR only to 57.9 dB: with fifteen 1.5-bit decisions a gain of 1.6 still resolves ten bits, and the decoder inverts the curve it is given. A ladder segment ten times long put the thresholds at ±0.26 V, outside the comparator bench's ramps, so the model's run could not measure them and the bench stopped, which is no catch. The resistor 100 times short (19 µm) gives a stage gain of 1.25 and 39.5 dB, and is the planted fault (`tests/faults/circuit/bias_vcmi_shift_short.patch`). The same resistor tied to vdd instead of vss left the model at 60 dB noise-free; that run was stopped before its noisy record.
+
+**The model's curves spanned residues that bank A never holds.** The model fitted its decoder curves over the residue ranges of the synthetic decoder tests, up to ±0.44 V on every bank. Bank A holds the residues of phases 3 to 13, within about ±0.2 V, and its cubics over the wider span missed the model's own stage by 0.41 to 0.47 mV rms at ss. The model's quiet code-density INL was 0.85 LSB (8,192-sample ramp, from the runs of `make model-records` at ss). With bank A's d = ±1 curves ending at 0.26 V it was 0.62 LSB, no decode step left its span, `model_spectrum` at ss went from 58.89 to 59.00 dB, and the model agreement on the CI rehearsal's typical sweep from 0.466 to 0.383 LSB (same transistor runs, offline). Bank B holds the first residue, up to about 0.39 V, and keeps its full span: narrowed like bank A's, inputs near both ends of full scale could no longer be decoded.
