@@ -44,19 +44,30 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 | Comparator decision 1 mV from threshold / drivers' hold latches close, after the edge | recorded | 0.40 / 5.35 ns | 0.77 / 8.39 ns | | | `make decision` (schematic) |
 | Phase margin, worse of the two loops | ≥ 45° | 56.5° | 55.5° | 85.4° | 78.3° | `replica_loop`, CI rehearsal |
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
-| Model SNDR at −1 dBFS | ≥ 56 dB | not built | | | | |
+| Model SNDR / SFDR / ENOB at −1 dBFS, 4096-point FFT (`model_sndr`) | ≥ 56 dB (58 dB stretch) | | 59.0 dB / 82.3 dB / 9.51 | | | `model_spectrum`, CI rehearsal (model) |
+| Input-referred noise of the model, an estimate (kT/C, gate reset, `.noise` of the amplifier) | recorded | | 145 µV rms | | | `model_spectrum`, CI rehearsal (model) |
+| Largest INL difference, model against transistors, 32 inputs (`model_agreement`) | ≤ 1 LSB | 0.383 LSB | | | | `dc_sweep`, CI rehearsal (model and extracted core) |
+| Code-density DNL / INL of the model, 65,536-sample ramp; missing codes | recorded | | 0.25 / 0.76 LSB; none | | | `make model-records` (model) |
+| Model SNDR / SFDR, 65,536-point FFT at −1 dBFS | recorded | | 59.0 / 83.9 dB | | | `make model-records` (model) |
+| Sequencer bench failures / unknown outputs after reset (`sequencer_bench`, `sequencer_reset`) | 0 / 0 | 0 / 0 | | | | `sequencer_bench`, CI rehearsal (RTL in Icarus) |
+| Sequencer routing and antenna violations / worst slack, slow and fast corners, 5 % derate (`sequencer_route`, `sequencer_slack_slow`, `sequencer_slack_fast`) | 0 / ≥ 0 ns | 0 / 0.398 ns, 0.137 ns | | | | `sequencer_flow`, CI rehearsal (stock OpenROAD flow) |
 
-"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit 8bdc374), with an empty HOME, on the 8-core machine: it exited 0 in 65 minutes and 24,668 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (6 of 18 rows met, every miss on the pending list) and SIGNOFF PASS for `apura_core`. The ripple benches ran beside it at the lowest priority (nice 19), so the minutes are an upper figure and the CPU-seconds are the rehearsal's own. Of the 65 minutes, the last 20 or so were one `dc_sweep` conversion rerun with gear after trap stalled at 3.5512 µs. After it, only documents, the pending list, the ripple bench's plan (outside CI) and the core queue's handling of a new ticket (design notes) changed; the tests passed after both.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit ffa2463), with an empty HOME, on the 8-core machine with nothing else running: it exited 0 in 56 minutes and 20,768 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (13 of 18 rows met, every miss on the pending list, the three planted faults caught) and SIGNOFF PASS for `apura_core`. One `dc_sweep` conversion stalled under trap at 3.5512 µs, as in the rehearsals before, and its gear rerun was the last 20 minutes or so. After it, only documents, the plots and the pending list's texts changed.
 
 | Bench | Corner | CPU-s |
 |---|---|---|
-| `dc_sweep` | tt | 14,460 (one of its eight conversions stalled under trap at 3.5512 µs and was rerun with gear) |
-| `residue_dc` | tt, ss, ss_hot, ff | 1,181, 1,213, 1,127, 1,129 |
-| `stage_memory` | tt | 1,629 |
-| `residue_step` | ss | 875 |
-| `core_gain` | each corner | 41 to 46 |
-| deck benches, tests, layout, extraction and sign-off's own work | | 2,881 |
-| in all | | 24,668 |
+| `dc_sweep` | tt | 11,986 (with the model's runs, 48; one of its eight conversions stalled under trap at 3.5512 µs and was rerun with gear) |
+| `residue_dc` | tt, ss, ss_hot, ff | 923, 980, 933, 884 |
+| `stage_memory` | tt | 1,349 |
+| `residue_step` | ss | 712 |
+| `model_spectrum` | ss | 114 |
+| `sequencer_flow` | once | 213 |
+| `sequencer_bench` | once | under 1 |
+| `core_gain` | each corner | 35 to 44 |
+| deck benches, tests, layout, extraction, the planted faults' reruns (the model fault's `model_spectrum` 154) and sign-off's own work | | 2,515 |
+| in all | | 20,768 |
+
+The model, the sequencer's bench and flow and their two faults add about 530 CPU-s to CI.
 
 The 12,000 CPU-s budget is not met (pending as `ci_budget`). The comparator thresholds spread about 60 % wider than with the ideal 10 µA bias the bench used before, because the bias block gives the comparators' vbn diode 7.8 µA, so their tails carry 15.8 µA instead of 19.5 µA (design notes); the row still holds.
 
@@ -138,7 +149,7 @@ Both commands below first make `build/venv` from the pinned `requirements.txt`, 
 
     make example
 
-Pass the tests (decoder, bench and netlist tests, the core's layout and merged extraction, then `signoff run` on every configuration in `signoff/`; 65 minutes and 24,700 CPU-s on 8 cores in the CI rehearsal):
+Pass the tests (decoder, bench and netlist tests, the core's layout and merged extraction, then `signoff run` on every configuration in `signoff/`; 56 minutes and 20,800 CPU-s on 8 cores in the CI rehearsal):
 
     make test
 

@@ -1,8 +1,8 @@
-# APURA datasheet (first draft)
+# APURA datasheet
 
 APURA is a 10-bit, 1 MS/s fully differential cyclic ADC on IHP SG13G2, meant as the housekeeping converter beside the digital core of a controller chip. It converts ±0.4 V differential from a 1.2 V supply with a 16 MHz clock. One open-loop residue stage, an rsil-loaded NMOS pair with a gain of about 1.85, is used fifteen times per conversion, and each cycle makes a 1.5-bit decision. The converter shifts out the raw decisions, and a decoder that inverts the measured stage curves turns them into a 10-bit code.
 
-Figures marked TBD are not measured yet. Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted core.
+Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted core.
 
 ## Block diagram
 
@@ -62,7 +62,7 @@ While `rst_n` is low the sequencer holds track, with `dout` at 00 and `frame` lo
 
 ## Results
 
-Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design (commit 8bdc374). "First CI rehearsal" is an earlier one with the conversion bench at every corner, which now runs outside CI as `make conversion`. `make ripple`, `make ripple-phase` and `make decision` are make targets run outside CI. "Extracted core" means the converter with the drawn core's extraction (parallel fingers merged) and the schematics of the other blocks. Limits are the specification's unless the row says otherwise.
+Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design, with an empty HOME, on 8 cores (commit ffa2463, exit 0). "First CI rehearsal" is an earlier one with the conversion bench at every corner, which now runs outside CI as `make conversion`; the converter's circuits have not changed since. `make ripple`, `make ripple-phase`, `make decision` and `make model-records` are make targets run outside CI. "Extracted core" means the converter with the drawn core's extraction (parallel fingers merged) and the schematics of the other blocks; "model" is the conversion model made by the bench's own short transistor runs (see Model below). Limits are the specification's unless the row says otherwise.
 
 | Row | Limit | tt | ss | ss_hot | ff | Run | From |
 |---|---|---|---|---|---|---|---|
@@ -82,13 +82,21 @@ Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design
 | Comparator decision 1 mV from threshold / drivers' hold latches close, after the edge | | 0.40 / 5.35 ns | 0.77 / 8.39 ns | | | `make decision` | schematic |
 | Phase margin, worse of the replica and fast common-mode loops | ≥ 45° | 56.5° | 55.5° | 85.4° | 78.3° | `replica_loop`, CI rehearsal | schematic |
 | Bias current after start from zero, over its operating value | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal | schematic |
-| SNDR / SFDR / ENOB at −1 dBFS, 4096-point FFT, ss coefficients | SNDR ≥ 56 dB (58 dB stretch) | | TBD | | | `model_spectrum` | model |
-| Largest INL difference between the model and the transistors on the 32 DC inputs | ≤ 1 LSB | TBD | | | | `dc_sweep` | model and extracted core |
-| Sequencer routing and antenna violations / worst slack at the slow and fast corners with a 5 % derate | 0 / ≥ 0 ns | TBD | | | | sequencer flow | sequencer RTL, stock OpenROAD flow |
+| SNDR / SFDR / ENOB at −1 dBFS, 4096-point FFT, ss coefficients | SNDR ≥ 56 dB (58 dB stretch) | | 59.0 dB / 82.3 dB / 9.51 bits | | | `model_spectrum`, CI rehearsal | model |
+| Input-referred noise (kT/C, gate reset and the amplifier's `.noise`, an estimate) | | | 145 µV rms | | | `model_spectrum`, CI rehearsal | model |
+| Largest INL difference between the model and the transistors on the 32 DC inputs | ≤ 1 LSB | 0.383 LSB | | | | `dc_sweep`, CI rehearsal | model and extracted core |
+| DNL / INL by code density, 65,536-sample ramp; missing codes | | | 0.25 / 0.76 LSB; none | | | `make model-records` | model |
+| SNDR / SFDR, 65,536-point FFT at −1 dBFS | | | 59.0 / 83.9 dB | | | `make model-records` | model |
+| Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 (482 checks, 13 conversions, 3 resets) | | | | `sequencer_bench`, CI rehearsal | sequencer RTL in Icarus |
+| Sequencer routing and antenna violations / worst slack at the slow and fast corners with a 5 % derate | 0 / ≥ 0 ns | 0 / 0.398 ns (slow), 0.137 ns (fast) | | | | `sequencer_flow`, CI rehearsal | sequencer RTL, stock OpenROAD flow |
 
 The energy per conversion is the supply current times `vdd` times 1 µs, computed here from the supply current row and not measured on its own. It leaves out the references. The supply current is the largest one-conversion average of the bench's five runs. A minus sign on a reference current means that the source takes current in.
 
-On seed 2 the ripple bench ran every transient but its stage-curve fit stopped short of samples, so the row is not judged on that seed yet. At seven crossed corners of process, resistor corner, supply and temperature (`make crossed`), a short conversion of three inputs decoded within 1 LSB everywhere (extracted core). The block benches there ran on the core before its finger change, and the residue gain left its 1.75 to 1.95 range at three crossings (1.69 to 2.02), because it follows the resistor corner.
+On seed 2 the ripple bench ran every transient, but its stage-curve fit stopped short of samples in both attempts (with and without spare samples in the plan), so the row is not judged on that seed yet. At seven crossed corners of process, resistor corner, supply and temperature (`make crossed`), a short conversion of three inputs decoded within 1 LSB everywhere (extracted core). The block benches there ran on the core before its finger change, and the residue gain left its 1.75 to 1.95 range at three crossings (1.69 to 2.02), because it follows the resistor corner.
+
+## Model
+
+The model figures come from a conversion model that each bench makes from its own short transistor runs at its corner (about 120 CPU-s at ss): the pair's DC transfer curve and its output noise from `.noise` with the sampling bank as load, the stage gain of both banks from a controlled transient of the core, from which each bank's attenuation follows, the 16 unit capacitors, and the comparators' thresholds. `model_spectrum` takes one mismatch draw of the kit (seed 1) for all of them. Each sampling event adds its kT/C (76 µV rms differential at ss, −40 °C, for 1.1 pF per side), the gate reset its own (25 µV at the gates), and the amplifier 183 µV rms at its output, the `.noise` integral from 100 kHz to 100 GHz, of which the rsil loads make 78 µV. ngspice has no periodic noise analysis, so the noise figures are estimates. The model is decoded by the same decoder as the transistors, with curves fitted to the model's own noise-free stages. Without noise the 4096-point record gives 60.9 dB, the quantisation limit of 10 bits at −1 dBFS.
 
 ## Plots
 
@@ -100,34 +108,31 @@ The drawn core, 236.3 × 304.6 µm, zero DRC errors and an LVS match (`signoff r
 
 The d = 0 stage curves of the input stage and both banks at every corner, samples and fitted cubics, with their departure from a straight stage of gain 1.85 below (`residue_dc`, CI rehearsal, extracted core).
 
-INL of the transistors and of the model on the 32 DC inputs at tt (`dc_sweep`, extracted core and model): TBD.
+![INL of the typical sweep](dc_sweep_inl.png)
 
-The model's output spectrum at ss with its SNDR, SFDR and ENOB (`model_spectrum`, model): TBD.
+INL of the transistors and of the model on the 32 DC inputs at tt, each the decoded voltage's error in LSB before rounding to a code (`dc_sweep`, CI rehearsal, extracted core and model).
 
-`make plots` makes these plots (`doc/plots.py`) from the folder of a sign-off run, by default `build/signoff/apura`, and `make plots ONLY=stage_curves` makes one of them. It fails until `dc_sweep` prints its INL lines and `model_spectrum` exists.
+![Model spectrum](model_spectrum.png)
+
+The model's output spectrum at ss, 4096 points at −1 dBFS, with its SNDR, SFDR and ENOB (`model_spectrum`, CI rehearsal, model).
+
+`make plots` makes the last three plots (`doc/plots.py`) from the folder of a sign-off run, by default `build/signoff/apura`, and `make plots ONLY=stage_curves` makes one of them.
 
 ## Unmet and not built
 
+Everything of the specification is built. These rows are unmet, or met only outside CI, as `signoff/pending` lists them:
+
 | Item | Figure | Limit |
 |---|---|---|
-| Eight DC inputs (`conversion_accuracy`) | 1 LSB at every corner, met, but run outside CI (`make conversion`) | ≤ 3 LSB |
+| Eight DC inputs (`conversion_accuracy`) | 1 LSB at every corner, met, but run outside CI (`make conversion`), which cannot hold it within 100 minutes | ≤ 3 LSB |
 | Supply current | 0.669 mA at tt, met, but run outside CI with the conversion bench | ≤ 0.8 mA |
-| Supply ripple | seed 1 at tt 0 LSB, seed 2 not judged, ss, ss_hot and ff not run | ≤ 2 LSB |
-| Model SNDR | not built | ≥ 56 dB |
-| Model agreement | not built | ≤ 1 LSB |
-| Sequencer routing | not built | no violation |
-| Sequencer slack, slow corner | not built | ≥ 0 ns with a 5 % derate |
-| Sequencer slack, fast corner | not built | ≥ 0 ns with a 5 % derate |
-| Core area | 0.072 mm² | 0.04 mm² (the architecture's budget) |
-| Noise and mismatch in the model | not built (capacitor mismatch, comparator offsets, kT/C noise, .noise estimate of the amplifier) | |
-| Sequencer flow | not built (its self-checking bench and reset test in Icarus exist) | |
-| Datasheet | this first draft, with the figures marked TBD | |
-| Planted circuit fault that moves a model figure | not built | |
-| Pair slope at 0.13 V, ss | 0.74 of small signal | ≥ 0.85 (the architecture's budget) |
+| Supply ripple | seed 1 at tt 0 LSB, seed 2 not judged (fit short of samples), ss, ss_hot and ff not run | ≤ 2 LSB |
+| Settling at ss | 81.7 ns | ≤ 35 ns |
 | Stage memory | 0.278 mV at tt | ≤ 0.2 mV (the project's own) |
-| CI CPU budget | 24,668 CPU-s without the conversion and ripple benches | 12,000 CPU-s (the architecture's budget) |
+| Core area | 0.072 mm² | 0.04 mm² (the architecture's budget) |
+| Pair slope at 0.13 V, ss | 0.74 of small signal | ≥ 0.85 (the architecture's budget) |
+| CI CPU budget | 20,768 CPU-s in 56 minutes on 8 cores (CI rehearsal), without the conversion and ripple benches | 12,000 CPU-s (the architecture's budget) |
 | Simulation speed | 1.35 million device evaluations per clock cycle and 218 CPU-s per simulated µs at tt | 0.95 million per cycle and 60 CPU-s per µs (the architecture's budget) |
 | Crossed corners | residue gain 1.69 to 2.02 at three crossings, fast common-mode loop margin 43.7° at ff, wcs, 1.32 V, −40 °C | 1.75 to 1.95, ≥ 45° |
 | Ripple edge before a sensitive instant | seed 1 1 / 2 LSB, seed 2 not judged | ≤ 2 LSB (the project's own) |
-| Settling at ss | 81.7 ns | ≤ 35 ns |
 | Trapezoidal stalls | whole-converter and stage-curve transients stop under trap at a few clock edges and are rerun with gear | |
