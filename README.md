@@ -37,8 +37,8 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 | Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | `conversion`, first rehearsal (CI cannot hold it) |
 | Supply current (`supply_current`) | ≤ 0.8 mA at tt | 0.669 mA | 0.585 mA | 0.401 mA | 0.728 mA | `conversion`, first rehearsal |
 | Current from vrefp / vrefm | recorded | 30.5 / −28.7 µA | 33.1 / −31.9 µA | 21.8 / −20.3 µA | 28.3 / −25.2 µA | `conversion`, first rehearsal |
-| Mid-scale shift under supply ripple (`supply_ripple`), seed 1 / seed 2 | ≤ 2 LSB | 0 LSB / fit short of samples | not run | not run | not run | `make ripple`, outside CI |
-| Shift at +0.15 V under supply ripple, seed 1 | recorded | 2 LSB | | | | `make ripple` |
+| Mid-scale shift under supply ripple (`supply_ripple`), seed 1 / seed 2 | ≤ 2 LSB | 0 LSB / fit short of samples | 0 / 1 LSB | 0 LSB / fit short of samples | 0 LSB / fit short of samples | `make ripple`, outside CI |
+| Shift at +0.15 V under supply ripple, seed 1 / seed 2 | recorded | 2 LSB / – | 4 / 5 LSB | 2 LSB / – | 1 LSB / – | `make ripple` |
 | Ripple edge 5 ns before a sensitive instant, mid-scale / +0.15 V, seed 1 (the design review, R2-2) | ≤ 2 LSB (the project's own) | 1 / 2 LSB | | | | `make ripple-phase` |
 | Comparator threshold error, 3σ about the mean of 30 seeds, bias from `apura_bias` | ±40 mV | −24.0 to +27.4 (high), −30.4 to +27.4 (low) mV | | | | `comparator_offset`, CI rehearsal |
 | Comparator decision 1 mV from threshold / drivers' hold latches close, after the edge | recorded | 0.40 / 5.35 ns | 0.77 / 8.39 ns | | | `make decision` (schematic) |
@@ -73,7 +73,7 @@ The 12,000 CPU-s budget is not met (pending as `ci_budget`). The comparator thre
 
 The conversion rows come from a first clean-clone CI rehearsal of this design with `conversion` in `signoff/apura.toml` at every corner (8 cores, empty HOME). Every input, both ends of full scale included, decoded within 1 LSB at every corner, and no decode step left its curve's searched span: +1 LSB at +0.3794 V (tt, ss) and at +0.2686 V (ss, ff), every other input exact. Each corner took 22.15 µs of transients and 5,682 to 6,195 CPU-s (23,606 for the four). With the other benches that CI needs about 46,000 CPU-s, more than 8 cores give in 100 minutes: at 68 minutes that rehearsal had finished 25,858 CPU-s of transients with about 16,000 still to run, and was stopped. `conversion` therefore runs outside CI (`make conversion`), and its rows stay on the pending list with these figures (design notes). The supply current is the largest one-conversion average of the bench's five runs; a minus sign on a reference current means that the source takes current in.
 
-`make ripple` and `make ripple-phase` ran at tt on both seeds of the row, from the whole converter's settled state, each transient converting +0.15 V and then mid-scale (4,422 and 7,427 CPU-s per seed). On seed 1 mid-scale did not move under the aligned square wave and moved 1 LSB with an edge 5 ns before a sensitive instant, and +0.15 V moved 2 LSB in both, −2 under the rising square and +2 under the falling one. On seed 2 every transient ran, but the stage-curve fit stopped short of samples (5 of bank A's d = −1 curve where 6 are needed). The ripple plan now keeps 2 spare samples per fit: with it seed 1 gave the same figures (4,095 CPU-s), and seed 2 again stopped short, at 5 of bank A's d = 0 curve (5,159 CPU-s, one stage-curve transient rerun with gear after a stall at 3.3368 µs). The other corners were not run.
+`make ripple` ran on both seeds of the row at every corner, and `make ripple-phase` at tt, from the whole converter's settled state, each transient converting +0.15 V and then mid-scale (3,500 to 4,500 CPU-s per seed and corner for `make ripple`, 7,427 for `make ripple-phase`). Mid-scale moved 0 LSB on seed 1 at every corner and 1 LSB on seed 2 at ss, and by 1 LSB on seed 1 at tt with an edge 5 ns before a sensitive instant. +0.15 V moved up to 5 LSB (seed 2 at ss, where 4 decode steps left their curves' spans). On seed 2 at tt, ss_hot and ff every transient ran, but the stage-curve fit stopped short of samples (5 of bank A's d = 0 curve where 6 are needed, at tt also 5 of the d = −1 curve before the plan kept 2 spare samples per fit), so the row is not judged there.
 
 Settling at ss is 81.7 ns in phase 2 against the settled value; what is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (the design review, DR-22, and design notes).
 

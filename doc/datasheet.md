@@ -75,8 +75,8 @@ Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design
 | Supply current | ≤ 0.8 mA at tt | 0.669 mA | 0.585 mA | 0.401 mA | 0.728 mA | `conversion`, first CI rehearsal | extracted core |
 | Energy per conversion from `vdd` | | 0.80 nJ | 0.63 nJ | 0.43 nJ | 0.96 nJ | computed from the supply current row | extracted core |
 | Current from `vrefp` / `vrefm` | | 30.5 / −28.7 µA | 33.1 / −31.9 µA | 21.8 / −20.3 µA | 28.3 / −25.2 µA | `conversion`, first CI rehearsal | extracted core |
-| Mid-scale shift under supply ripple, seed 1 / seed 2 | ≤ 2 LSB | 0 LSB / not judged | not run | not run | not run | `make ripple` | extracted core |
-| Shift at +0.15 V under supply ripple, seed 1 | | 2 LSB | | | | `make ripple` | extracted core |
+| Mid-scale shift under supply ripple, seed 1 / seed 2 | ≤ 2 LSB | 0 LSB / not judged | 0 / 1 LSB | 0 LSB / not judged | 0 LSB / not judged | `make ripple` | extracted core |
+| Shift at +0.15 V under supply ripple, seed 1 / seed 2 | | 2 LSB | 4 / 5 LSB | 2 LSB | 1 LSB | `make ripple` | extracted core |
 | Ripple edge 5 ns before a sensitive instant, mid-scale / +0.15 V, seed 1 | ≤ 2 LSB (the project's own) | 1 / 2 LSB | | | | `make ripple-phase` | extracted core |
 | Comparator threshold error, 3σ about the mean of 30 seeds | ±40 mV | −24.0 to +27.4 mV (high), −30.4 to +27.4 mV (low) | | | | `comparator_offset`, CI rehearsal | schematic |
 | Comparator decision 1 mV from threshold / drivers' hold latches close, after the edge | | 0.40 / 5.35 ns | 0.77 / 8.39 ns | | | `make decision` | schematic |
@@ -92,7 +92,7 @@ Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design
 
 The energy per conversion is the supply current times `vdd` times 1 µs, computed here from the supply current row and not measured on its own. It leaves out the references. The supply current is the largest one-conversion average of the bench's five runs. A minus sign on a reference current means that the source takes current in.
 
-On seed 2 the ripple bench ran every transient, but its stage-curve fit stopped short of samples in both attempts (with and without spare samples in the plan), so the row is not judged on that seed yet. At seven crossed corners of process, resistor corner, supply and temperature (`make crossed`), a short conversion of three inputs decoded within 1 LSB everywhere (extracted core). The block benches there ran on the core before its finger change, and the residue gain left its 1.75 to 1.95 range at three crossings (1.69 to 2.02), because it follows the resistor corner.
+On seed 2 at tt, ss_hot and ff the ripple bench ran every transient, but its stage-curve fit stopped short of samples (at tt in both attempts, with and without spare samples in the plan), so the row is not judged there yet. At seven crossed corners of process, resistor corner, supply and temperature (`make crossed`), a short conversion of three inputs decoded within 1 LSB everywhere (extracted core). The block benches there ran on the core before its finger change, and the residue gain left its 1.75 to 1.95 range at three crossings (1.69 to 2.02), because it follows the resistor corner.
 
 ## Model
 
@@ -126,7 +126,7 @@ Everything of the specification is built. These rows are unmet, or met only outs
 |---|---|---|
 | Eight DC inputs (`conversion_accuracy`) | 1 LSB at every corner, met, but run outside CI (`make conversion`), which cannot hold it within 100 minutes | ≤ 3 LSB |
 | Supply current | 0.669 mA at tt, met, but run outside CI with the conversion bench | ≤ 0.8 mA |
-| Supply ripple | seed 1 at tt 0 LSB, seed 2 not judged (fit short of samples), ss, ss_hot and ff not run | ≤ 2 LSB |
+| Supply ripple | mid-scale 0 LSB on seed 1 at every corner, 1 LSB on seed 2 at ss; seed 2 not judged at tt, ss_hot and ff (fit short of samples); run outside CI | ≤ 2 LSB |
 | Settling at ss | 81.7 ns | ≤ 35 ns |
 | Stage memory | 0.278 mV at tt | ≤ 0.2 mV (the project's own) |
 | Core area | 0.072 mm² | 0.04 mm² (the architecture's budget) |
