@@ -96,7 +96,7 @@ On seed 2 at tt, ss_hot and ff the ripple bench ran every transient, but its sta
 
 ## Model
 
-The model figures come from a conversion model that each bench makes from its own short transistor runs at its corner (about 120 CPU-s at ss): the pair's DC transfer curve and its output noise from `.noise` with the sampling bank as load, the stage gain of both banks from a controlled transient of the core, from which each bank's attenuation follows, the 16 unit capacitors, and the comparators' thresholds. `model_spectrum` takes one mismatch draw of the kit (seed 1) for all of them. Each sampling event adds its kT/C (76 µV rms differential at ss, −40 °C, for 1.1 pF per side), the gate reset its own (25 µV at the gates), and the amplifier 183 µV rms at its output, the `.noise` integral from 100 kHz to 100 GHz, of which the rsil loads make 78 µV. ngspice has no periodic noise analysis, so the noise figures are estimates. The model is decoded by the same decoder as the transistors, with curves fitted to the model's own noise-free stages. Without noise the 4096-point record gives 60.9 dB, the quantisation limit of 10 bits at −1 dBFS.
+The model figures come from a conversion model that each bench makes from its own short transistor runs at its corner (about 120 CPU-s at ss): the pair's DC transfer curve and its output noise from `.noise` with the sampling bank as load, the stage gain of both banks from a controlled transient of the core, from which each bank's attenuation follows, the 16 unit capacitors, and the comparators' thresholds. `model_spectrum` takes one mismatch draw of the kit (seed 1) for all of them. Each sampling event adds its kT/C (76 µV rms differential at ss, −40 °C, for 1.1 pF per side), the gate reset its own (25 µV at the gates), and the amplifier 183 µV rms at its output, the `.noise` integral from 100 kHz to 100 GHz, of which the rsil loads make 78 µV. ngspice has no periodic noise analysis, so the noise figures are estimates. The model is decoded by the same decoder as the transistors, with curves fitted to the model's own noise-free stages. Without noise the 4096-point record gives 60.9 dB, the quantisation limit of 10 bits at −1 dBFS. The figures of this paragraph are those that `model_spectrum` printed at ss in the CI rehearsal (model).
 
 ## Plots
 

@@ -254,3 +254,9 @@ The short conversion (`conversion_few`, three inputs decoded with the crossing's
 **The first planted faults did not move the model.** The vcmi shift resistor ten times short (190 µm) took the model's stage gain at ss to 1.60 and the SNDR only to 57.9 dB: with fifteen 1.5-bit decisions a gain of 1.6 still resolves ten bits, and the decoder inverts the curve it is given. A ladder segment ten times long put the thresholds at ±0.26 V, outside the comparator bench's ramps, so the model's run could not measure them and the bench stopped, which is no catch. The resistor 100 times short (19 µm) gives a stage gain of 1.25 and 39.5 dB, and is the planted fault (`tests/faults/circuit/bias_vcmi_shift_short.patch`). The same resistor tied to vdd instead of vss left the model at 60 dB noise-free; that run was stopped before its noisy record.
 
 **The model's curves spanned residues that bank A never holds.** The model fitted its decoder curves over the residue ranges of the synthetic decoder tests, up to ±0.44 V on every bank. Bank A holds the residues of phases 3 to 13, within about ±0.2 V, and its cubics over the wider span missed the model's own stage by 0.41 to 0.47 mV rms at ss. The model's quiet code-density INL was 0.85 LSB (8,192-sample ramp, from the runs of `make model-records` at ss). With bank A's d = ±1 curves ending at 0.26 V it was 0.62 LSB, no decode step left its span, `model_spectrum` at ss went from 58.89 to 59.00 dB, and the model agreement on the CI rehearsal's typical sweep from 0.466 to 0.383 LSB (same transistor runs, offline). Bank B holds the first residue, up to about 0.39 V, and keeps its full span: narrowed like bank A's, inputs near both ends of full scale could no longer be decoded.
+
+**Two runs in one work tree shared core locks by number.** `make model-records` under `taskset` on one core waited about 25 minutes with no simulation running: the benches' core pool names its locks core0, core1 and so on by count, not by the CPU that a run may use, and a ripple run on seven other cores held core0 all that time. Runs side by side in one work tree therefore serialise on the low-numbered locks; separate work trees (their own `build/cores`) or one run at a time avoid it. Not changed in the harness.
+
+## Sequencer
+
+**Icarus warned about the enables.** `always_comb` blocks with a bit select of the cycle counter gave "constant selects in always_* processes are not fully supported" (the process is sensitive to the whole counter). The enables are now continuous assignments, with the same logic; the sequencer bench ran unchanged (0 failures, 0 unknown outputs).
