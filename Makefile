@@ -75,12 +75,17 @@ ripple-phase: rtl merged
 
 # each block's shortest bench and a short conversion at the crossed corners, outside CI
 CROSSED := x_ss_bcs_108_cold,x_ss_bcs_108_hot,x_ff_wcs_108_hot,x_ff_bcs_108_hot,x_ff_wcs_132_cold,x_tt_wcs_120,x_tt_bcs_120
+# the residue gain at both ends of supply and temperature for each process with its own resistor
+# and capacitor corner; ss, ss_hot and ff are the locked corners, whose residue_dc runs in CI
+SUPPLY_CROSSED := x_tt_108_cold,x_tt_108_hot,x_tt_132_cold,x_tt_132_hot,x_ss_wcs_132_cold,x_ss_wcs_132_hot,x_ff_bcs_108_cold,x_ff_bcs_108_hot,x_ff_bcs_132_cold
 crossed: rtl merged
 	$(RUN) signoff sim sweeps/crossed.toml bias_startup --corner $(CROSSED)
 	$(RUN) signoff sim sweeps/crossed.toml replica_loop --corner $(CROSSED)
 	$(RUN) signoff sim sweeps/crossed.toml comparator_offset --corner $(CROSSED) --samples 2
 	$(RUN) signoff sim sweeps/crossed.toml residue_dc --corner $(CROSSED)
 	$(RUN) signoff sim sweeps/crossed.toml conversion_few --corner $(CROSSED)
+	$(RUN) signoff sim sweeps/crossed.toml core_gain --corner $(SUPPLY_CROSSED),tt,ss,ss_hot,ff --out $(BUILD)/signoff/apura_crossed.supply.core_gain
+	$(RUN) signoff sim sweeps/crossed.toml residue_dc --corner $(SUPPLY_CROSSED) --out $(BUILD)/signoff/apura_crossed.supply.residue_dc
 
 # the model's code-density INL and DNL and a 65,536-point spectrum, too long for CI
 MODEL_CORNERS ?= ss

@@ -1,8 +1,14 @@
 * apura_respair: residue pair with common-mode loops
 .subckt apura_respair vdd vss gp gm outp outm vcmi vcmo vbn rst rst_b
 
-* local pmos mirror, 10 uA
-xmpb1 vpl vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* local pmos mirror, 8.4 uA at tt
+* The cascode holds the mirror's drain at vcmi less a Vgs, about 0.3 V, so its current
+* no longer follows vdd; with the drain on vpl it rose about 9 % from 1.08 to 1.32 V
+* at ss, -40 C, and the residue gain with it.
+* 2.27 um against the 2 um diode in the bias block: at the lower drain voltage the
+* mirror carries about 12 % less, and the ratio gives the tails their former current.
+xmpb1 mirror vbn vss vss sg13_lv_nmos w=2.27u l=1u ng=1 as=0.77p ad=0.77p ps=5.22u pd=5.22u
+xmpb3 vpl vcmi mirror vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpb2 vpl vpl vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * local tail bias, 40 uA

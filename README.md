@@ -71,21 +71,23 @@ The model, the sequencer's bench and flow and their two faults add about 530 CPU
 
 The 12,000 CPU-s budget is not met (pending as `ci_budget`). The comparator thresholds spread about 60 % wider than with the ideal 10 µA bias the bench used before, because the bias block gives the comparators' vbn diode 7.8 µA, so their tails carry 15.8 µA instead of 19.5 µA (design notes); the row still holds.
 
-The conversion rows come from a first clean-clone CI rehearsal of this design with `conversion` in `signoff/apura.toml` at every corner (8 cores, empty HOME). Every input, both ends of full scale included, decoded within 1 LSB at every corner, and no decode step left its curve's searched span: +1 LSB at +0.3794 V (tt, ss) and at +0.2686 V (ss, ff), every other input exact. Each corner took 22.15 µs of transients and 5,682 to 6,195 CPU-s (23,606 for the four). With the other benches that CI needs about 46,000 CPU-s, more than 8 cores give in 100 minutes: at 68 minutes that rehearsal had finished 25,858 CPU-s of transients with about 16,000 still to run, and was stopped. `conversion` therefore runs outside CI (`make conversion`), and its rows stay on the pending list with these figures (design notes). The supply current is the largest one-conversion average of the bench's five runs; a minus sign on a reference current means that the source takes current in.
+The conversion rows come from a first clean-clone CI rehearsal, with `conversion` in `signoff/apura.toml` at every corner (8 cores, empty HOME), of the design before the cascode of the core's reference mirror, which moved the tail currents at the four corners by 2 % or less; they were not run again since. Every input, both ends of full scale included, decoded within 1 LSB at every corner, and no decode step left its curve's searched span: +1 LSB at +0.3794 V (tt, ss) and at +0.2686 V (ss, ff), every other input exact. Each corner took 22.15 µs of transients and 5,682 to 6,195 CPU-s (23,606 for the four). With the other benches that CI needs about 46,000 CPU-s, more than 8 cores give in 100 minutes: at 68 minutes that rehearsal had finished 25,858 CPU-s of transients with about 16,000 still to run, and was stopped. `conversion` therefore runs outside CI (`make conversion`), and its rows stay on the pending list with these figures (design notes). The supply current is the largest one-conversion average of the bench's five runs; a minus sign on a reference current means that the source takes current in.
 
-`make ripple` ran on both seeds of the row at every corner, and `make ripple-phase` at tt, from the whole converter's settled state, each transient converting +0.15 V and then mid-scale (3,500 to 4,500 CPU-s per seed and corner for `make ripple`, 7,427 for `make ripple-phase`). Mid-scale moved 0 LSB on seed 1 at every corner and 1 LSB on seed 2 at ss, and by 1 LSB on seed 1 at tt with an edge 5 ns before a sensitive instant. +0.15 V moved up to 5 LSB (seed 2 at ss, where 4 decode steps left their curves' spans). On seed 2 at tt, ss_hot and ff every transient ran, but the stage-curve fit stopped short of samples (5 of bank A's d = 0 curve where 6 are needed, at tt also 5 of the d = −1 curve before the plan kept 2 spare samples per fit), so the row is not judged there.
+`make ripple` ran on both seeds of the row at every corner, and `make ripple-phase` at tt, on the design before that cascode, from the whole converter's settled state, each transient converting +0.15 V and then mid-scale (3,500 to 4,500 CPU-s per seed and corner for `make ripple`, 7,427 for `make ripple-phase`). Mid-scale moved 0 LSB on seed 1 at every corner and 1 LSB on seed 2 at ss, and by 1 LSB on seed 1 at tt with an edge 5 ns before a sensitive instant. +0.15 V moved up to 5 LSB (seed 2 at ss, where 4 decode steps left their curves' spans). On seed 2 at tt, ss_hot and ff every transient ran, but the stage-curve fit stopped short of samples (5 of bank A's d = 0 curve where 6 are needed, at tt also 5 of the d = −1 curve before the plan kept 2 spare samples per fit), so the row is not judged there.
 
 Settling at ss is 81.7 ns in phase 2 against the settled value; what is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (the design review, DR-22, and design notes).
 
-The core (`doc/apura_core.png`) is 236.3 × 304.6 µm (0.072 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger, 266 in the core, which `layout/merge_fingers.py` joins into 86 instances of one finger's w and ng and m the finger count, exact in DC and AC; the benches simulate that netlist. Its drawn routes put about 72 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes). `core_gain` compares unlike stages: the input stage reaches bank A through the sampler and bank B's residue comes through the output switches, which is why its two figures differ by 0.04 to 0.08 while `residue_dc` reads both banks equal within 0.002.
+The core (`doc/apura_core.png`) is 236.3 × 305.5 µm (0.072 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger, 267 in the core, which `layout/merge_fingers.py` joins into 87 instances of one finger's w and ng and m the finger count, exact in DC and AC; the benches simulate that netlist. Its drawn routes put about 72 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes). `core_gain` compares unlike stages: the input stage reaches bank A through the sampler and bank B's residue comes through the output switches, which is why its two figures differ by 0.04 to 0.08 while `residue_dc` reads both banks equal within 0.002.
 
-At the crossed corners (`make crossed`, design notes), the short conversion of three inputs (−0.2763, +0.0468 and +0.3794 V, decoded with each crossing's own curves, extracted core merged) decoded all three inputs within 1 LSB at all seven crossings, with no decode step extrapolated (3,340 to 4,765 CPU-s per crossing, on a machine shared with other runs). The block benches, run there on the core before its finger change, found bias start-up and the comparator thresholds held everywhere, but the residue gain from 1.69 (ss, bcs, 1.08 V, 125 °C) to 2.02 (ff, wcs, 1.32 V, −40 °C), outside its row at three crossings, because the gain follows the resistor corner (the design review, DR-23), and the fast common-mode loop at 43.7° at ff, wcs, 1.32 V, −40 °C.
+At the crossed corners (`make crossed`, design notes), the short conversion of three inputs (−0.2763, +0.0468 and +0.3794 V, decoded with each crossing's own curves, extracted core merged) decoded all three inputs within 1 LSB at all seven crossings, with no decode step extrapolated, on the design before the reference mirror's cascode (3,340 to 4,765 CPU-s per crossing, on a machine shared with other runs). The block benches, run there on the core before its finger change, found bias start-up and the comparator thresholds held everywhere and the fast common-mode loop at 43.7° at ff, wcs, 1.32 V, −40 °C. `residue_dc`, run again on this design, puts the residue gain from 1.69 (ss, bcs, 1.08 V, −40 °C) to 1.95 (ff, wcs, 1.32 V, −40 °C), outside its row at four crossings, because the gain follows the resistor corner (the design review, DR-23).
+
+The locked corners tie 1.08 V to ss and 1.32 V to ff, so `make crossed` also measures the residue gain at both ends of supply and temperature for tt, for ss with wcs and for ff with bcs. The gain still rises 3 to 7 % from 1.08 to 1.32 V (`core_gain`, bank B), through the bias block's current; the core's own part of that rise, through its reference mirror, is gone since the mirror was cascoded (it was 4 to 9 % in all). `residue_dc` reads the banks from 1.705 (ff, bcs, 1.08 V, −40 °C) to 2.029 (ss, wcs, 1.32 V, −40 °C), outside 1.75 to 1.95 at four of the twelve crossings, and `core_gain` from 1.699 to 2.068 (pending as `apura_crossed:spec:residue_gain` and `apura_crossed:spec:core_residue_gain`). Taking the bias block's share out as well moved the locked corners out of the row, because at one supply and temperature ss with wcs is about 10 % above ff with bcs (design notes, Residue gain followed the supply).
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 
 Stage memory: in phase 1 the residue no longer depends on the previous test point, after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 mV; with the node shunts at 10 TΩ instead of 10 GΩ the bench read 0.263 mV, and since the banks' shared drives 0.278 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign.
 
-Simulation speed at tt (`make speed`, merged core, trap and KLU at the benches' xtrtol 4, on a machine shared with other runs): the whole converter with its sequencer takes 1.35 million device evaluations per clock cycle (624 MOSFET instances, 579 time points and 2,161 Newton iterations per cycle, 218 CPU-seconds per simulated µs), after one bootstrap drive was given to the switches that share a source and a control and the vrefm switches lost their pmos half (design notes). Before those changes the same deck stalled under trap at 2.6761 µs, at about 1.45 million evaluations per cycle up to the stall (estimate from its log), and its gear rerun gave 1.69 million. The 0.95 million of the architecture's Verification cost is not met (pending as `simulation_speed`). A clock generator whose delay taps return at once saved 4 % more time points but made every stage-curve settling run at tt stall, so it was not kept. Trap still stops at a few clock edges of the whole-converter transients, and each such run is repeated with gear (pending as `trap_stalls`).
+Simulation speed at tt (`make speed`, merged core, trap and KLU at the benches' xtrtol 4, on a machine shared with other runs, on the design before the reference mirror's cascode, one MOSFET fewer): the whole converter with its sequencer takes 1.35 million device evaluations per clock cycle (624 MOSFET instances, 579 time points and 2,161 Newton iterations per cycle, 218 CPU-seconds per simulated µs), after one bootstrap drive was given to the switches that share a source and a control and the vrefm switches lost their pmos half (design notes). Before those changes the same deck stalled under trap at 2.6761 µs, at about 1.45 million evaluations per cycle up to the stall (estimate from its log), and its gear rerun gave 1.69 million. The 0.95 million of the architecture's Verification cost is not met (pending as `simulation_speed`). A clock generator whose delay taps return at once saved 4 % more time points but made every stage-curve settling run at tt stall, so it was not kept. Trap still stops at a few clock edges of the whole-converter transients, and each such run is repeated with gear (pending as `trap_stalls`).
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints with the CPU-seconds of every bench.
 
@@ -159,7 +161,7 @@ Pass the tests (decoder, bench and netlist tests, the core's layout and merged e
 | `make merged` | extracts the core and merges its parallel fingers into `build/extracted/apura_core_merged.spice`, the core's netlist in every configuration |
 | `make conversion CORNERS=tt,ss,ss_hot,ff` | eight inputs and both ends of full scale, decoded, and the supply and reference currents (outside CI, for its CPU) |
 | `make ripple`, `make ripple-phase` | supply ripple on two seeds, and the ripple edge 5 ns before the sensitive instants (outside CI, for their CPU) |
-| `make crossed` | each block's shortest bench and a short conversion at the crossed corners |
+| `make crossed` | each block's shortest bench and a short conversion at the crossed corners, and the residue gain at both ends of supply and temperature for each process with its own resistor and capacitor corner |
 | `make decision` | the comparator's decision time 1 mV from threshold beside the instant the drivers' hold latches close, at every corner (no row, so `signoff run` leaves it out) |
 | `make speed` | CPU-seconds per simulated µs and device evaluations per clock cycle at tt, a benchmark that judges nothing |
 | `make tolerance` | residues of one test point at the benches' tolerances against reltol 1e-5 |

@@ -18,7 +18,7 @@ Every figure names the run that made it and says whether it comes from the model
  rst_n --> apura_seq (SystemVerilog) --> dout[1:0], frame
 ```
 
-The analog converter is `apura_adc` and the sequencer is `apura_seq`. The pair, the 16 capacitor units of both banks and the pass devices on their plates form the drawn core (236.3 × 304.6 µm). The other blocks are schematics, so the area of the whole converter is not known yet.
+The analog converter is `apura_adc` and the sequencer is `apura_seq`. The pair, the 16 capacitor units of both banks and the pass devices on their plates form the drawn core (236.3 × 305.5 µm). The other blocks are schematics, so the area of the whole converter is not known yet.
 
 ## Ports
 
@@ -62,7 +62,7 @@ While `rst_n` is low the sequencer holds track, with `dout` at 00 and `frame` lo
 
 ## Results
 
-Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design, with an empty HOME, on 8 cores (commit ffa2463, exit 0). "First CI rehearsal" is an earlier one with the conversion bench at every corner, which now runs outside CI as `make conversion`; the converter's circuits have not changed since. `make ripple`, `make ripple-phase`, `make decision` and `make model-records` are make targets run outside CI. "Extracted core" means the converter with the drawn core's extraction (parallel fingers merged) and the schematics of the other blocks; "model" is the conversion model made by the bench's own short transistor runs (see Model below). Limits are the specification's unless the row says otherwise.
+Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design, with an empty HOME, on 8 cores (commit ffa2463, exit 0). "First CI rehearsal" is an earlier one with the conversion bench at every corner, which now runs outside CI as `make conversion`; the converter's circuits have changed since only in the cascode of the core's reference mirror, which moved the tail currents at the four corners by 2 % or less. `make ripple` and `make ripple-phase` ran before that change as well. `make ripple`, `make ripple-phase`, `make decision` and `make model-records` are make targets run outside CI. "Extracted core" means the converter with the drawn core's extraction (parallel fingers merged) and the schematics of the other blocks; "model" is the conversion model made by the bench's own short transistor runs (see Model below). Limits are the specification's unless the row says otherwise.
 
 | Row | Limit | tt | ss | ss_hot | ff | Run | From |
 |---|---|---|---|---|---|---|---|
@@ -92,7 +92,9 @@ Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design
 
 The energy per conversion is the supply current times `vdd` times 1 µs, computed here from the supply current row and not measured on its own. It leaves out the references. The supply current is the largest one-conversion average of the bench's five runs. A minus sign on a reference current means that the source takes current in.
 
-On seed 2 at tt, ss_hot and ff the ripple bench ran every transient, but its stage-curve fit stopped short of samples (at tt in both attempts, with and without spare samples in the plan), so the row is not judged there yet. At seven crossed corners of process, resistor corner, supply and temperature (`make crossed`), a short conversion of three inputs decoded within 1 LSB everywhere (extracted core). The block benches there ran on the core before its finger change, and the residue gain left its 1.75 to 1.95 range at three crossings (1.69 to 2.02), because it follows the resistor corner.
+On seed 2 at tt, ss_hot and ff the ripple bench ran every transient, but its stage-curve fit stopped short of samples (at tt in both attempts, with and without spare samples in the plan), so the row is not judged there yet. At seven crossed corners of process, resistor corner, supply and temperature (`make crossed`), a short conversion of three inputs decoded within 1 LSB everywhere (extracted core, before the reference mirror's cascode). On this design the residue gain leaves its 1.75 to 1.95 range at four of them (1.69 to 1.95, `residue_dc`), because it follows the resistor corner.
+
+The gain also rises with the supply, by 3 to 7 % from 1.08 to 1.32 V at one process and temperature (`core_gain`, bank B), through the bias block's current. At both ends of supply and temperature for tt, for ss with wcs and for ff with bcs, `residue_dc` reads the banks from 1.705 (ff, 1.08 V, −40 °C) to 2.029 (ss, 1.32 V, −40 °C), outside the row at four of those twelve crossings (`make crossed`, extracted core). The four locked corners hold.
 
 ## Model
 
@@ -102,7 +104,7 @@ The model figures come from a conversion model that each bench makes from its ow
 
 ![Drawn core](apura_core.png)
 
-The drawn core, 236.3 × 304.6 µm, zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`), rendered in KLayout by `layout/picture.py` from the GDS that `layout/core.py` draws.
+The drawn core, 236.3 × 305.5 µm, zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`), rendered in KLayout by `layout/picture.py` from the GDS that `layout/core.py` draws.
 
 ![Stage curves](stage_curves.png)
 
@@ -133,6 +135,7 @@ Everything of the specification is built. These rows are unmet, or met only outs
 | Pair slope at 0.13 V, ss | 0.74 of small signal | ≥ 0.85 (the architecture's budget) |
 | CI CPU budget | 20,768 CPU-s in 56 minutes on 8 cores (CI rehearsal), without the conversion and ripple benches | 12,000 CPU-s (the architecture's budget) |
 | Simulation speed | 1.35 million device evaluations per clock cycle and 218 CPU-s per simulated µs at tt | 0.95 million per cycle and 60 CPU-s per µs (the architecture's budget) |
-| Crossed corners | residue gain 1.69 to 2.02 at three crossings, fast common-mode loop margin 43.7° at ff, wcs, 1.32 V, −40 °C | 1.75 to 1.95, ≥ 45° |
+| Crossed corners | residue gain 1.69 to 1.95 at four crossings, fast common-mode loop margin 43.7° at ff, wcs, 1.32 V, −40 °C | 1.75 to 1.95, ≥ 45° |
+| Supply crossings | residue gain 1.705 to 2.029 (`residue_dc`), 1.699 to 2.068 (`core_gain`), outside the row at four of twelve crossings | 1.75 to 1.95 |
 | Ripple edge before a sensitive instant | seed 1 1 / 2 LSB, seed 2 not judged | ≤ 2 LSB (the project's own) |
 | Trapezoidal stalls | whole-converter and stage-curve transients stop under trap at a few clock edges and are rerun with gear | |

@@ -20,6 +20,22 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Start-up injected in normal operation.** With the core in weak inversion the device meant to switch the start-up off never turned on. It is now a copy of the core device. The start-up bench forces the zero-current state with initial conditions, because the models leave the bias at zero only at ss without the injector (own trial deck). With the start-up pull-up held off (the planted fault `tests/faults/circuit/bias_startup_pullup_off.patch`), the zero-current state held at ss, −40 °C (3.4 pA after 60 µs) and leakage alone started the loops at the other corners within 0.8 µs, so `bias_startup` catches that fault at ss only.
 
+**Residue gain followed the supply.** At a fixed process and temperature the gain rose with vdd: `core_gain` read bank B at ss, −40 °C as 1.874 at 1.08 V and 2.047 at 1.32 V (input stage 2.100), and the rise was 4.1 to 9.2 % at every process and temperature (table in Crossed corners below, extracted core). A small-signal probe of the extracted core (the gates driven about vcmi by an AC source, bias from `apura_bias`, the banks' switches held in the amplify state, operating points printed, not a product bench) put it in the tail current, which rose 21 % from 1.08 to 1.32 V at ss, −40 °C. About half came from the core itself: the local reference mirror `xmpb1` (1 µm) had its drain on vpl, which moves one for one with vdd, and drain-induced barrier lowering raised its current 9 %. The other half came from `apura_bias`, whose vbn current rose 8 to 11 %. Its beta multiplier develops only about 40 mV across rcore, so the drain voltage of its 0.5 µm NMOS, which also follows vdd, moved its current 11 to 18 %, and at ss, −40 °C and 1.08 V the threshold loop's mirror sits out of saturation (its drain node needs 0.95 V). vcmi moved 55 mV with the bias block's supply, but the gain followed the current, not vcmi. The probe's pair gain times each corner's bank attenuation, taken from `core_gain` on the design before, predicted `core_gain` on the changed designs within 0.3 %; the figures marked probe below are such predictions.
+
+`xmpb1` now has a cascode whose gate is on vcmi, so its drain sits at about 0.3 V whatever the supply, and it is 2.27 µm wide instead of 2 µm, since at the lower drain voltage it carried about 12 % less and the tails would have lost that current at the four corners. The bias block is unchanged. The gain's rise from 1.08 to 1.32 V is now 2.8 to 6.8 % at the six process and temperature pairs, against 4.1 to 9.2 % before (`core_gain`, bank B), and the locked corners kept their gains within 0.013 (`residue_dc` banks 1.835, 1.884 to 1.887, 1.871 to 1.873 and 1.775 at tt, ss, ss_hot and ff, against 1.843, 1.875 to 1.876, 1.857 to 1.859 and 1.787; `core_gain` input stage at ss 1.935 against 1.922).
+
+Every way tried of also taking the bias block's share out moved the locked corners out of the row. At one supply and temperature the stage gain at ss with wcs resistors and capacitors is about 10 % above ff with bcs (3.5 % of it from the banks' attenuation, which falls with the smaller bcs capacitors), and `core_gain`'s input stage reads 2 to 3 % above bank B. That is 12 to 13 % against the row's 11.4 % (1.95 / 1.75). The locked corners put 1.08 V with ss and 1.32 V with ff, where the supply rise offsets the process spread, so a gain that no longer follows the supply lowers ff or raises ss and ss_hot. The attempts, each run on the extracted core:
+
+| Attempt | Gain rise 1.08 to 1.32 V, ss and ff at −40 °C | Locked corners | Kept |
+|---|---|---|---|
+| Before | +9.2 %, +7.4 % (`core_gain`) | within 1.75 to 1.95, input stage 1.922 at ss | |
+| 1. `xmpb1` cascoded, the local PMOS diode 3.45 µm instead of 4 µm to restore the tail current | +6.8 %, +5.2 % (probe) | within, 1.782 to 1.925 (`core_gain`) | no: settling at ss 110.2 ns against 81.7 ns (`residue_step`), the common-mode ringing's first lobe 25 % larger; the narrower diode alone gave 113.7 ns and the cascode with its gate on a quiet DC source 112.7 ns (the bench on the old layout's netlist with those devices edited in) |
+| 1b. `xmpb1` cascoded and 2.27 µm, the diode as before (this design) | +6.8 %, +5.2 % (`core_gain`) | within, 1.777 to 1.935 (`core_gain`), `residue_dc` 1.775 to 1.887 | yes: settling 81.2 ns, stage memory 0.274 mV |
+| 2. the cascode of 1 (`xmpb1` at 2 µm) with a bias block rebuilt for supply rejection: cascodes on the beta multiplier's 4x device and on the vbp mirror, their gate bias from a diode fed by the threshold loop, PMOS cascodes from a bias fed the same way, a threshold loop that needs less headroom, the vcmi source at 2 µm; the blend of the two currents and the vcmi current searched with the probe | +3.0 %, +1.6 % (`core_gain`); the bias current +2 to 4 % instead of +8 to 11 % | `core_gain` input stage 1.959 at ss_hot, out; no blend held the locked corners with the ss_hot sinks at 20 µA or more at 1.03 V | no |
+| 3. 2 with the degeneration at 62, 70 or 80 µm instead of 54 µm and more tail current to restore the gain | the same as 2 (probe) | the ratio of the locked corners' highest to lowest gain stayed at 1.100 to 1.103, and the ss_hot tails at 70 to 75 µA left the sinks under 20 µA at 1.03 V | no |
+
+With the beta multiplier's cascode alone added to 1b (three devices, probe), the bias current rose 2.5 % instead of 9 %, but the locked corners then spanned 1.14 in ratio and no centring held them. The bias block's share of the supply rise therefore stays until the gain's process spread is narrowed, which is the open item of the resistor corner below (the design review, DR-23).
+
 ## Switches and banks
 
 **Gate reset over 0.5 kΩ.** The pair's gate reset PMOS were 12 µm and measured 645 to 880 Ω at vcmi = 0.76 to 0.72 V at ss, −40 °C and 1.03 V (switch table of `model/sizing.py`). They are 24 µm now, 443 Ω at worst over that range.
@@ -236,7 +252,26 @@ The short conversion (`conversion_few`, three inputs decoded with the crossing's
 | tt, bcs, 1.2 V, 27 °C | +0 | +0 | +1 | 1 | 0 | 3,902 |
 
 
-**Residue gain follows the resistor corner (open).** The gain moves from 1.69 (ss, bcs, hot) to 2.02 (ff, wcs, cold), outside the 1.75 to 1.95 row at four crossings, and past 2 at one, where the stage loses its redundancy. The pair's gain is gm·RL/(1 + gm·Rdeg) with gm·Rdeg near 1 since the degeneration was cut to 380 Ω, so it leans on gm·RL. The bias makes gm follow 1/rsil only in part (the beta multiplier's share), and the locked corners pair slow devices with high resistors, where the two effects cancel. With the resistor corner crossed they add. The fix is a gain that rests on the ratio of RL to Rdeg (more degeneration at a higher gm), or a bias whose gm follows 1/rsil fully, which the beta multiplier alone did not do at ss, −40 °C. Not done yet.
+**Supply crossings.** The locked corners tie 1.08 V to ss and 1.32 V to ff, where a gain that rises with the supply and the process spread offset each other, so `make crossed` also runs `core_gain` and `residue_dc` at both ends of supply and temperature for tt, for ss with wcs and for ff with bcs (`sweeps/crossed.toml`; ss, ss_hot and ff are locked corners). The table gives both benches on the design before the reference mirror's cascode (note "Residue gain followed the supply" above) and on this design (`signoff sim`, extracted core merged); at the three locked corners the `residue_dc` figures before are the CI rehearsal's. `residue_dc` took 1,000 to 1,230 CPU-s per crossing. The trap stall at 1.2074 µs (node `vrefp`) of ff, bcs, 1.32 V, −40 °C was rerun with gear.
+
+| MOS, R and C, vdd, temperature | `residue_dc` A / B (input stage), before | now | `core_gain` input stage / B, before | now |
+|---|---|---|---|---|
+| tt, 1.08 V, −40 °C | 1.764 / 1.762 (1.772) | 1.771 / 1.770 (1.780) | 1.804 / 1.757 | 1.812 / 1.765 |
+| tt, 1.08 V, 125 °C | 1.770 / 1.768 (1.778) | 1.781 / 1.779 (1.791) | 1.810 / 1.768 | 1.823 / 1.780 |
+| tt, 1.32 V, −40 °C | 1.903 / 1.899 (1.912) | 1.872 / 1.872 (1.879) | 1.950 / 1.896 | 1.917 / 1.864 |
+| tt, 1.32 V, 125 °C | 1.847 / 1.844 (1.863) | 1.834 / 1.831 (1.851) | 1.894 / 1.849 | 1.882 / 1.837 |
+| ss, wcs, 1.08 V, −40 °C (ss) | 1.876 / 1.875 (1.891) | 1.887 / 1.884 (1.904) | 1.922 / 1.874 | 1.935 / 1.887 |
+| ss, wcs, 1.08 V, 125 °C (ss_hot) | 1.859 / 1.857 (1.869) | 1.873 / 1.871 (1.884) | 1.897 / 1.859 | 1.913 / 1.874 |
+| ss, wcs, 1.32 V, −40 °C | 2.063 / 2.056 (2.060) | 2.029 / 2.024 (2.029) | 2.100 / 2.047 | 2.068 / 2.015 |
+| ss, wcs, 1.32 V, 125 °C | 1.960 / 1.956 (1.971) | 1.946 / 1.942 (1.958) | 2.003 / 1.960 | 1.991 / 1.947 |
+| ff, bcs, 1.08 V, −40 °C | 1.705 / 1.702 (1.711) | 1.707 / 1.705 (1.714) | 1.745 / 1.696 | 1.748 / 1.699 |
+| ff, bcs, 1.08 V, 125 °C | 1.722 / 1.723 (1.729) | 1.731 / 1.733 (1.740) | 1.763 / 1.718 | 1.774 / 1.728 |
+| ff, bcs, 1.32 V, −40 °C | 1.825 / 1.827 (1.840) | 1.793 / 1.794 (1.806) | 1.876 / 1.821 | 1.842 / 1.787 |
+| ff, bcs, 1.32 V, 125 °C (ff) | 1.787 / 1.787 (1.801) | 1.775 / 1.775 (1.790) | 1.863 / 1.788 | 1.838 / 1.777 |
+
+Outside 1.75 to 1.95 now: ss, wcs, 1.32 V at both temperatures (at 125 °C the input stages alone), ff, bcs, 1.08 V at both temperatures. Before, tt, 1.32 V, −40 °C was out as well (`core_gain` input stage 1.9501), and the highest gain was 2.100 against 2.068 now. `residue_dc` also ran again at the seven crossings of the first table on this design: banks A / B 1.695 / 1.688 (ss, bcs, 1.08 V, −40 °C, which had not finished before), 1.711 / 1.710, 1.883 / 1.883, 1.731 / 1.733, 1.954 / 1.953, 1.903 / 1.899 and 1.763 / 1.763 in the table's order, outside the row at four crossings.
+
+**Residue gain follows the resistor corner (open).** On this design the gain moves from 1.69 (ss, bcs, cold) to 1.95 (ff, wcs, cold), outside the 1.75 to 1.95 row at four crossings; before the reference mirror's cascode it reached 2.02 at ff, wcs, cold, past 2, where the stage loses its redundancy. The pair's gain is gm·RL/(1 + gm·Rdeg) with gm·Rdeg near 1 since the degeneration was cut to 380 Ω, so it leans on gm·RL. The bias makes gm follow 1/rsil only in part (the beta multiplier's share), and the locked corners pair slow devices with high resistors, where the two effects cancel. With the resistor corner crossed they add. The fix is a gain that rests on the ratio of RL to Rdeg (more degeneration at a higher gm), or a bias whose gm follows 1/rsil fully, which the beta multiplier alone did not do at ss, −40 °C. Not done yet.
 
 **Replica loop out of range at 1.08 V and 125 °C on ff (open).** The output common mode sits 29 to 50 mV under vcmo, because the error amplifier cannot pull the sink gates below 0.43 to 0.46 V: its input devices are left with 0.12 to 0.16 V across them, and the replica loop keeps only 4 to 6 dB of gain (operating point at the crossing). The locked corners tie 1.08 V to ss, where the sinks need a higher gate voltage. Sinks at l = 4 µm instead of 2 µm brought that crossing to 18 mV under vcmo in the same operating-point trial, but pushed the sink gates to 0.96 V at ff, 1.32 V and 125 °C, near the top of the amplifier's range, so they were not changed. The fast loop's gain stays under unity at every frequency there, so the bench finds no crossing to take a margin from, and at ff, wcs, 1.32 V, −40 °C its margin is 43.7°, under the 45° row.
 
