@@ -26,48 +26,48 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 
 | Row | Limit | tt | ss | ss_hot | ff | Run |
 |---|---|---|---|---|---|---|
-| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.843 / 1.843 | 1.876 / 1.875 | 1.859 / 1.857 | 1.787 / 1.787 | `residue_dc`, CI rehearsal |
-| Gain of the input stage | recorded | 1.854 | 1.891 | 1.869 | 1.801 | `residue_dc`, CI rehearsal |
-| Core gain, input stage / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.888 / 1.842 | 1.922 / 1.874 | 1.897 / 1.859 | 1.863 / 1.788 | `core_gain`, CI rehearsal |
-| Gain difference between banks | recorded | +0.000 | +0.001 | +0.002 | +0.001 | `residue_dc`, CI rehearsal |
-| Least tail Vds / sink current per side at the sampling instants | recorded | 0.216 V / 96 µA | 0.167 V / 75 µA | 0.214 V / 36 µA | 0.262 V / 100 µA | `residue_dc`, CI rehearsal |
-| Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | 81.7 ns (phase 2) | | | `residue_step`, CI rehearsal |
-| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.278 mV | | | | `stage_memory`, CI rehearsal |
-| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 1 LSB (0.43 LSB rms) | | | | `dc_sweep`, CI rehearsal |
-| Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | `conversion`, first rehearsal (CI cannot hold it) |
-| Supply current (`supply_current`) | ≤ 0.8 mA at tt | 0.669 mA | 0.585 mA | 0.401 mA | 0.728 mA | `conversion`, first rehearsal |
-| Current from vrefp / vrefm | recorded | 30.5 / −28.7 µA | 33.1 / −31.9 µA | 21.8 / −20.3 µA | 28.3 / −25.2 µA | `conversion`, first rehearsal |
-| Mid-scale shift under supply ripple (`supply_ripple`), seed 1 / seed 2 | ≤ 2 LSB | 0 LSB / fit short of samples | 0 / 1 LSB | 0 LSB / fit short of samples | 0 LSB / fit short of samples | `make ripple`, outside CI |
-| Shift at +0.15 V under supply ripple, seed 1 / seed 2 | recorded | 2 LSB / – | 4 / 5 LSB | 2 LSB / – | 1 LSB / – | `make ripple` |
-| Ripple edge 5 ns before a sensitive instant, mid-scale / +0.15 V, seed 1 (the design review, R2-2) | ≤ 2 LSB (the project's own) | 1 / 2 LSB | | | | `make ripple-phase` |
+| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.835 / 1.835 | 1.887 / 1.884 | 1.873 / 1.871 | 1.775 / 1.775 | `residue_dc`, CI rehearsal |
+| Gain of the input stage | recorded | 1.847 | 1.904 | 1.884 | 1.790 | `residue_dc`, CI rehearsal |
+| Core gain, input stage / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.881 / 1.836 | 1.935 / 1.887 | 1.913 / 1.874 | 1.838 / 1.777 | `core_gain`, CI rehearsal |
+| Gain difference between banks | recorded | −0.000 | +0.003 | +0.002 | −0.000 | `residue_dc`, CI rehearsal |
+| Least tail Vds / sink current per side at the sampling instants | recorded | 0.217 V / 97 µA | 0.167 V / 74 µA | 0.214 V / 35 µA | 0.262 V / 101 µA | `residue_dc`, CI rehearsal |
+| Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | 81.2 ns (phase 2) | | | `residue_step`, CI rehearsal |
+| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.274 mV | | | | `stage_memory`, CI rehearsal |
+| 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 1 LSB (0.35 LSB rms) | | | | `dc_sweep`, CI rehearsal |
+| Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | `conversion`, first rehearsal (CI cannot hold it), design before the mirror cascode |
+| Supply current (`supply_current`) | ≤ 0.8 mA at tt | 0.669 mA | 0.585 mA | 0.401 mA | 0.728 mA | `conversion`, first rehearsal, design before the mirror cascode |
+| Current from vrefp / vrefm | recorded | 30.5 / −28.7 µA | 33.1 / −31.9 µA | 21.8 / −20.3 µA | 28.3 / −25.2 µA | `conversion`, first rehearsal, design before the mirror cascode |
+| Mid-scale shift under supply ripple (`supply_ripple`), seed 1 / seed 2 | ≤ 2 LSB | 0 LSB / fit short of samples | 0 / 1 LSB | 0 LSB / fit short of samples | 0 LSB / fit short of samples | `make ripple`, outside CI, design before the mirror cascode |
+| Shift at +0.15 V under supply ripple, seed 1 / seed 2 | recorded | 2 LSB / – | 4 / 5 LSB | 2 LSB / – | 1 LSB / – | `make ripple`, design before the mirror cascode |
+| Ripple edge 5 ns before a sensitive instant, mid-scale / +0.15 V, seed 1 (the design review, R2-2) | ≤ 2 LSB (the project's own) | 1 / 2 LSB | | | | `make ripple-phase`, design before the mirror cascode |
 | Comparator threshold error, 3σ about the mean of 30 seeds, bias from `apura_bias` | ±40 mV | −24.0 to +27.4 (high), −30.4 to +27.4 (low) mV | | | | `comparator_offset`, CI rehearsal |
 | Comparator decision 1 mV from threshold / drivers' hold latches close, after the edge | recorded | 0.40 / 5.35 ns | 0.77 / 8.39 ns | | | `make decision` (schematic) |
-| Phase margin, worse of the two loops | ≥ 45° | 56.5° | 55.5° | 85.4° | 78.3° | `replica_loop`, CI rehearsal |
+| Phase margin, worse of the two loops | ≥ 45° | 56.5° | 55.7° | 86.2° | 79.0° | `replica_loop`, CI rehearsal |
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
-| Model SNDR / SFDR / ENOB at −1 dBFS, 4096-point FFT (`model_sndr`) | ≥ 56 dB (58 dB stretch) | | 59.0 dB / 82.3 dB / 9.51 | | | `model_spectrum`, CI rehearsal (model) |
-| Input-referred noise of the model, an estimate (kT/C, gate reset, `.noise` of the amplifier) | recorded | | 145 µV rms | | | `model_spectrum`, CI rehearsal (model) |
-| Largest INL difference, model against transistors, 32 inputs (`model_agreement`) | ≤ 1 LSB | 0.383 LSB | | | | `dc_sweep`, CI rehearsal (model and extracted core) |
-| Code-density DNL / INL of the model, 65,536-sample ramp; missing codes | recorded | | 0.25 / 0.76 LSB; none | | | `make model-records` (model) |
-| Model SNDR / SFDR, 65,536-point FFT at −1 dBFS | recorded | | 59.0 / 83.9 dB | | | `make model-records` (model) |
+| Model SNDR / SFDR / ENOB at −1 dBFS, 4096-point FFT (`model_sndr`) | ≥ 56 dB (58 dB stretch) | | 59.1 dB / 83.5 dB / 9.53 | | | `model_spectrum`, CI rehearsal (model) |
+| Input-referred noise of the model, an estimate (kT/C, gate reset, `.noise` of the amplifier) | recorded | | 144 µV rms | | | `model_spectrum`, CI rehearsal (model) |
+| Largest INL difference, model against transistors, 32 inputs (`model_agreement`) | ≤ 1 LSB | 0.343 LSB | | | | `dc_sweep`, CI rehearsal (model and extracted core) |
+| Code-density DNL / INL of the model, 65,536-sample ramp; missing codes | recorded | | 0.25 / 0.76 LSB; none | | | `make model-records` (model, design before the mirror cascode) |
+| Model SNDR / SFDR, 65,536-point FFT at −1 dBFS | recorded | | 59.0 / 83.9 dB | | | `make model-records` (model, design before the mirror cascode) |
 | Sequencer bench failures / unknown outputs after reset (`sequencer_bench`, `sequencer_reset`) | 0 / 0 | 0 / 0 | | | | `sequencer_bench`, CI rehearsal (RTL in Icarus) |
 | Sequencer routing and antenna violations / worst slack, slow and fast corners, 5 % derate (`sequencer_route`, `sequencer_slack_slow`, `sequencer_slack_fast`) | 0 / ≥ 0 ns | 0 / 0.398 ns, 0.137 ns | | | | `sequencer_flow`, CI rehearsal (stock OpenROAD flow) |
 
-"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit ffa2463), with an empty HOME, on the 8-core machine with nothing else running: it exited 0 in 56 minutes and 20,768 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (13 of 18 rows met, every miss on the pending list, the three planted faults caught) and SIGNOFF PASS for `apura_core`. One `dc_sweep` conversion stalled under trap at 3.5512 µs, as in the rehearsals before, and its gear rerun was the last 20 minutes or so. After it, only documents, the plots and the pending list's texts changed.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit 9d071f5), with an empty HOME, on the 8-core machine with nothing else running: it exited 0 in 55 minutes and 22,169 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (13 of 18 rows met, every miss on the pending list, the three planted faults caught) and SIGNOFF PASS for `apura_core`. Four `dc_sweep` transients stalled under trap and were rerun with gear (table below), and `dc_sweep` ended last. After it, only documents, the pending list's texts and the plots, made from that rehearsal's folder, changed.
 
 | Bench | Corner | CPU-s |
 |---|---|---|
-| `dc_sweep` | tt | 11,986 (with the model's runs, 48; one of its eight conversions stalled under trap at 3.5512 µs and was rerun with gear) |
-| `residue_dc` | tt, ss, ss_hot, ff | 923, 980, 933, 884 |
-| `stage_memory` | tt | 1,349 |
-| `residue_step` | ss | 712 |
-| `model_spectrum` | ss | 114 |
-| `sequencer_flow` | once | 213 |
+| `dc_sweep` | tt | 13,220 (with the model's runs; three of its eight conversions stalled under trap, at 0.3949, 1.7386 and 3.9886 µs, and one stage-curve run at 2.0200 µs, node `vrefp`, each rerun with gear) |
+| `residue_dc` | tt, ss, ss_hot, ff | 1,034, 998, 951, 976 |
+| `stage_memory` | tt | 1,291 |
+| `residue_step` | ss | 771 |
+| `model_spectrum` | ss | 137 |
+| `sequencer_flow` | once | 322 |
 | `sequencer_bench` | once | under 1 |
-| `core_gain` | each corner | 35 to 44 |
-| deck benches, tests, layout, extraction, the planted faults' reruns (the model fault's `model_spectrum` 154) and sign-off's own work | | 2,515 |
-| in all | | 20,768 |
+| `core_gain` | each corner | 24 to 25 |
+| deck benches, tests, layout, extraction, the planted faults' reruns (the model fault's `model_spectrum` 94) and sign-off's own work | | 2,370 |
+| in all | | 22,169 |
 
-The model, the sequencer's bench and flow and their two faults add about 530 CPU-s to CI.
+The model, the sequencer's bench and flow and their two faults add about 550 CPU-s to CI.
 
 The 12,000 CPU-s budget is not met (pending as `ci_budget`). The comparator thresholds spread about 60 % wider than with the ideal 10 µA bias the bench used before, because the bias block gives the comparators' vbn diode 7.8 µA, so their tails carry 15.8 µA instead of 19.5 µA (design notes); the row still holds.
 
@@ -75,7 +75,7 @@ The conversion rows come from a first clean-clone CI rehearsal, with `conversion
 
 `make ripple` ran on both seeds of the row at every corner, and `make ripple-phase` at tt, on the design before that cascode, from the whole converter's settled state, each transient converting +0.15 V and then mid-scale (3,500 to 4,500 CPU-s per seed and corner for `make ripple`, 7,427 for `make ripple-phase`). Mid-scale moved 0 LSB on seed 1 at every corner and 1 LSB on seed 2 at ss, and by 1 LSB on seed 1 at tt with an edge 5 ns before a sensitive instant. +0.15 V moved up to 5 LSB (seed 2 at ss, where 4 decode steps left their curves' spans). On seed 2 at tt, ss_hot and ff every transient ran, but the stage-curve fit stopped short of samples (5 of bank A's d = 0 curve where 6 are needed, at tt also 5 of the d = −1 curve before the plan kept 2 spare samples per fit), so the row is not judged there.
 
-Settling at ss is 81.7 ns in phase 2 against the settled value; what is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (the design review, DR-22, and design notes).
+Settling at ss is 81.2 ns in phase 2 against the settled value; what is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (the design review, DR-22, and design notes).
 
 The core (`doc/apura_core.png`) is 236.3 × 305.5 µm (0.072 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger, 267 in the core, which `layout/merge_fingers.py` joins into 87 instances of one finger's w and ng and m the finger count, exact in DC and AC; the benches simulate that netlist. Its drawn routes put about 72 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes). `core_gain` compares unlike stages: the input stage reaches bank A through the sampler and bank B's residue comes through the output switches, which is why its two figures differ by 0.04 to 0.08 while `residue_dc` reads both banks equal within 0.002.
 
@@ -85,7 +85,7 @@ The locked corners tie 1.08 V to ss and 1.32 V to ff, so `make crossed` also mea
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 
-Stage memory: in phase 1 the residue no longer depends on the previous test point, after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 mV; with the node shunts at 10 TΩ instead of 10 GΩ the bench read 0.263 mV, and since the banks' shared drives 0.278 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign.
+Stage memory: in phase 1 the residue no longer depends on the previous test point, after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 mV; with the node shunts at 10 TΩ instead of 10 GΩ the bench read 0.263 mV, since the banks' shared drives 0.278 mV, and since the reference mirror's cascode 0.274 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign.
 
 Simulation speed at tt (`make speed`, merged core, trap and KLU at the benches' xtrtol 4, on a machine shared with other runs, on the design before the reference mirror's cascode, one MOSFET fewer): the whole converter with its sequencer takes 1.35 million device evaluations per clock cycle (624 MOSFET instances, 579 time points and 2,161 Newton iterations per cycle, 218 CPU-seconds per simulated µs), after one bootstrap drive was given to the switches that share a source and a control and the vrefm switches lost their pmos half (design notes). Before those changes the same deck stalled under trap at 2.6761 µs, at about 1.45 million evaluations per cycle up to the stall (estimate from its log), and its gear rerun gave 1.69 million. The 0.95 million of the architecture's Verification cost is not met (pending as `simulation_speed`). A clock generator whose delay taps return at once saved 4 % more time points but made every stage-curve settling run at tt stall, so it was not kept. Trap still stops at a few clock edges of the whole-converter transients, and each such run is repeated with gear (pending as `trap_stalls`).
 
@@ -151,7 +151,7 @@ Both commands below first make `build/venv` from the pinned `requirements.txt`, 
 
     make example
 
-Pass the tests (decoder, bench and netlist tests, the core's layout and merged extraction, then `signoff run` on every configuration in `signoff/`; 56 minutes and 20,800 CPU-s on 8 cores in the CI rehearsal):
+Pass the tests (decoder, bench and netlist tests, the core's layout and merged extraction, then `signoff run` on every configuration in `signoff/`; 55 minutes and 22,200 CPU-s on 8 cores in the CI rehearsal):
 
     make test
 
