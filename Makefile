@@ -30,9 +30,10 @@ flow:
 tables: python
 	$(RUN) $(PYTHON) model/sizing.py --out $(BUILD)/tables
 
-# drawn core, from the kit's PCells
+# drawn core, from the kit's PCells, with the wide-metal spacing that the kit's deck misses
 layout: python
 	$(RUN) $(PYTHON) layout/core.py
+	klayout -b -r layout/wide_spacing.drc -rd gds=$(abspath $(BUILD)/gds/apura_core.gds) -rd report=$(abspath $(BUILD)/gds/apura_core_wide_spacing.lyrdb)
 
 # Magic's extraction of the drawn core with its parallel fingers merged, one instance of m fingers
 # each (layout/merge_fingers.py): the core's netlist in every configuration

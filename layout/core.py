@@ -35,11 +35,15 @@ TAP_SPACING = 18.0   # latch-up: every active within 20 um of a tie
 SENSITIVE = re.compile(r"^([ab]_top[pm]|gp|gm)$")
 
 # unit capacitor array: 22.4 um across leaves each channel four top-plate lanes, 8 um and more from
-# the bottom-plate lanes under the next column; 14.4 um along keeps the TopMetal1 plates 1.64 um apart
+# the bottom-plate lanes under the next column; 14.7 um along keeps the Metal5 bottom plates, each
+# over 10 um wide, 0.6 um apart (M5.f)
 UNIT = 12.9
 UNIT_PITCH_X = 22.4
-UNIT_PITCH_Y = 14.4
+UNIT_PITCH_Y = 14.7
 LANE = 1.04
+
+# a top plate's Metal5 island, 0.62 um wide, 0.25 um from its bottom plate (M5.e)
+ISLAND = 0.56
 
 # Bottom-plate tracks of one bank and side lie together, each group between vss shields, so
 # that no bus track couples one bank's bottom plates to the other's or one side to the other.
@@ -325,7 +329,7 @@ class Capacitor(Item):
     def draw(self, drawing, x0, y0, library):
         drawing.place(library[self.key], x0 + 0.6, y0)
         edge = x0 + 0.6 + self.side + 0.6
-        x_top, x_bottom = edge + 0.52, edge + 0.52 + PITCH
+        x_top, x_bottom = edge + ISLAND, edge + ISLAND + PITCH
         y_top, y_bottom = y0 + self.side * 0.6, y0 + 0.5
         return [top_stack(drawing, x_top, y_top, x0 + 0.6 + self.side - 1.0, self.nets[0]),
                 bottom_stack(drawing, x_bottom, y_bottom, edge - 0.3, self.nets[1])]
@@ -402,7 +406,7 @@ class UnitArray(Item):
                 if (r, c) in self.units:
                     top, bottom = self.units[(r, c)]
                     lane = self.TOP_LANES[c - 1].index(r - 1)
-                    terminals.append(top_stack(drawing, edge + 0.52 + lane * LANE, y + 3.0, x + UNIT - 1.0, top))
+                    terminals.append(top_stack(drawing, edge + ISLAND + lane * LANE, y + 3.0, x + UNIT - 1.0, top))
                     x_bottom = x + 5.0 + (r - 1) * LANE
                     drawing.via45(x_bottom, y + 8.0)
                     terminals.append((bottom, x_bottom, y + 8.0))

@@ -77,7 +77,7 @@ The conversion rows come from a first clean-clone CI rehearsal, with `conversion
 
 Settling at ss is 81.2 ns in phase 2 against the settled value; what is left is the fast common-mode loop's ringing, which reaches the output through one-sided wire couplings in the core (the design review, DR-22, and design notes).
 
-The core (`doc/apura_core.png`) is 236.3 × 305.5 µm (0.072 mm², over the 0.04 mm² budget), with zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`). Magic extracts one MOSFET per finger, 267 in the core, which `layout/merge_fingers.py` joins into 87 instances of one finger's w and ng and m the finger count, exact in DC and AC; the benches simulate that netlist. Its drawn routes put about 72 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes). `core_gain` compares unlike stages: the input stage reaches bank A through the sampler and bank B's residue comes through the output switches, which is why its two figures differ by 0.04 to 0.08 while `residue_dc` reads both banks equal within 0.002.
+The core (`doc/apura_core.png`) is 236.3 × 307.0 µm (0.0725 mm², over the 0.04 mm² budget), with zero errors in the kit's DRC deck as `signoff` runs it and an LVS match (`signoff run signoff/apura_core.toml`), and no gap against the wide-metal spacing rules, which that deck misses between two wide lines (`layout/wide_spacing.drc`, run by `make layout`; Known issues). The kit's deck run on its own on the core (`run_drc.py`, antenna rules off) breaks only its density rules, since the core has no fill. Magic extracts one MOSFET per finger, 267 in the core, which `layout/merge_fingers.py` joins into 87 instances of one finger's w and ng and m the finger count, exact in DC and AC; the benches simulate that netlist. Its drawn routes put about 71 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes). `core_gain` compares unlike stages: the input stage reaches bank A through the sampler and bank B's residue comes through the output switches, which is why its two figures differ by 0.04 to 0.08 while `residue_dc` reads both banks equal within 0.002.
 
 At the crossed corners (`make crossed`, design notes), the short conversion of three inputs (−0.2763, +0.0468 and +0.3794 V, decoded with each crossing's own curves, extracted core merged) decoded all three inputs within 1 LSB at all seven crossings, with no decode step extrapolated, on the design before the reference mirror's cascode (3,340 to 4,765 CPU-s per crossing, on a machine shared with other runs). The block benches, run there on the core before its finger change, found bias start-up and the comparator thresholds held everywhere and the fast common-mode loop at 43.7° at ff, wcs, 1.32 V, −40 °C. `residue_dc`, run again on this design, puts the residue gain from 1.69 (ss, bcs, 1.08 V, −40 °C) to 1.95 (ff, wcs, 1.32 V, −40 °C), outside its row at four crossings, because the gain follows the resistor corner (the design review, DR-23).
 
@@ -143,6 +143,12 @@ The sequencer has a self-checking bench in Icarus (`rtl/apura_seq_tb.sv`, run by
 
 `flow/sequencer.py` (`make flow`, or the `sequencer_flow` bench) takes `rtl/apura_seq.sv` through the stock OpenROAD flow for ihp-sg13g2, read with Yosys's SystemVerilog reader and timed at 16 MHz at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners, with cell and net delays derated by 5 %, early and late. The die is 140 × 140 µm with the core 20 µm inside it, as the power ring requires; the block has 41 cells covering 633 µm². After the flow the script times the routed block with one corner loaded at a time and reads the routing and antenna violations from the flow's reports. The flow extracts its wire parasitics with one rule set for both corners.
 
+## Known issues
+
+| Item | State |
+|---|---|
+| `apura_core:drc:apura_core/M5.e`, `apura_core:drc:apura_core/M5.f` | Met: 0 gaps in `layout/wide_spacing.drc`, which `make layout` runs. The kit's deck, which `signoff`'s drc runs, checks each metal against its own wide part, where a line's own edge shields it, so two wide lines too close side by side pass (the kit's bug report "Mn.{e,f}: doesn't account for spacing between metals that reach width threshold"). The check holds the core to the .e and .f rules of Metal1 to Metal5; its cases are in `tests/test_wide_spacing.py`. |
+
 ## Using it
 
 The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus Verilog, KLayout, Magic, netgen, Yosys, OpenROAD, OpenROAD-flow-scripts (its flow folder in `$FLOW_HOME`, by default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off.
@@ -157,7 +163,7 @@ Pass the tests (decoder, bench and netlist tests, the core's layout and merged e
 
 | Target | What it runs |
 |---|---|
-| `make layout` | draws the core into `build/gds/apura_core.gds` |
+| `make layout` | draws the core into `build/gds/apura_core.gds` and checks its wide-metal spacing |
 | `make merged` | extracts the core and merges its parallel fingers into `build/extracted/apura_core_merged.spice`, the core's netlist in every configuration |
 | `make conversion CORNERS=tt,ss,ss_hot,ff` | eight inputs and both ends of full scale, decoded, and the supply and reference currents (outside CI, for its CPU) |
 | `make ripple`, `make ripple-phase` | supply ripple on two seeds, and the ripple edge 5 ns before the sensitive instants (outside CI, for their CPU) |

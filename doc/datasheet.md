@@ -18,7 +18,7 @@ Every figure names the run that made it and says whether it comes from the model
  rst_n --> apura_seq (SystemVerilog) --> dout[1:0], frame
 ```
 
-The analog converter is `apura_adc` and the sequencer is `apura_seq`. The pair, the 16 capacitor units of both banks and the pass devices on their plates form the drawn core (236.3 × 305.5 µm). The other blocks are schematics, so the area of the whole converter is not known yet.
+The analog converter is `apura_adc` and the sequencer is `apura_seq`. The pair, the 16 capacitor units of both banks and the pass devices on their plates form the drawn core (236.3 × 307.0 µm). The other blocks are schematics, so the area of the whole converter is not known yet.
 
 ## Ports
 
@@ -104,7 +104,7 @@ The model figures come from a conversion model that each bench makes from its ow
 
 ![Drawn core](apura_core.png)
 
-The drawn core, 236.3 × 305.5 µm, zero DRC errors and an LVS match (`signoff run signoff/apura_core.toml`), rendered in KLayout by `layout/picture.py` from the GDS that `layout/core.py` draws.
+The drawn core, 236.3 × 307.0 µm, zero errors in the kit's DRC deck as `signoff` runs it and an LVS match (`signoff run signoff/apura_core.toml`), no wide-metal spacing gap (`layout/wide_spacing.drc`, which the kit's deck misses between two wide lines), rendered in KLayout by `layout/picture.py` from the GDS that `layout/core.py` draws.
 
 ![Stage curves](stage_curves.png)
 
@@ -131,7 +131,7 @@ Everything of the specification is built. These rows are unmet, or met only outs
 | Supply ripple | mid-scale 0 LSB on seed 1 at every corner, 1 LSB on seed 2 at ss; seed 2 not judged at tt, ss_hot and ff (fit short of samples); run outside CI | ≤ 2 LSB |
 | Settling at ss | 81.2 ns | ≤ 35 ns |
 | Stage memory | 0.274 mV at tt | ≤ 0.2 mV (the project's own) |
-| Core area | 0.072 mm² | 0.04 mm² (the architecture's budget) |
+| Core area | 0.0725 mm² | 0.04 mm² (the architecture's budget) |
 | Pair slope at 0.13 V, ss | 0.74 of small signal | ≥ 0.85 (the architecture's budget) |
 | CI CPU budget | 22,169 CPU-s in 55 minutes on 8 cores (CI rehearsal), without the conversion and ripple benches | 12,000 CPU-s (the architecture's budget) |
 | Simulation speed | 1.35 million device evaluations per clock cycle and 218 CPU-s per simulated µs at tt | 0.95 million per cycle and 60 CPU-s per µs (the architecture's budget) |

@@ -143,7 +143,7 @@ The threshold is where the preamplifier's outputs balance in a DC sweep before t
 
 **Stalls under trapezoidal integration (open).** In the CI rehearsal at trap with xmu 0.4, three of `dc_sweep`'s eight conversion transients stopped on "timestep too small" (at 1.99, 2.74 and 3.74 µs, each 0.1 ns into a falling clock edge, where the sequencer changes the enables; one named node vrefp) and were rerun with gear, and plain trap stopped one of `make example`'s three; `make conversion` at tt ran its two through, and no stage-curve transient stalled. Each stall costs the CPU of the transient up to that instant and puts its rerun on the critical path, so trap gains nothing on the whole converter as it stands. The benches drive vrefp and vrefm through 50 Ω onto 40 fF of wire, a 2 ps pole that trap does not damp and gear does; the converter now decouples its references (next note).
 
-**Reference decoupling.** A real reference pin has decoupling on the chip, so `apura_adc` now holds it: an NMOS capacitor on each reference, 80 fingers of 10 × 2 µm with source, drain and body on vss. In an AC probe of the device it gives 19.5 to 20.4 pF at 0.9 V and 17.6 to 18.9 pF at 0.5 V over tt, ss (−40 °C) and ff (125 °C): about 11 fF/µm² of gate even at vrefm at ss, −40 °C, 8 times the 1.5 fF/µm² of cap_cmim, which would need about 13,000 µm² per reference, three devices at the kit's largest MIM area (5,625 µm²). Each has 1,600 µm² of gate and about 2,500 µm² drawn with contacts and ties (estimate; not drawn), 0.005 mm² for both, which with the 0.072 mm² core leaves about 0.023 mm² of the whole converter's 0.1 mm² for the blocks that are not drawn yet. Their gate leakage takes 140 nA from vrefp at tt and 1.0 µA at ff, 125 °C (51 µV across the benches' 50 Ω), and about 17 times less from vrefm. In the speed bench's two conversions at tt (extracted core, references saved; the same deck as `make speed`), the reference switches took at most 0.33 pC from vrefp and 0.21 pC from vrefm in a cycle, the references moved at most 11.0 and 9.5 mV, and were back within 0.1 mV of their value at the cycle's end 12 ns after the edge and within 10 µV at 36 ns. The 2 µm fingers keep each channel's RC, which the models' quasi-static channel leaves out, near 0.1 ns at 0.5 V (estimate). The benches' reference node now has a 1 ns pole (50 Ω and 20 pF) in place of 2 ps. That run went through under trap without a stall in 2.897 µs (949 CPU-s, 327 CPU-s per µs, 22,444 time points) against 973 CPU-s and 22,288 time points before the change on the same deck, with the same 30 decisions (both on a machine shared with other runs). The long conversions that stalled (four inputs, 4.2 µs, `dc_sweep`) were not run again.
+**Reference decoupling.** A real reference pin has decoupling on the chip, so `apura_adc` now holds it: an NMOS capacitor on each reference, 80 fingers of 10 × 2 µm with source, drain and body on vss. In an AC probe of the device it gives 19.5 to 20.4 pF at 0.9 V and 17.6 to 18.9 pF at 0.5 V over tt, ss (−40 °C) and ff (125 °C): about 11 fF/µm² of gate even at vrefm at ss, −40 °C, 8 times the 1.5 fF/µm² of cap_cmim, which would need about 13,000 µm² per reference, three devices at the kit's largest MIM area (5,625 µm²). Each has 1,600 µm² of gate and about 2,500 µm² drawn with contacts and ties (estimate; not drawn), 0.005 mm² for both, which with the 0.0725 mm² core leaves about 0.022 mm² of the whole converter's 0.1 mm² for the blocks that are not drawn yet. Their gate leakage takes 140 nA from vrefp at tt and 1.0 µA at ff, 125 °C (51 µV across the benches' 50 Ω), and about 17 times less from vrefm. In the speed bench's two conversions at tt (extracted core, references saved; the same deck as `make speed`), the reference switches took at most 0.33 pC from vrefp and 0.21 pC from vrefm in a cycle, the references moved at most 11.0 and 9.5 mV, and were back within 0.1 mV of their value at the cycle's end 12 ns after the edge and within 10 µV at 36 ns. The 2 µm fingers keep each channel's RC, which the models' quasi-static channel leaves out, near 0.1 ns at 0.5 V (estimate). The benches' reference node now has a 1 ns pole (50 Ω and 20 pF) in place of 2 ps. That run went through under trap without a stall in 2.897 µs (949 CPU-s, 327 CPU-s per µs, 22,444 time points) against 973 CPU-s and 22,288 time points before the change on the same deck, with the same 30 decisions (both on a machine shared with other runs). The long conversions that stalled (four inputs, 4.2 µs, `dc_sweep`) were not run again.
 
 **Stalls after the decoupling (open).** The decoupling did not remove the stalls. With it, trap stopped on "timestep too small" at 2.7386 µs in one of `dc_sweep`'s eight conversions (CI rehearsal), at 4.3324 µs in one of the two conversion transients at tt (`make conversion`), at 2.6761 µs in the whole-converter deck of `make speed` at xtrtol 4, and 3.1 ns after the first clock edge of a stage-curve transient at ff, the only one that named a node (vrefp); each was rerun with gear. Three of the four sit 0.1 ns into a falling clock edge (cycles 42 and 43) or 0.1 ns before a rising one, where the sequencer's bridges switch the enables and the clock generator registers them, as before. The reference pole is therefore not the cause, and the next suspects are the 0.2 ns bridge edges into 200 Ω and the clock generator's own edges.
 
