@@ -239,7 +239,7 @@ that exercises it; rows of the sign-off configuration are named as in the specif
        settling and memory work that follows.
      - ``residue_settling`` and ``stage_memory``, both on the pending list
    * - DR-23
-     - The gain follows the resistor corner: 1.69 to 1.95 at the crossed corners.
+     - The gain follows the resistor corner: 1.69 to 1.96 at the crossed corners.
      - serious
      - Not fixed yet: a gain resting on a ratio, or a bias whose gm follows 1/rsil at the
        pair's own density.
@@ -259,7 +259,7 @@ that exercises it; rows of the sign-off configuration are named as in the specif
      - major
      - ``make crossed`` runs each block's shortest bench and a short conversion at each
        crossing (``sweeps/crossed.toml``). Its block benches found the residue gain outside
-       1.75 to 1.95 at four crossings (1.69 to 1.95) and the fast common-mode loop at 43.7°
+       1.75 to 1.95 at four crossings (1.69 to 1.96) and the fast common-mode loop at 43.7°
        or under unity gain; both are open and listed. Bias start-up and the comparators held.
      - ``make crossed`` block benches (design notes, Crossed corners); the short conversion
        decoded all three inputs within 1 LSB at all seven crossings, with no decode step extrapolated (3,340 to 4,765 CPU-s per crossing, on a machine shared with other runs)

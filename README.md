@@ -26,13 +26,13 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 
 | Row | Limit | tt | ss | ss_hot | ff | Run |
 |---|---|---|---|---|---|---|
-| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.835 / 1.835 | 1.887 / 1.884 | 1.873 / 1.871 | 1.775 / 1.775 | `residue_dc`, CI rehearsal |
-| Gain of the input stage | recorded | 1.847 | 1.904 | 1.884 | 1.790 | `residue_dc`, CI rehearsal |
-| Core gain, input stage / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.881 / 1.836 | 1.935 / 1.887 | 1.913 / 1.874 | 1.838 / 1.777 | `core_gain`, CI rehearsal |
-| Gain difference between banks | recorded | −0.000 | +0.003 | +0.002 | −0.000 | `residue_dc`, CI rehearsal |
+| Residue gain, bank A / bank B (`residue_gain`) | 1.75 to 1.95 | 1.837 / 1.837 | 1.889 / 1.886 | 1.875 / 1.873 | 1.777 / 1.777 | `residue_dc`, CI rehearsal |
+| Gain of the input stage | recorded | 1.849 | 1.905 | 1.886 | 1.792 | `residue_dc`, CI rehearsal |
+| Core gain, input stage / bank B (`core_residue_gain`) | 1.75 to 1.95 | 1.882 / 1.838 | 1.937 / 1.889 | 1.915 / 1.876 | 1.840 / 1.779 | `core_gain`, CI rehearsal |
+| Gain difference between banks | recorded | −0.000 | +0.004 | +0.002 | +0.000 | `residue_dc`, CI rehearsal |
 | Least tail Vds / sink current per side at the sampling instants | recorded | 0.217 V / 97 µA | 0.167 V / 74 µA | 0.214 V / 35 µA | 0.262 V / 101 µA | `residue_dc`, CI rehearsal |
 | Settling to 0.05 % of 0.8 V, against the settled value (`residue_settling`) | ≤ 35 ns at ss | | 81.2 ns (phase 2) | | | `residue_step`, CI rehearsal |
-| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.274 mV | | | | `stage_memory`, CI rehearsal |
+| Residue change when only the previous decision changes (`stage_memory`, the project's own) | ≤ 0.2 mV | 0.279 mV | | | | `stage_memory`, CI rehearsal |
 | 32 DC inputs, decoded (`sweep_accuracy_typical`) | ≤ 3 LSB | 1 LSB (0.35 LSB rms) | | | | `dc_sweep`, CI rehearsal |
 | Eight DC inputs and both ends, decoded (`conversion_accuracy`) | ≤ 3 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | `conversion`, first rehearsal (CI cannot hold it), design before the mirror cascode |
 | Supply current (`supply_current`) | ≤ 0.8 mA at tt | 0.669 mA | 0.585 mA | 0.401 mA | 0.728 mA | `conversion`, first rehearsal, design before the mirror cascode |
@@ -44,30 +44,30 @@ Every row below comes from `signoff` runs of the converter with the extracted co
 | Comparator decision 1 mV from threshold / drivers' hold latches close, after the edge | recorded | 0.40 / 5.35 ns | 0.77 / 8.39 ns | | | `make decision` (schematic) |
 | Phase margin, worse of the two loops | ≥ 45° | 56.5° | 55.7° | 86.2° | 79.0° | `replica_loop`, CI rehearsal |
 | Bias current after start from zero | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal |
-| Model SNDR / SFDR / ENOB at −1 dBFS, 4096-point FFT (`model_sndr`) | ≥ 56 dB (58 dB stretch) | | 59.1 dB / 83.5 dB / 9.53 | | | `model_spectrum`, CI rehearsal (model) |
-| Input-referred noise of the model, an estimate (kT/C, gate reset, `.noise` of the amplifier) | recorded | | 144 µV rms | | | `model_spectrum`, CI rehearsal (model) |
-| Largest INL difference, model against transistors, 32 inputs (`model_agreement`) | ≤ 1 LSB | 0.343 LSB | | | | `dc_sweep`, CI rehearsal (model and extracted core) |
+| Model SNDR / SFDR / ENOB at −1 dBFS, 4096-point FFT (`model_sndr`) | ≥ 56 dB (58 dB stretch) | | 58.9 dB / 79.8 dB / 9.50 | | | `model_spectrum`, CI rehearsal (model) |
+| Input-referred noise of the model, an estimate (kT/C, gate reset, `.noise` of the amplifier) | recorded | | 146 µV rms | | | `model_spectrum`, CI rehearsal (model) |
+| Largest INL difference, model against transistors, 32 inputs (`model_agreement`) | ≤ 1 LSB | 0.378 LSB | | | | `dc_sweep`, CI rehearsal (model and extracted core) |
 | Code-density DNL / INL of the model, 65,536-sample ramp; missing codes | recorded | | 0.25 / 0.76 LSB; none | | | `make model-records` (model, design before the mirror cascode) |
 | Model SNDR / SFDR, 65,536-point FFT at −1 dBFS | recorded | | 59.0 / 83.9 dB | | | `make model-records` (model, design before the mirror cascode) |
 | Sequencer bench failures / unknown outputs after reset (`sequencer_bench`, `sequencer_reset`) | 0 / 0 | 0 / 0 | | | | `sequencer_bench`, CI rehearsal (RTL in Icarus) |
 | Sequencer routing and antenna violations / worst slack, slow and fast corners, 5 % derate (`sequencer_route`, `sequencer_slack_slow`, `sequencer_slack_fast`) | 0 / ≥ 0 ns | 0 / 0.398 ns, 0.137 ns | | | | `sequencer_flow`, CI rehearsal (stock OpenROAD flow) |
 
-"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit 9d071f5), with an empty HOME, on the 8-core machine with nothing else running: it exited 0 in 55 minutes and 22,169 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (13 of 18 rows met, every miss on the pending list, the three planted faults caught) and SIGNOFF PASS for `apura_core`. Four `dc_sweep` transients stalled under trap and were rerun with gear (table below), and `dc_sweep` ended last. After it, only documents, the pending list's texts and the plots, made from that rehearsal's folder, changed.
+"CI rehearsal" figures come from one run of `.ci/run` on a clean clone of this design (commit 5c9d0e2), with an empty HOME, on the 8-core machine with nothing else running: it exited 0 in 40 minutes and 13,595 CPU-seconds, with `signoff run` ending in SIGNOFF OPEN for `apura` (13 of 18 rows met, every miss on the pending list, the three planted faults caught) and SIGNOFF PASS for `apura_core`. Two `dc_sweep` conversions stalled under trap and were rerun with gear (table below), and `dc_sweep` ended last. That machine ran the decks faster than the one of the rehearsal before (22,169 CPU-s): on it, `residue_dc` at tt took 636 CPU-s on the design before the plates' spacing and 687 on this one, run side by side, against 1,034 there. After it, only documents, the pending list's texts and the plots, made from that rehearsal's folder, changed.
 
 | Bench | Corner | CPU-s |
 |---|---|---|
-| `dc_sweep` | tt | 13,220 (with the model's runs; three of its eight conversions stalled under trap, at 0.3949, 1.7386 and 3.9886 µs, and one stage-curve run at 2.0200 µs, node `vrefp`, each rerun with gear) |
-| `residue_dc` | tt, ss, ss_hot, ff | 1,034, 998, 951, 976 |
-| `stage_memory` | tt | 1,291 |
-| `residue_step` | ss | 771 |
-| `model_spectrum` | ss | 137 |
-| `sequencer_flow` | once | 322 |
+| `dc_sweep` | tt | 8,021 (with the model's runs; two of its eight conversions stalled under trap, at 3.7386 and 4.0824 µs, each rerun with gear) |
+| `residue_dc` | tt, ss, ss_hot, ff | 563, 588, 535, 529 |
+| `stage_memory` | tt | 898 |
+| `residue_step` | ss | 433 |
+| `model_spectrum` | ss | 75 |
+| `sequencer_flow` | once | 289 |
 | `sequencer_bench` | once | under 1 |
-| `core_gain` | each corner | 24 to 25 |
-| deck benches, tests, layout, extraction, the planted faults' reruns (the model fault's `model_spectrum` 94) and sign-off's own work | | 2,370 |
-| in all | | 22,169 |
+| `core_gain` | each corner | 20 to 25 |
+| deck benches, tests, layout, extraction, the planted faults' reruns (the model fault's `model_spectrum` 93) and sign-off's own work | | 1,575 |
+| in all | | 13,595 |
 
-The model, the sequencer's bench and flow and their two faults add about 550 CPU-s to CI.
+The model, the sequencer's bench and flow and their two faults add about 460 CPU-s to CI.
 
 The 12,000 CPU-s budget is not met (pending as `ci_budget`). The comparator thresholds spread about 60 % wider than with the ideal 10 µA bias the bench used before, because the bias block gives the comparators' vbn diode 7.8 µA, so their tails carry 15.8 µA instead of 19.5 µA (design notes); the row still holds.
 
@@ -79,13 +79,13 @@ Settling at ss is 81.2 ns in phase 2 against the settled value; what is left is 
 
 The core (`doc/apura_core.png`) is 236.3 × 307.0 µm (0.0725 mm², over the 0.04 mm² budget), with zero errors in the kit's DRC deck as `signoff` runs it and an LVS match (`signoff run signoff/apura_core.toml`), and no gap against the wide-metal spacing rules, which that deck misses between two wide lines (`layout/wide_spacing.drc`, run by `make layout`; Known issues). The kit's deck run on its own on the core (`run_drc.py`, antenna rules off) breaks only its density rules, since the core has no fill. Magic extracts one MOSFET per finger, 267 in the core, which `layout/merge_fingers.py` joins into 87 instances of one finger's w and ng and m the finger count, exact in DC and AC; the benches simulate that netlist. Its drawn routes put about 71 fF on each top plate and 41 fF on each pair gate, so the pair's degeneration was cut to 380 Ω to bring the extracted gain back to about 1.85. The banks' bottom plates run up under their own columns in shielded groups, so the two banks couple by 24 fF instead of 1.29 pF, and each top plate sees both halves of the other bank's units alike (design notes). `core_gain` compares unlike stages: the input stage reaches bank A through the sampler and bank B's residue comes through the output switches, which is why its two figures differ by 0.04 to 0.08 while `residue_dc` reads both banks equal within 0.002.
 
-At the crossed corners (`make crossed`, design notes), the short conversion of three inputs (−0.2763, +0.0468 and +0.3794 V, decoded with each crossing's own curves, extracted core merged) decoded all three inputs within 1 LSB at all seven crossings, with no decode step extrapolated, on the design before the reference mirror's cascode (3,340 to 4,765 CPU-s per crossing, on a machine shared with other runs). The block benches, run there on the core before its finger change, found bias start-up and the comparator thresholds held everywhere and the fast common-mode loop at 43.7° at ff, wcs, 1.32 V, −40 °C. `residue_dc`, run again on this design, puts the residue gain from 1.69 (ss, bcs, 1.08 V, −40 °C) to 1.95 (ff, wcs, 1.32 V, −40 °C), outside its row at four crossings, because the gain follows the resistor corner (the design review, DR-23).
+At the crossed corners (`make crossed`, design notes), the short conversion of three inputs (−0.2763, +0.0468 and +0.3794 V, decoded with each crossing's own curves, extracted core merged) decoded all three inputs within 1 LSB at all seven crossings, with no decode step extrapolated, on the design before the reference mirror's cascode (3,340 to 4,765 CPU-s per crossing, on a machine shared with other runs). The block benches, run there on the core before its finger change, found bias start-up and the comparator thresholds held everywhere and the fast common-mode loop at 43.7° at ff, wcs, 1.32 V, −40 °C. `residue_dc`, run again on this design, puts the residue gain from 1.69 (ss, bcs, 1.08 V, −40 °C) to 1.96 (ff, wcs, 1.32 V, −40 °C), outside its row at four crossings, because the gain follows the resistor corner (the design review, DR-23).
 
-The locked corners tie 1.08 V to ss and 1.32 V to ff, so `make crossed` also measures the residue gain at both ends of supply and temperature for tt, for ss with wcs and for ff with bcs. The gain still rises 3 to 7 % from 1.08 to 1.32 V (`core_gain`, bank B), through the bias block's current; the core's own part of that rise, through its reference mirror, is gone since the mirror was cascoded (it was 4 to 9 % in all). `residue_dc` reads the banks from 1.705 (ff, bcs, 1.08 V, −40 °C) to 2.029 (ss, wcs, 1.32 V, −40 °C), outside 1.75 to 1.95 at four of the twelve crossings, and `core_gain` from 1.699 to 2.068 (pending as `apura_crossed:spec:residue_gain` and `apura_crossed:spec:core_residue_gain`). Taking the bias block's share out as well moved the locked corners out of the row, because at one supply and temperature ss with wcs is about 10 % above ff with bcs (design notes, Residue gain followed the supply).
+The locked corners tie 1.08 V to ss and 1.32 V to ff, so `make crossed` also measures the residue gain at both ends of supply and temperature for tt, for ss with wcs and for ff with bcs. The gain still rises 3 to 7 % from 1.08 to 1.32 V (`core_gain`, bank B), through the bias block's current; the core's own part of that rise, through its reference mirror, is gone since the mirror was cascoded (it was 4 to 9 % in all). `residue_dc` reads the banks from 1.707 (ff, bcs, 1.08 V, −40 °C) to 2.031 (ss, wcs, 1.32 V, −40 °C), outside 1.75 to 1.95 at four of the twelve crossings, and `core_gain` from 1.701 to 2.070 (pending as `apura_crossed:spec:residue_gain` and `apura_crossed:spec:core_residue_gain`). Taking the bias block's share out as well moved the locked corners out of the row, because at one supply and temperature ss with wcs is about 10 % above ff with bcs (design notes, Residue gain followed the supply).
 
 `make tables` (DC sweep of the pair alone) gives a tail Vds of 0.167 V at ss at zero input and a slope at 0.13 V input of 0.74 of small signal at ss, under the 0.85 budget.
 
-Stage memory: in phase 1 the residue no longer depends on the previous test point, after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 mV; with the node shunts at 10 TΩ instead of 10 GΩ the bench read 0.263 mV, since the banks' shared drives 0.278 mV, and since the reference mirror's cascode 0.274 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign.
+Stage memory: in phase 1 the residue no longer depends on the previous test point, after vcmi was made stiff and bank A's top-plate switch kept closed from track to phase 1. The drivers hold each decision from the role change, and the banks' routes in the core no longer couple unequally, which took phases 2 and 3 from about 2.3 mV to 0.32 mV; with the node shunts at 10 TΩ instead of 10 GΩ the bench read 0.263 mV, since the banks' shared drives 0.278 mV, since the reference mirror's cascode 0.274 mV, and with the unit plates 0.6 µm apart 0.279 mV (`stage_memory`, CI rehearsal). The rest follows the previous decision's sign.
 
 Simulation speed at tt (`make speed`, merged core, trap and KLU at the benches' xtrtol 4, on a machine shared with other runs, on the design before the reference mirror's cascode, one MOSFET fewer): the whole converter with its sequencer takes 1.35 million device evaluations per clock cycle (624 MOSFET instances, 579 time points and 2,161 Newton iterations per cycle, 218 CPU-seconds per simulated µs), after one bootstrap drive was given to the switches that share a source and a control and the vrefm switches lost their pmos half (design notes). Before those changes the same deck stalled under trap at 2.6761 µs, at about 1.45 million evaluations per cycle up to the stall (estimate from its log), and its gear rerun gave 1.69 million. The 0.95 million of the architecture's Verification cost is not met (pending as `simulation_speed`). A clock generator whose delay taps return at once saved 4 % more time points but made every stage-curve settling run at tt stall, so it was not kept. Trap still stops at a few clock edges of the whole-converter transients, and each such run is repeated with gear (pending as `trap_stalls`).
 
@@ -157,7 +157,7 @@ Both commands below first make `build/venv` from the pinned `requirements.txt`, 
 
     make example
 
-Pass the tests (decoder, bench and netlist tests, the core's layout and merged extraction, then `signoff run` on every configuration in `signoff/`; 55 minutes and 22,200 CPU-s on 8 cores in the CI rehearsal):
+Pass the tests (decoder, bench and netlist tests, the core's layout and merged extraction, then `signoff run` on every configuration in `signoff/`; 40 minutes and 13,600 CPU-s on 8 cores in the CI rehearsal):
 
     make test
 

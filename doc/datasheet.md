@@ -62,14 +62,14 @@ While `rst_n` is low the sequencer holds track, with `dout` at 00 and `frame` lo
 
 ## Results
 
-Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design, with an empty HOME, on 8 cores (commit 9d071f5, exit 0). "First CI rehearsal" is an earlier one with the conversion bench at every corner, which now runs outside CI as `make conversion`; the converter's circuits have changed since only in the cascode of the core's reference mirror, which moved the tail currents at the four corners by 2 % or less. `make ripple`, `make ripple-phase`, `make decision` and `make model-records` are make targets run outside CI, and all four ran before that change (`make decision` simulates no part of the core). "Extracted core" means the converter with the drawn core's extraction (parallel fingers merged) and the schematics of the other blocks; "model" is the conversion model made by the bench's own short transistor runs (see Model below). Limits are the specification's unless the row says otherwise.
+Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design, with an empty HOME, on 8 cores (commit 5c9d0e2, exit 0). "First CI rehearsal" is an earlier one with the conversion bench at every corner, which now runs outside CI as `make conversion`; the converter has changed since only in the cascode of the core's reference mirror, which moved the tail currents at the four corners by 2 % or less, and in the spacing of the core's unit plates, which took about 0.7 fF off each top plate. `make ripple`, `make ripple-phase`, `make decision` and `make model-records` are make targets run outside CI, and all four ran before those changes (`make decision` simulates no part of the core). "Extracted core" means the converter with the drawn core's extraction (parallel fingers merged) and the schematics of the other blocks; "model" is the conversion model made by the bench's own short transistor runs (see Model below). Limits are the specification's unless the row says otherwise.
 
 | Row | Limit | tt | ss | ss_hot | ff | Run | From |
 |---|---|---|---|---|---|---|---|
-| Residue gain, bank A / bank B | 1.75 to 1.95 | 1.835 / 1.835 | 1.887 / 1.884 | 1.873 / 1.871 | 1.775 / 1.775 | `residue_dc`, CI rehearsal | extracted core |
-| Core gain, input stage / bank B | 1.75 to 1.95 | 1.881 / 1.836 | 1.935 / 1.887 | 1.913 / 1.874 | 1.838 / 1.777 | `core_gain`, CI rehearsal | extracted core |
+| Residue gain, bank A / bank B | 1.75 to 1.95 | 1.837 / 1.837 | 1.889 / 1.886 | 1.875 / 1.873 | 1.777 / 1.777 | `residue_dc`, CI rehearsal | extracted core |
+| Core gain, input stage / bank B | 1.75 to 1.95 | 1.882 / 1.838 | 1.937 / 1.889 | 1.915 / 1.876 | 1.840 / 1.779 | `core_gain`, CI rehearsal | extracted core |
 | Settling to 0.05 % of a 0.8 V step | ≤ 35 ns at ss | | 81.2 ns, unmet | | | `residue_step`, CI rehearsal | extracted core |
-| Residue change when only the previous decision changes | ≤ 0.2 mV (the project's own) | 0.274 mV, unmet | | | | `stage_memory`, CI rehearsal | extracted core |
+| Residue change when only the previous decision changes | ≤ 0.2 mV (the project's own) | 0.279 mV, unmet | | | | `stage_memory`, CI rehearsal | extracted core |
 | 32 DC inputs, largest error | ≤ 3 LSB | 1 LSB (0.35 LSB rms) | | | | `dc_sweep`, CI rehearsal | extracted core |
 | Eight DC inputs and both ends of full scale, largest error | ≤ 3 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | `conversion`, first CI rehearsal | extracted core |
 | Supply current | ≤ 0.8 mA at tt | 0.669 mA | 0.585 mA | 0.401 mA | 0.728 mA | `conversion`, first CI rehearsal | extracted core |
@@ -82,9 +82,9 @@ Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design
 | Comparator decision 1 mV from threshold / drivers' hold latches close, after the edge | | 0.40 / 5.35 ns | 0.77 / 8.39 ns | | | `make decision` | schematic |
 | Phase margin, worse of the replica and fast common-mode loops | ≥ 45° | 56.5° | 55.7° | 86.2° | 79.0° | `replica_loop`, CI rehearsal | schematic |
 | Bias current after start from zero, over its operating value | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias_startup`, CI rehearsal | schematic |
-| SNDR / SFDR / ENOB at −1 dBFS, 4096-point FFT, ss coefficients | SNDR ≥ 56 dB (58 dB stretch) | | 59.1 dB / 83.5 dB / 9.53 bits | | | `model_spectrum`, CI rehearsal | model |
-| Input-referred noise (kT/C, gate reset and the amplifier's `.noise`, an estimate) | | | 144 µV rms | | | `model_spectrum`, CI rehearsal | model |
-| Largest INL difference between the model and the transistors on the 32 DC inputs | ≤ 1 LSB | 0.343 LSB | | | | `dc_sweep`, CI rehearsal | model and extracted core |
+| SNDR / SFDR / ENOB at −1 dBFS, 4096-point FFT, ss coefficients | SNDR ≥ 56 dB (58 dB stretch) | | 58.9 dB / 79.8 dB / 9.50 bits | | | `model_spectrum`, CI rehearsal | model |
+| Input-referred noise (kT/C, gate reset and the amplifier's `.noise`, an estimate) | | | 146 µV rms | | | `model_spectrum`, CI rehearsal | model |
+| Largest INL difference between the model and the transistors on the 32 DC inputs | ≤ 1 LSB | 0.378 LSB | | | | `dc_sweep`, CI rehearsal | model and extracted core |
 | DNL / INL by code density, 65,536-sample ramp; missing codes | | | 0.25 / 0.76 LSB; none | | | `make model-records` | model |
 | SNDR / SFDR, 65,536-point FFT at −1 dBFS | | | 59.0 / 83.9 dB | | | `make model-records` | model |
 | Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 (482 checks, 13 conversions, 3 resets) | | | | `sequencer_bench`, CI rehearsal | sequencer RTL in Icarus |
@@ -92,13 +92,13 @@ Runs: "CI rehearsal" is one run of the CI script on a clean clone of this design
 
 The energy per conversion is the supply current times `vdd` times 1 µs, computed here from the supply current row and not measured on its own. It leaves out the references. The supply current is the largest one-conversion average of the bench's five runs. A minus sign on a reference current means that the source takes current in.
 
-On seed 2 at tt, ss_hot and ff the ripple bench ran every transient, but its stage-curve fit stopped short of samples (at tt in both attempts, with and without spare samples in the plan), so the row is not judged there yet. At seven crossed corners of process, resistor corner, supply and temperature (`make crossed`), a short conversion of three inputs decoded within 1 LSB everywhere (extracted core, before the reference mirror's cascode). On this design the residue gain leaves its 1.75 to 1.95 range at four of them (1.69 to 1.95, `residue_dc`), because it follows the resistor corner.
+On seed 2 at tt, ss_hot and ff the ripple bench ran every transient, but its stage-curve fit stopped short of samples (at tt in both attempts, with and without spare samples in the plan), so the row is not judged there yet. At seven crossed corners of process, resistor corner, supply and temperature (`make crossed`), a short conversion of three inputs decoded within 1 LSB everywhere (extracted core, before the reference mirror's cascode). On this design the residue gain leaves its 1.75 to 1.95 range at four of them (1.69 to 1.96, `residue_dc`), because it follows the resistor corner.
 
-The gain also rises with the supply, by 3 to 7 % from 1.08 to 1.32 V at one process and temperature (`core_gain`, bank B), through the bias block's current. At both ends of supply and temperature for tt, for ss with wcs and for ff with bcs, `residue_dc` reads the banks from 1.705 (ff, 1.08 V, −40 °C) to 2.029 (ss, 1.32 V, −40 °C), outside the row at four of those twelve crossings (`make crossed`, extracted core). The four locked corners hold.
+The gain also rises with the supply, by 3 to 7 % from 1.08 to 1.32 V at one process and temperature (`core_gain`, bank B), through the bias block's current. At both ends of supply and temperature for tt, for ss with wcs and for ff with bcs, `residue_dc` reads the banks from 1.707 (ff, 1.08 V, −40 °C) to 2.031 (ss, 1.32 V, −40 °C), outside the row at four of those twelve crossings (`make crossed`, extracted core). The four locked corners hold.
 
 ## Model
 
-The model figures come from a conversion model that each bench makes from its own short transistor runs at its corner (about 140 CPU-s at ss): the pair's DC transfer curve and its output noise from `.noise` with the sampling bank as load, the stage gain of both banks from a controlled transient of the core, from which each bank's attenuation follows, the 16 unit capacitors, and the comparators' thresholds. `model_spectrum` takes one mismatch draw of the kit (seed 1) for all of them. Each sampling event adds its kT/C (76 µV rms differential at ss, −40 °C, for 1.1 pF per side), the gate reset its own (28 µV at the gates), and the amplifier 185 µV rms at its output, the `.noise` integral from 100 kHz to 100 GHz, of which the rsil loads make 79 µV. ngspice has no periodic noise analysis, so the noise figures are estimates. The model is decoded by the same decoder as the transistors, with curves fitted to the model's own noise-free stages. Without noise the 4096-point record gives 60.9 dB, the quantisation limit of 10 bits at −1 dBFS. The figures of this paragraph are those that `model_spectrum` printed at ss in the CI rehearsal (model).
+The model figures come from a conversion model that each bench makes from its own short transistor runs at its corner (75 CPU-s at ss in the CI rehearsal): the pair's DC transfer curve and its output noise from `.noise` with the sampling bank as load, the stage gain of both banks from a controlled transient of the core, from which each bank's attenuation follows, the 16 unit capacitors, and the comparators' thresholds. `model_spectrum` takes one mismatch draw of the kit (seed 1) for all of them. Each sampling event adds its kT/C (76 µV rms differential at ss, −40 °C, for 1.1 pF per side), the gate reset its own (24 µV at the gates), and the amplifier 182 µV rms at its output, the `.noise` integral from 100 kHz to 100 GHz, of which the rsil loads make 77 µV. ngspice has no periodic noise analysis, so the noise figures are estimates. The model is decoded by the same decoder as the transistors, with curves fitted to the model's own noise-free stages. Without noise the 4096-point record gives 60.8 dB, the quantisation limit of 10 bits at −1 dBFS. The figures of this paragraph are those that `model_spectrum` printed at ss in the CI rehearsal (model).
 
 ## Plots
 
@@ -130,12 +130,12 @@ Everything of the specification is built. These rows are unmet, or met only outs
 | Supply current | 0.669 mA at tt, met, but run outside CI with the conversion bench | ≤ 0.8 mA |
 | Supply ripple | mid-scale 0 LSB on seed 1 at every corner, 1 LSB on seed 2 at ss; seed 2 not judged at tt, ss_hot and ff (fit short of samples); run outside CI | ≤ 2 LSB |
 | Settling at ss | 81.2 ns | ≤ 35 ns |
-| Stage memory | 0.274 mV at tt | ≤ 0.2 mV (the project's own) |
+| Stage memory | 0.279 mV at tt | ≤ 0.2 mV (the project's own) |
 | Core area | 0.0725 mm² | 0.04 mm² (the architecture's budget) |
 | Pair slope at 0.13 V, ss | 0.74 of small signal | ≥ 0.85 (the architecture's budget) |
-| CI CPU budget | 22,169 CPU-s in 55 minutes on 8 cores (CI rehearsal), without the conversion and ripple benches | 12,000 CPU-s (the architecture's budget) |
+| CI CPU budget | 13,595 CPU-s in 40 minutes on 8 cores (CI rehearsal, on a machine that ran the same decks about 1.6 times as fast as the one of the rehearsal before), without the conversion and ripple benches | 12,000 CPU-s (the architecture's budget) |
 | Simulation speed | 1.35 million device evaluations per clock cycle and 218 CPU-s per simulated µs at tt | 0.95 million per cycle and 60 CPU-s per µs (the architecture's budget) |
-| Crossed corners | residue gain 1.69 to 1.95 at four crossings, fast common-mode loop margin 43.7° at ff, wcs, 1.32 V, −40 °C | 1.75 to 1.95, ≥ 45° |
-| Supply crossings | residue gain 1.705 to 2.029 (`residue_dc`), 1.699 to 2.068 (`core_gain`), outside the row at four of twelve crossings | 1.75 to 1.95 |
+| Crossed corners | residue gain 1.69 to 1.96 at four crossings, fast common-mode loop margin 43.7° at ff, wcs, 1.32 V, −40 °C | 1.75 to 1.95, ≥ 45° |
+| Supply crossings | residue gain 1.707 to 2.031 (`residue_dc`), 1.701 to 2.070 (`core_gain`), outside the row at four of twelve crossings | 1.75 to 1.95 |
 | Ripple edge before a sensitive instant | seed 1 1 / 2 LSB, seed 2 not judged | ≤ 2 LSB (the project's own) |
 | Trapezoidal stalls | whole-converter and stage-curve transients stop under trap at a few clock edges and are rerun with gear | |

@@ -115,6 +115,8 @@ The threshold is where the preamplifier's outputs balance in a DC sweep before t
 
 **Layout rules met on the way.** LU.a and LU.b want a substrate tie within 20 µm of every active area, so ties go in every 18 µm. rsil segments at 1.6 µm pitch break the EXTBlock spacing, so one merged EXTBlock covers the rsil block, while rhigh keeps 2 µm because it carries its own pSD and SalBlock. Short Metal4 tracks fail the 0.144 µm² minimum area and are lengthened. The kit's rhigh PCell draws l per segment, so a bent rhigh is (b + 1)·l long, and straight series segments are used instead.
 
+**Wide-metal spacing that the kit's deck misses.** The unit plates are over 10 µm wide on Metal5, so M5.f wants 0.6 µm between them, and a top plate's 0.62 µm island beside its plate wants 0.24 µm (M5.e). The kit's deck checks these rules with each metal against its own wide part, where a wide line's own edge shields the other, and passes two wide lines side by side. The rows are 14.7 µm apart and the islands 0.25 µm from their plates, and `layout/wide_spacing.drc`, which `make layout` runs, checks the .e and .f rules of Metal1 to Metal5 with no shielding.
+
 **Core bench judged on the schematic.** A core bench that lists cells which are not drawn is judged on the schematic, with an extra row/schematic item. `core_gain` lists only `apura_core` and includes the switch cells itself.
 
 **One extracted MOSFET per finger.** Magic extracts every finger as a device of its own, so the extracted core had 329 MOSFETs against 83 instances in its schematic, 28 of them dummies, and each costs one device evaluation per time point. The bank pass devices are now one finger, the cascodes, loop-amplifier devices and gate reset use wider fingers, and every dummy is one finger, which leaves 245 (`signoff run signoff/apura_core.toml`, gain within 0.4 % of before). The pair tails and every other device mirrored from `vtail` stay in 4 µm fingers (119 devices). The kit's models give about 18 % more current per µm in 8 µm fingers than in 4 µm ones at l = 1 µm, so tails in 8 µm fingers with a 10 µm-finger reference dropped the extracted gain by about 6 %, under 1.78 at every corner. Moving them all to 8 µm fingers needs the reference device at 24 µm and its branch scaled with it; that has not been tried.
@@ -147,7 +149,7 @@ The threshold is where the preamplifier's outputs balance in a DC sweep before t
 
 **Stalls after the decoupling (open).** The decoupling did not remove the stalls. With it, trap stopped on "timestep too small" at 2.7386 µs in one of `dc_sweep`'s eight conversions (CI rehearsal), at 4.3324 µs in one of the two conversion transients at tt (`make conversion`), at 2.6761 µs in the whole-converter deck of `make speed` at xtrtol 4, and 3.1 ns after the first clock edge of a stage-curve transient at ff, the only one that named a node (vrefp); each was rerun with gear. Three of the four sit 0.1 ns into a falling clock edge (cycles 42 and 43) or 0.1 ns before a rising one, where the sequencer's bridges switch the enables and the clock generator registers them, as before. The reference pole is therefore not the cause, and the next suspects are the 0.2 ns bridge edges into 200 Ω and the clock generator's own edges.
 
-**Stalls before a falling clock edge.** Of the stalls since the decoupling that name no node, all but one fall 0.10 to 0.15 ns before the middle of a clock edge: before a falling edge at 2.6761 µs (`make speed`), 2.7386 and 3.5512 µs (`dc_sweep`), 2.0512 µs (`conversion`, ss_hot), 1.6136 µs (a crossed corner) and 1.4886 µs (the whole converter's settling run of the ripple bench on seed 2, in both its ripple and phase benches, so on the same deck it is repeatable), and before a rising edge at 4.3324 µs (`make conversion`) and at three crossed corners; the other, at a crossed corner, sits 4.1 ns after a rising edge. In the seed-2 settling run's log ngspice reports the time step collapsed to 6e-22 s, about one rounding step of the time, with the cause "unrecorded", which is what an event-driven iteration that does not settle would leave. A band between the bridge's `in_low` and `in_high` was tried against it, since both sit at vdd/2: the two stalling decks then ran through, but `adc_bridge` gives an unknown level inside the band, which the sequencer took as extra clock edges (frame markers every eight cycles instead of sixteen), so that trial proves nothing and was dropped. Plain trap (xmu 0.5) also ran the seed-2 settling deck through, one deck only. The cause is still open.
+**Stalls before a falling clock edge.** Of the stalls since the decoupling that name no node, all but one fall 0.10 to 0.15 ns before the middle of a clock edge: before a falling edge at 2.6761 µs (`make speed`), 2.7386, 3.5512 and 3.7386 µs (`dc_sweep`), 2.0512 µs (`conversion`, ss_hot), 1.6136 µs (a crossed corner) and 1.4886 µs (the whole converter's settling run of the ripple bench on seed 2, in both its ripple and phase benches, so on the same deck it is repeatable), and before a rising edge at 4.3324 µs (`make conversion`), 4.0824 µs (`dc_sweep`) and at three crossed corners; the other, at a crossed corner, sits 4.1 ns after a rising edge. In the seed-2 settling run's log ngspice reports the time step collapsed to 6e-22 s, about one rounding step of the time, with the cause "unrecorded", which is what an event-driven iteration that does not settle would leave. A band between the bridge's `in_low` and `in_high` was tried against it, since both sit at vdd/2: the two stalling decks then ran through, but `adc_bridge` gives an unknown level inside the band, which the sequencer took as extra clock edges (frame markers every eight cycles instead of sixteen), so that trial proves nothing and was dropped. Plain trap (xmu 0.5) also ran the seed-2 settling deck through, one deck only. The cause is still open.
 
 **Stalls recorded.** A transient that stops is now recorded before its retry: `harness.run` prints the simulated time and the node that ngspice names, read from the log, and the CPU it has cost so far, so every stall that remains in a bench's output can be traced. A log that reports a time-step failure but no time fails the bench.
 
@@ -252,26 +254,26 @@ The short conversion (`conversion_few`, three inputs decoded with the crossing's
 | tt, bcs, 1.2 V, 27 °C | +0 | +0 | +1 | 1 | 0 | 3,902 |
 
 
-**Supply crossings.** The locked corners tie 1.08 V to ss and 1.32 V to ff, where a gain that rises with the supply and the process spread offset each other, so `make crossed` also runs `core_gain` and `residue_dc` at both ends of supply and temperature for tt, for ss with wcs and for ff with bcs (`sweeps/crossed.toml`; ss, ss_hot and ff are locked corners). The table gives both benches on the design before the reference mirror's cascode (note "Residue gain followed the supply" above) and on this design (`signoff sim`, extracted core merged); at the three locked corners the `residue_dc` figures before are the CI rehearsal's. `residue_dc` took 1,000 to 1,230 CPU-s per crossing. The trap stall at 1.2074 µs (node `vrefp`) of ff, bcs, 1.32 V, −40 °C was rerun with gear.
+**Supply crossings.** The locked corners tie 1.08 V to ss and 1.32 V to ff, where a gain that rises with the supply and the process spread offset each other, so `make crossed` also runs `core_gain` and `residue_dc` at both ends of supply and temperature for tt, for ss with wcs and for ff with bcs (`sweeps/crossed.toml`; ss, ss_hot and ff are locked corners). The table gives both benches on the design before the reference mirror's cascode (note "Residue gain followed the supply" above) and on this design (`signoff sim`, extracted core merged); at the three locked corners the `residue_dc` figures are the CI rehearsals'. Before, `residue_dc` took 1,000 to 1,230 CPU-s per crossing, and its trap stall at 1.2074 µs (node `vrefp`) of ff, bcs, 1.32 V, −40 °C was rerun with gear; on this design it took 550 to 804 CPU-s per crossing on the faster machine of the latest CI rehearsal, 15 runs side by side, with no stall.
 
 | MOS, R and C, vdd, temperature | `residue_dc` A / B (input stage), before | now | `core_gain` input stage / B, before | now |
 |---|---|---|---|---|
-| tt, 1.08 V, −40 °C | 1.764 / 1.762 (1.772) | 1.771 / 1.770 (1.780) | 1.804 / 1.757 | 1.812 / 1.765 |
-| tt, 1.08 V, 125 °C | 1.770 / 1.768 (1.778) | 1.781 / 1.779 (1.791) | 1.810 / 1.768 | 1.823 / 1.780 |
-| tt, 1.32 V, −40 °C | 1.903 / 1.899 (1.912) | 1.872 / 1.872 (1.879) | 1.950 / 1.896 | 1.917 / 1.864 |
-| tt, 1.32 V, 125 °C | 1.847 / 1.844 (1.863) | 1.834 / 1.831 (1.851) | 1.894 / 1.849 | 1.882 / 1.837 |
-| ss, wcs, 1.08 V, −40 °C (ss) | 1.876 / 1.875 (1.891) | 1.887 / 1.884 (1.904) | 1.922 / 1.874 | 1.935 / 1.887 |
-| ss, wcs, 1.08 V, 125 °C (ss_hot) | 1.859 / 1.857 (1.869) | 1.873 / 1.871 (1.884) | 1.897 / 1.859 | 1.913 / 1.874 |
-| ss, wcs, 1.32 V, −40 °C | 2.063 / 2.056 (2.060) | 2.029 / 2.024 (2.029) | 2.100 / 2.047 | 2.068 / 2.015 |
-| ss, wcs, 1.32 V, 125 °C | 1.960 / 1.956 (1.971) | 1.946 / 1.942 (1.958) | 2.003 / 1.960 | 1.991 / 1.947 |
-| ff, bcs, 1.08 V, −40 °C | 1.705 / 1.702 (1.711) | 1.707 / 1.705 (1.714) | 1.745 / 1.696 | 1.748 / 1.699 |
-| ff, bcs, 1.08 V, 125 °C | 1.722 / 1.723 (1.729) | 1.731 / 1.733 (1.740) | 1.763 / 1.718 | 1.774 / 1.728 |
-| ff, bcs, 1.32 V, −40 °C | 1.825 / 1.827 (1.840) | 1.793 / 1.794 (1.806) | 1.876 / 1.821 | 1.842 / 1.787 |
-| ff, bcs, 1.32 V, 125 °C (ff) | 1.787 / 1.787 (1.801) | 1.775 / 1.775 (1.790) | 1.863 / 1.788 | 1.838 / 1.777 |
+| tt, 1.08 V, −40 °C | 1.764 / 1.762 (1.772) | 1.772 / 1.771 (1.781) | 1.804 / 1.757 | 1.814 / 1.767 |
+| tt, 1.08 V, 125 °C | 1.770 / 1.768 (1.778) | 1.783 / 1.780 (1.792) | 1.810 / 1.768 | 1.824 / 1.782 |
+| tt, 1.32 V, −40 °C | 1.903 / 1.899 (1.912) | 1.874 / 1.874 (1.881) | 1.950 / 1.896 | 1.918 / 1.865 |
+| tt, 1.32 V, 125 °C | 1.847 / 1.844 (1.863) | 1.836 / 1.833 (1.852) | 1.894 / 1.849 | 1.884 / 1.839 |
+| ss, wcs, 1.08 V, −40 °C (ss) | 1.876 / 1.875 (1.891) | 1.889 / 1.886 (1.905) | 1.922 / 1.874 | 1.937 / 1.889 |
+| ss, wcs, 1.08 V, 125 °C (ss_hot) | 1.859 / 1.857 (1.869) | 1.875 / 1.873 (1.886) | 1.897 / 1.859 | 1.915 / 1.876 |
+| ss, wcs, 1.32 V, −40 °C | 2.063 / 2.056 (2.060) | 2.031 / 2.025 (2.030) | 2.100 / 2.047 | 2.070 / 2.017 |
+| ss, wcs, 1.32 V, 125 °C | 1.960 / 1.956 (1.971) | 1.948 / 1.944 (1.960) | 2.003 / 1.960 | 1.992 / 1.949 |
+| ff, bcs, 1.08 V, −40 °C | 1.705 / 1.702 (1.711) | 1.709 / 1.707 (1.716) | 1.745 / 1.696 | 1.749 / 1.701 |
+| ff, bcs, 1.08 V, 125 °C | 1.722 / 1.723 (1.729) | 1.733 / 1.735 (1.742) | 1.763 / 1.718 | 1.776 / 1.730 |
+| ff, bcs, 1.32 V, −40 °C | 1.825 / 1.827 (1.840) | 1.795 / 1.796 (1.808) | 1.876 / 1.821 | 1.844 / 1.789 |
+| ff, bcs, 1.32 V, 125 °C (ff) | 1.787 / 1.787 (1.801) | 1.777 / 1.777 (1.792) | 1.863 / 1.788 | 1.840 / 1.779 |
 
-Outside 1.75 to 1.95 now: ss, wcs, 1.32 V at both temperatures (at 125 °C the input stages alone), ff, bcs, 1.08 V at both temperatures. Before, tt, 1.32 V, −40 °C was out as well (`core_gain` input stage 1.9501), and the highest gain was 2.100 against 2.068 now. `residue_dc` also ran again at the seven crossings of the first table on this design: banks A / B 1.695 / 1.688 (ss, bcs, 1.08 V, −40 °C, which had not finished before), 1.711 / 1.710, 1.883 / 1.883, 1.731 / 1.733, 1.954 / 1.953, 1.903 / 1.899 and 1.763 / 1.763 in the table's order, outside the row at four crossings.
+Outside 1.75 to 1.95 now: ss, wcs, 1.32 V at both temperatures (at 125 °C the input stages alone), ff, bcs, 1.08 V at both temperatures. Before, tt, 1.32 V, −40 °C was out as well (`core_gain` input stage 1.9501), and the highest gain was 2.100 against 2.070 now. `residue_dc` also ran again at the seven crossings of the first table on this design: banks A / B 1.697 / 1.690 (ss, bcs, 1.08 V, −40 °C, which had not finished before), 1.712 / 1.712, 1.885 / 1.884, 1.733 / 1.735, 1.956 / 1.955, 1.905 / 1.900 and 1.765 / 1.764 in the table's order, outside the row at four crossings.
 
-**Residue gain follows the resistor corner (open).** On this design the gain moves from 1.69 (ss, bcs, cold) to 1.95 (ff, wcs, cold), outside the 1.75 to 1.95 row at four crossings; before the reference mirror's cascode it reached 2.02 at ff, wcs, cold, past 2, where the stage loses its redundancy. The pair's gain is gm·RL/(1 + gm·Rdeg) with gm·Rdeg near 1 since the degeneration was cut to 380 Ω, so it leans on gm·RL. The bias makes gm follow 1/rsil only in part (the beta multiplier's share), and the locked corners pair slow devices with high resistors, where the two effects cancel. With the resistor corner crossed they add. The fix is a gain that rests on the ratio of RL to Rdeg (more degeneration at a higher gm), or a bias whose gm follows 1/rsil fully, which the beta multiplier alone did not do at ss, −40 °C. Not done yet.
+**Residue gain follows the resistor corner (open).** On this design the gain moves from 1.69 (ss, bcs, cold) to 1.96 (ff, wcs, cold), outside the 1.75 to 1.95 row at four crossings; before the reference mirror's cascode it reached 2.02 at ff, wcs, cold, past 2, where the stage loses its redundancy. The pair's gain is gm·RL/(1 + gm·Rdeg) with gm·Rdeg near 1 since the degeneration was cut to 380 Ω, so it leans on gm·RL. The bias makes gm follow 1/rsil only in part (the beta multiplier's share), and the locked corners pair slow devices with high resistors, where the two effects cancel. With the resistor corner crossed they add. The fix is a gain that rests on the ratio of RL to Rdeg (more degeneration at a higher gm), or a bias whose gm follows 1/rsil fully, which the beta multiplier alone did not do at ss, −40 °C. Not done yet.
 
 **Replica loop out of range at 1.08 V and 125 °C on ff (open).** The output common mode sits 29 to 50 mV under vcmo, because the error amplifier cannot pull the sink gates below 0.43 to 0.46 V: its input devices are left with 0.12 to 0.16 V across them, and the replica loop keeps only 4 to 6 dB of gain (operating point at the crossing). The locked corners tie 1.08 V to ss, where the sinks need a higher gate voltage. Sinks at l = 4 µm instead of 2 µm brought that crossing to 18 mV under vcmo in the same operating-point trial, but pushed the sink gates to 0.96 V at ff, 1.32 V and 125 °C, near the top of the amplifier's range, so they were not changed. The fast loop's gain stays under unity at every frequency there, so the bench finds no crossing to take a margin from, and at ff, wcs, 1.32 V, −40 °C its margin is 43.7°, under the 45° row.
 
